@@ -1,0 +1,45 @@
+* MACRO TESTBENCH FIXTURE
+* Bridge, VREF, clock and EN buffers on the bench supply vbench, the tester on IBTEST and the load.
+* Each deck supplies vdd_pin (the metered macro supply), vbench and en_src, and sets vin, chop and hold_phase.
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param gap=150n period=50u tester=0 trim0=0 trim1=0 trim2=0 trim3=1
+.param arm_offset={vin * 1k / vdd}
+.param ck1_level={hold_phase == 1 ? vdd : 0}
+.param ck2_level={hold_phase == 2 ? vdd : 0}
+
+* BRIDGE OF FOUR 1 KOHM ARMS
+Rbridge1 vbench inp_bridge {1k - arm_offset}
+Rbridge2 inp_bridge 0 {1k + arm_offset}
+Rbridge3 vbench INN {1k + arm_offset}
+Rbridge4 INN 0 {1k - arm_offset}
+Vsignal inp_bridge INP dc 0 ac 1
+
+* VREF FROM VDD/2 THROUGH 100 OHM
+Vref_src vref_src 0 {vdd / 2}
+Rref vref_src VREF 100
+
+* CHOP CLOCK AND EN THROUGH KIT BUFFERS
+Vck1 ck1_src 0 pulse({chop ? 0 : ck1_level} {chop ? vdd : ck1_level} 0 10n 10n {period / 2 - gap - 10n} {period})
+Vck2 ck2_src 0 pulse({chop ? 0 : ck2_level} {chop ? vdd : ck2_level} {period / 2} 10n 10n {period / 2 - gap - 10n} {period})
+Xbuffer_ck1 ck1_src 0 0 vbench vbench CK1 sky130_fd_sc_hd__buf_2
+Xbuffer_ck2 ck2_src 0 0 vbench vbench CK2 sky130_fd_sc_hd__buf_2
+Xbuffer_en en_src 0 0 vbench vbench EN sky130_fd_sc_hd__buf_2
+
+* STATIC TRIM CODE
+Vtrim0 TRIM0 0 {trim0 * vdd}
+Vtrim1 TRIM1 0 {trim1 * vdd}
+Vtrim2 TRIM2 0 {trim2 * vdd}
+Vtrim3 TRIM3 0 {trim3 * vdd}
+
+* TESTER ON IBTEST
+* Outside trim the tester is parked behind 1 TOhm, so the pin is as good as open.
+Rtester IBTEST tester_node {tester ? 1 : 1e12}
+Vtester tester_node 0 {vdd / 2}
+
+* LOAD
+Cload OUT 0 50p
+Rload OUT 0 300k
+
+Xsucra vdd_pin 0 INP INN VREF OUT EN CK1 CK2 TRIM0 TRIM1 TRIM2 TRIM3 IBTEST sucra

@@ -1,0 +1,18 @@
+sucra input-referred noise at gain 100, choppers held
+
+.include spice/sucra_amp.spice
+.include spice/sucra.spice
+.include benches/fixture.spice
+
+.param vin=0 chop=0 hold_phase=1
+
+* SUPPLIES
+Vsupply vdd_pin 0 {vdd}
+Vbench vbench 0 {vdd}
+Ven en_src 0 {vdd}
+
+* Referred to the source in series with INP, since a supply has no differential gain.
+* The kit's poly resistors are noisy in .noise: a lone res_high_po_0p35 of 10.91 kOhm
+* (L = 10 um, tt, 27 C) gave 13.45 nV/rtHz, which is sqrt(4kTR).
+.noise v(OUT, VREF) Vsignal dec 20 1k 100k
+.end

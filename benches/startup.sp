@@ -1,0 +1,18 @@
+sucra bias start-up after EN and after a supply ramp
+
+.include spice/sucra_amp.spice
+.include spice/sucra.spice
+.include benches/fixture.spice
+
+.param vin=0 chop=0 hold_phase=1 en0=0 ramp=0 t_en=10u t_stop=60u
+
+* SUPPLIES RAMP TOGETHER
+Vsupply vdd_pin 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 10n)} {vdd})
+Vbench vbench 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 10n)} {vdd})
+
+* EN STEP, OR EN TIED HIGH
+Ven en_src 0 pwl(0 {en0} {t_en} {en0} {t_en + 10n} {vdd})
+
+.save i(Vtester) v(vdd_pin)
+.tran 20n {t_stop} 0 250n
+.end

@@ -1,0 +1,16 @@
+sucra production trim of the bias test current
+
+.include spice/sucra_amp.spice
+.include spice/sucra.spice
+.include benches/fixture.spice
+
+.param vin=0 chop=0 hold_phase=1
+
+* SUPPLIES
+Vsupply vdd_pin 0 {vdd}
+Vbench vbench 0 {vdd}
+Ven en_src 0 {vdd}
+
+.save i(Vtester)
+.op
+.end

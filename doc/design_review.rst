@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work started. Each finding below names the case that broke the plan, how serious it was, what we changed, and the bench, row or test in this project that shows it closed. A finding whose test is not built yet says so, and its row stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The printed Type II equations of the 0.5 V chopper DDA paper assume a buffer outside the network. With sucra's network from OUT to X1 and the load inside it, they put a lone zero at 21 kHz and the follower crosses near 94 MHz.
+     - high
+     - ``sucra/sizing.py`` writes sucra's own small-signal model with every term and solves for the network, gmf and the conductance at X2.
+     - ``tests/test_sizing.py``; follower bench, row ``phase_margin`` at every corner
+   * - R2
+     - The damping condition loses the term C3 / (gm2 gm3 R2). With it the follower has 53 degrees at tt before any folding-node pole, and 44 degrees with a folding pole at 5 GBW.
+     - high
+     - Non-dominant pair at 4 GBW or more, every other pole at 15 GBW or more, phase margin budgeted as a sum of lags.
+     - ``python3 -m sucra.sizing`` prints the predicted margin per corner; follower bench at every corner
+   * - R3
+     - A 60 degree budget with the pair at 2.8 GBW leaves nothing for the other poles, and ss_cold falls to 48 degrees.
+     - high
+     - As R2.
+     - As R2
+   * - R4
+     - The bridge and bench buffers hung on the macro supply, so power would read 3.4 mW and power-down current 2 mA.
+     - high
+     - The bridge and buffers have a supply of their own (``vbench``), and only the VDD and VREF pins are metered.
+     - ``benches/fixture.spice``; wakeup bench, row ``power``
+   * - R5
+     - Noise referred to a supply divides by a gain near zero.
+     - medium
+     - Noise is referred to ``Vsignal``, an AC source in series with one bridge output.
+     - noise bench, row ``noise``
+   * - R6
+     - Wake-up counted only the bias start-up. The chopped loads' gate lines, a floating X1 and a drooping OUT took ss_cold to 192 to 218 us.
+     - high
+     - Bias boost from EN until READY, X1 and X2 held in power-down and released by READY, wake-up budgeted term by term.
+     - wakeup bench at every corner; startup bench; row ``model_wakeup`` (pending until the model exists)
+   * - R7
+     - The offset budget was spent by the input pairs alone, and the ripple formula gave 132 mV, not the 120 mV budgeted.
+     - medium
+     - Quadrature budget over every chopped device with areas, sigma 0.25 mV, 90 mV triangle plus 15 mV of edges.
+     - offset bench, rows ``offset_mc`` and ``ripple_mc`` over 10 samples
+   * - R8
+     - CHO and CHM opening together in the non-overlap gap dumped charge into the folding nodes and stepped OUT by about 27 mV at each edge.
+     - medium
+     - CHO and CHM make before they break, CHA and CHB break before they make.
+     - ``sucra_clk`` phases; offset bench, rows ``offset`` and ``ripple_mc``
+   * - R9
+     - A supply ramp timed from its start hides most of the ss_cold start-up, and a slow ramp could hide a zero-current state.
+     - medium
+     - Start-up is timed from VDD reaching its final value, with ramps of 20 us and 1 ms.
+     - startup bench at every corner, row ``bias_startup``
+   * - R10
+     - In power-down an OUT hold switch drew 3.3 uA from VREF, the divider 2 uA, and A3 kept conducting.
+     - medium
+     - No OUT hold, the divider opens at its OUT end, EN turns A3's driver off, and power-down current counts VDD and VREF after a real EN fall.
+     - wakeup bench, row ``powerdown`` at ff_hot
+   * - R11
+     - Holds released at EN let OUT droop for up to 20 us before the output stage could drive.
+     - low
+     - Holds release on READY from the bias block.
+     - wakeup bench
+
+Second review
+-------------
+
+Two more cases were found later by reading the plan and the specification. We ran the shortest simulation that shows each, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The pin table set no maximum on the CK1 and CK2 non-overlap, and CHO and CHM conducted together for the whole gap. The cascode mismatch then reached X1 undivided. On a mismatch sample at tt the offset was 114 uV with a 100 ns gap and 290 uV with 1 us, against the 150 uV limit.
+     - high
+     - The demodulator phase comes from a latch in ``sucra_clk`` and changes at the rising clock edges with a fixed overlap of 7 to 17 ns. The pin table allows 100 ns to 1 us. Over ten samples the offset at 1 us is within 1 uV of the offset at 150 ns.
+     - row ``offset_long_gap`` of ``signoff/sucra.toml`` (1 us gap, 10 samples at tt); rows ``offset_mc`` and ``ripple_mc``
+   * - S2
+     - A counter of chop edges behind a direct EN pass can raise VALID 50 us early (at 150 us, before a 161 us wake-up at ss_cold), and an EN_REQ low pulse between edges restarts the macro while VALID stays high.
+     - medium
+     - Not built yet. sucra_ctrl must register EN at a chop period start, count four whole periods from EN's rise before raising VALID, and clear VALID whenever EN falls.
+     - pending row ``logic``; its bench is to drive EN_REQ at arbitrary phases and with short low pulses

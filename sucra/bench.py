@@ -1,0 +1,264 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sucra import measure, trim
+from sucra.ngspice import Session, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+PERIOD = 50e-6
+
+# Longest non-overlap of CK1 and CK2 that the pin table allows.
+LONG_GAP = "1u"
+
+
+class Bench:
+    def __init__(self, name, deck):
+        self.name = name
+        self.deck = ROOT / "benches" / f"{deck}.sp"
+        if not self.deck.exists():
+            raise SimulationError(f"no deck {self.deck}")
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench" / name))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(_environment("SIGNOFF_VDD"))
+        self.text = self.deck.read_text()
+        self.defaults = _deck_params(self.text)
+        self.session = Session(self.folder / "ngspice.log")
+        self.session.load(self._compose())
+        self.figures = {}
+
+    # DECK
+    def _compose(self):
+        lines = [self.text.splitlines()[0],
+                 f".include {_environment('SIGNOFF_HEADER')}",
+                 f".include {_environment('SIGNOFF_NETLIST')}"]
+        lines += _inline(self.text.splitlines()[1:])
+        lines.append(".end")
+        path = self.folder / f"{self.name}.run.sp"
+        path.write_text("\n".join(line for line in lines if line.strip().lower() != ".end") + "\n.end\n")
+        return path
+
+    def set(self, **params):
+        for name, value in params.items():
+            self.session.command(f"alterparam {name}={value}")
+        self.session.command("reset")
+
+    def run(self, analysis="run"):
+        self.session.command(analysis)
+
+    # TRIM
+    def trim(self):
+        overrides = {"vdd": TRIM_VDD, "tester": 1}
+        for name, value in (("chop", 0), ("hold_phase", 1), ("en0", TRIM_VDD)):
+            if name in self.defaults:
+                overrides[name] = value
+
+        def read_current(code):
+            bits = trim.code_bits(code)
+            self.set(**overrides, **{f"trim{i}": bit for i, bit in enumerate(bits)})
+
+            # The reset above restores the corner's temperature.
+            self.session.command(f"option temp={TRIM_TEMP}")
+            self.run("op")
+            return -float(self.session.vector("i(vtester)")[0])
+
+        result = trim.play_tester(read_current)
+        restore = {name: self.defaults.get(name, 0) for name in overrides}
+        restore["vdd"] = self.vdd
+        self.set(**restore)
+        self.figures.update(code=result.code, i_mid_ua=result.i_mid * 1e6,
+                            i_trim_ua=result.i_trim * 1e6, error_pct=result.error_pct)
+        return result
+
+    # READ-BACK
+    def time(self):
+        return self.session.vector("time")
+
+    def voltage(self, node):
+        return self.session.vector(f"v({node})")
+
+    def current(self, source):
+        return self.session.vector(f"i({source})")
+
+    def report(self):
+        for name, value in self.figures.items():
+            print(f"{name} = {value:.6g}")
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run the bench through signoff")
+    return value
+
+
+def _deck_params(text):
+    params = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)=([^\s{}]+)(?=\s|$)", line):
+                params[name.lower()] = value
+    return params
+
+
+def _inline(lines):
+    out = []
+    for line in lines:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if not match:
+            out.append(line)
+            continue
+        target = Path(os.path.expandvars(match.group(1)))
+        if "$" in str(target):
+            raise SimulationError(f"unset variable in '{line.strip()}'")
+        if not target.is_absolute():
+            target = ROOT / target
+        if not target.exists():
+            raise SimulationError(f"missing include {target}")
+        if ROOT in target.parents:
+            out += _inline(target.read_text().splitlines())
+        else:
+            out.append(f".include {target}")
+    return out
+
+
+# RECIPES
+def offset(bench, gap=None):
+    bench.trim()
+    if gap:
+        bench.set(gap=gap)
+    bench.run()
+    t = bench.time()
+    s = bench.voltage("out") - bench.voltage("vref")
+    bench.figures["vos_uv"] = measure.input_offset(t, s, 300e-6, 400e-6, gain=100) * 1e6
+    bench.figures["ripple_mv"] = measure.ripple(t, s, 300e-6, 400e-6, period=PERIOD) * 1e3
+    np.savez(bench.folder / "offset.npz", t=t, s=s)
+
+
+def offset_long_gap(bench):
+    offset(bench, gap=LONG_GAP)
+
+
+def wakeup(bench):
+    bench.trim()
+    bench.run()
+    t = bench.time()
+    s = bench.voltage("out") - bench.voltage("vref")
+    t_off = float(measure_param(bench, "t_off"))
+    t_enable = float(measure_param(bench, "t_on"))
+    vin = float(measure_param(bench, "vin"))
+    final = measure.window_mean(t, s, t_enable + 300e-6, t_enable + 400e-6)
+    supply_current = -bench.current("vsupply")
+    reference_current = -bench.current("vref_src")
+    late_off = (t_enable - 0.2 * (t_enable - t_off), t_enable)
+    bench.figures["t_wake_us"] = measure.wake_time(t, s, t_enable, period=PERIOD) * 1e6
+    bench.figures["gain"] = measure.gain(final, vin)
+    bench.figures["p_uw"] = measure.mean_power(t, bench.voltage("vdd_pin"), supply_current,
+                                               t_enable + 300e-6, t_enable + 400e-6) * 1e6
+    bench.figures["ipd_na"] = (abs(measure.mean_current(t, supply_current, *late_off))
+                               + abs(measure.mean_current(t, reference_current, *late_off))) * 1e9
+    tg, average = measure.period_average(t, s, period=PERIOD)
+    np.savez(bench.folder / "wakeup.npz", t=t, s=s, tg=tg, average=average,
+             t_enable=t_enable, final=final)
+
+
+def follower(bench):
+    bench.trim()
+    margins, crossings = [], []
+    for phase in (1, 2):
+        bench.set(hold_phase=phase)
+        bench.run()
+        frequency = np.real(bench.session.vector("frequency"))
+        loop = -bench.voltage("out") / bench.voltage("fb")
+        margin, crossing = measure.phase_margin(frequency, loop)
+        margins.append(margin)
+        crossings.append(crossing)
+        bench.figures[f"pm_phase{phase}_deg"] = margin
+    worse = margins.index(measure.worst(margins, "min"))
+    bench.figures["pm_deg"] = margins[worse]
+    bench.figures["ugf_khz"] = crossings[worse] / 1e3
+
+
+def noise(bench):
+    bench.trim()
+    densities = []
+    for phase in (1, 2):
+        bench.set(hold_phase=phase)
+        bench.run()
+
+        # The spectrum is the noise plot just before the integrated one.
+        spectra = [name for name in bench.session.plots() if name.startswith("noise")]
+        if len(spectra) < 2:
+            raise SimulationError(f"noise analysis left no spectrum plot ({spectra})")
+        bench.session.command(f"setplot {spectra[1]}")
+        frequency = np.real(bench.session.vector("frequency"))
+        density = np.real(bench.session.vector("inoise_spectrum"))
+        value = measure.noise_at(frequency, density, 20e3) * 1e9
+        densities.append(value)
+        bench.figures[f"en_phase{phase}_nv"] = value
+    bench.figures["en_nv"] = measure.worst(densities, "max")
+
+
+def trim_bench(bench):
+    bench.trim()
+
+
+def startup(bench):
+    bench.trim()
+    cases = (("en", dict(en0=0, ramp=0, t_en="10u", t_stop="60u"), 10e-6),
+             ("ramp", dict(en0=bench.vdd, ramp="20u", t_stop="80u"), 20e-6),
+             ("slow_ramp", dict(en0=bench.vdd, ramp="1m", t_stop="1.06m"), 1e-3))
+    times = []
+    for name, params, reference in cases:
+        bench.set(**params)
+        bench.run()
+        t = bench.time()
+        current = -bench.current("vtester")
+        value = measure.settle_time(t, current, reference, tol=0.05) * 1e6
+        bench.figures[f"t_start_{name}_us"] = value
+        times.append(value)
+    bench.figures["t_start_us"] = measure.worst(times, "max")
+
+
+def measure_param(bench, name):
+    value = bench.defaults.get(name)
+    if value is None:
+        raise SimulationError(f"deck {bench.deck.name} sets no {name}")
+    return _number(value)
+
+
+def _number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise SimulationError(f"cannot read the number '{text}'")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+RECIPES = {"offset": ("offset", offset), "offset_long_gap": ("offset", offset_long_gap),
+           "wakeup": ("wakeup", wakeup), "follower": ("follower", follower),
+           "noise": ("noise", noise), "trim": ("trim", trim_bench), "startup": ("startup", startup)}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in RECIPES:
+        print(f"usage: python3 -m sucra.bench {{{','.join(RECIPES)}}}", file=sys.stderr)
+        return 2
+    try:
+        deck, recipe = RECIPES[argv[1]]
+        bench = Bench(argv[1], deck)
+        recipe(bench)
+    except (SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    bench.report()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

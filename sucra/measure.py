@@ -1,0 +1,301 @@
+import math
+
+import numpy as np
+
+
+GRID_STEP = 0.1e-6  # period-average grid, s
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# INPUT CHECKS
+
+def _array(name, values):
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < 2:
+        raise MeasureError(f"{name} needs at least two points, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} contains NaN or inf")
+    return array
+
+
+def _complex_array(name, values):
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1 or array.size < 2:
+        raise MeasureError(f"{name} must be one-dimensional with at least two points")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} contains NaN or inf")
+    return array
+
+
+def _number(name, value):
+    if value is None or isinstance(value, bool):
+        raise MeasureError(f"{name} is missing or not a number")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is NaN or inf")
+    return number
+
+
+def _positive(name, value):
+    number = _number(name, value)
+    if number <= 0.0:
+        raise MeasureError(f"{name} must be positive, got {number}")
+    return number
+
+
+def _series(axis_name, axis, **signals):
+    axis = _array(axis_name, axis)
+    if not np.all(np.diff(axis) > 0.0):
+        raise MeasureError(f"{axis_name} is not strictly increasing")
+    arrays = []
+    for name, values in signals.items():
+        array = _array(name, values)
+        if array.size != axis.size:
+            raise MeasureError(f"{name} has {array.size} points but {axis_name} has {axis.size}")
+        arrays.append(array)
+    return (axis, *arrays)
+
+
+def _window(t, start, stop):
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not start < stop:
+        raise MeasureError(f"window start {start:g} is not before stop {stop:g}")
+
+    # Window edges computed from sums of times may miss the record's ends by
+    # rounding, so a slack of a billionth of the record is allowed.
+    slack = 1e-9 * (t[-1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} lies outside the record {t[0]:g} to {t[-1]:g}")
+    return max(start, t[0]), min(stop, t[-1])
+
+
+# INTEGRATION
+
+def _cumulative(t, s):
+    areas = 0.5 * (s[1:] + s[:-1]) * np.diff(t)
+    return np.concatenate(([0.0], np.cumsum(areas)))
+
+
+def _integral_to(t, s, cumulative, x):
+    """Exact integral of the piecewise-linear signal from t[0] to each x."""
+    x = np.atleast_1d(np.asarray(x, dtype=float))
+    index = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
+    value = np.interp(x, t, s)
+    return cumulative[index] + 0.5 * (s[index] + value) * (x - t[index])
+
+
+def window_mean(t, s, start, stop):
+    t, s = _series("t", t, s=s)
+    start, stop = _window(t, start, stop)
+    cumulative = _cumulative(t, s)
+    integral = _integral_to(t, s, cumulative, [start, stop])
+    return float((integral[1] - integral[0]) / (stop - start))
+
+
+def _period_means(t, s, grid, period):
+    cumulative = _cumulative(t, s)
+    return (_integral_to(t, s, cumulative, grid)
+            - _integral_to(t, s, cumulative, grid - period)) / period
+
+
+def period_average(t, s, period=50e-6, step=GRID_STEP):
+    t, s = _series("t", t, s=s)
+    period = _positive("period", period)
+    step = _positive("step", step)
+    span = t[-1] - t[0]
+    if span < period:
+        raise MeasureError(f"record of {span:g} s is shorter than one period of {period:g} s")
+    count = int(math.floor((span - period) / step + 1e-9)) + 1
+    grid = t[0] + period + step * np.arange(count)
+    grid[-1] = min(grid[-1], t[-1])
+    return grid, _period_means(t, s, grid, period)
+
+
+# WAKE-UP AND SETTLING
+
+def _last_entry(times, errors):
+    """Earliest time from which every error is at or below zero, by linear crossing."""
+    failing = np.nonzero(errors > 0.0)[0]
+    if failing.size == 0:
+        return times[0]
+    last = failing[-1]
+    if last == times.size - 1:
+        return None
+    before, after = errors[last], errors[last + 1]
+    fraction = before / (before - after)
+    return times[last] + fraction * (times[last + 1] - times[last])
+
+
+def wake_time(t, s, t_enable, period=50e-6, tol=0.005, window=(300e-6, 400e-6)):
+    t, s = _series("t", t, s=s)
+    t_enable = _number("t_enable", t_enable)
+    period = _positive("period", period)
+    tol = _positive("tol", tol)
+    try:
+        first, last = window
+    except (TypeError, ValueError):
+        raise MeasureError(f"window must be a pair of times, got {window!r}") from None
+    first = _number("window start", first)
+    last = _number("window stop", last)
+
+    end = t_enable + last
+    final = window_mean(t, s, t_enable + first, end)
+    if final == 0.0:
+        raise MeasureError("final value is zero, so a relative tolerance has no meaning")
+
+    # The grid of period averages runs from enable (or the first whole period)
+    # to the end of the final window, which is always its last point.
+    step = GRID_STEP
+    begin = max(t_enable, t[0] + period)
+    if begin >= end:
+        raise MeasureError("no whole period of record lies between enable and the end of the window")
+    grid = np.arange(begin, end, step)
+    grid = np.append(grid[grid < end - 1e-3 * step], end)
+    errors = np.abs(_period_means(t, s, grid, period) - final) - tol * abs(final)
+
+    settled = _last_entry(grid, errors)
+    if settled is None:
+        raise MeasureError(
+            f"period average never settles within {100 * tol:g}% of the final value {final:g}")
+    return float(settled - t_enable)
+
+
+def settle_time(t, x, t_ref, tol=0.05, final=None):
+    t, x = _series("t", t, x=x)
+    t_ref = _number("t_ref", t_ref)
+    tol = _positive("tol", tol)
+    if not t[0] <= t_ref < t[-1]:
+        raise MeasureError(f"t_ref {t_ref:g} lies outside the record {t[0]:g} to {t[-1]:g}")
+    if final is None:
+        final = window_mean(t, x, t[-1] - 0.02 * (t[-1] - t[0]), t[-1])
+    final = _number("final", final)
+    if final == 0.0:
+        raise MeasureError("final value is zero, so a relative tolerance has no meaning")
+
+    after = t > t_ref
+    times = np.concatenate(([t_ref], t[after]))
+    values = np.concatenate(([np.interp(t_ref, t, x)], x[after]))
+    errors = np.abs(values - final) - tol * abs(final)
+    settled = _last_entry(times, errors)
+    if settled is None:
+        raise MeasureError(f"signal never settles within {100 * tol:g}% of the final value {final:g}")
+    return float(settled - t_ref)
+
+
+# STATIC FIGURES
+
+def gain(final, vin):
+    final = _number("final", final)
+    vin = _number("vin", vin)
+    if vin == 0.0:
+        raise MeasureError("input voltage is zero")
+    return final / vin
+
+
+def input_offset(t, s, start, stop, gain=100):
+    gain = _positive("gain", gain)
+    return abs(window_mean(t, s, start, stop)) / gain
+
+
+def ripple(t, s, start, stop, period=50e-6):
+    t, s = _series("t", t, s=s)
+    start, stop = _window(t, start, stop)
+    period = _positive("period", period)
+    count = int(math.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} holds no whole period of {period:g} s")
+
+    largest = 0.0
+    for k in range(count):
+        left = start + k * period
+        right = min(left + period, t[-1])
+        inside = s[(t > left) & (t < right)]
+        edges = np.interp([left, right], t, s)
+        values = np.concatenate((inside, edges))
+        largest = max(largest, float(values.max() - values.min()))
+    return largest
+
+
+def mean_power(t, v, i, start, stop):
+    t, v, i = _series("t", t, v=v, i=i)
+    return window_mean(t, v * i, start, stop)
+
+
+def mean_current(t, i, start, stop):
+    return window_mean(t, i, start, stop)
+
+
+def worst(values, sense):
+    if sense not in ("max", "min"):
+        raise MeasureError(f"sense must be 'max' or 'min', got {sense!r}")
+    if values is None:
+        raise MeasureError("values are missing")
+    try:
+        array = np.asarray(list(values), dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"values are not numeric: {error}") from None
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError("values must be a non-empty list of numbers")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError("values contain NaN or inf")
+    return float(array.max() if sense == "max" else array.min())
+
+
+# FREQUENCY DOMAIN
+
+def phase_margin(freq, loop):
+    freq = _array("freq", freq)
+    loop = _complex_array("loop", loop)
+    if loop.size != freq.size:
+        raise MeasureError(f"loop has {loop.size} points but freq has {freq.size}")
+    if freq[0] <= 0.0 or not np.all(np.diff(freq) > 0.0):
+        raise MeasureError("freq must be positive and strictly increasing")
+    magnitude = np.abs(loop)
+    if np.real(loop[0]) <= 0.0:
+        raise MeasureError("loop gain at the lowest frequency is not positive, so the loop is not negative feedback")
+    if np.any(magnitude == 0.0):
+        raise MeasureError("loop gain is exactly zero at some frequency")
+
+    falls = np.nonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))[0]
+    if falls.size == 0:
+        raise MeasureError("loop gain never falls through unity in the swept range")
+    k = falls[0]
+
+    log_f = np.log(freq)
+    log_m = np.log(magnitude)
+    fraction = log_m[k] / (log_m[k] - log_m[k + 1])
+    ugf = math.exp(log_f[k] + fraction * (log_f[k + 1] - log_f[k]))
+
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase_at_ugf = phase[k] + fraction * (phase[k + 1] - phase[k])
+    return float(180.0 + phase_at_ugf), float(ugf)
+
+
+def noise_at(freq, density, f0):
+    freq, density = _series("freq", freq, density=density)
+    f0 = _positive("f0", f0)
+    if freq[0] <= 0.0 or np.any(density <= 0.0):
+        raise MeasureError("freq and density must be positive for log-log interpolation")
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasureError(f"f0 {f0:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.exp(np.interp(math.log(f0), np.log(freq), np.log(density))))

@@ -1,0 +1,38 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+
+def wakeup(run_folder, picture):
+    found = sorted(Path(run_folder).rglob("wakeup.npz"))
+    if not found:
+        raise SystemExit(f"no wakeup.npz under {run_folder}")
+    data = np.load(found[0])
+    t_enable = float(data["t_enable"])
+    final = float(data["final"])
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axis.plot((data["t"] - t_enable) * 1e6, data["s"], color="0.7", linewidth=0.6, label="OUT - VREF")
+    axis.plot((data["tg"] - t_enable) * 1e6, data["average"], color="C0", label="period average")
+    for bound in (0.995, 1.005):
+        axis.axhline(final * bound, color="C3", linewidth=0.6, linestyle="--")
+    axis.axvline(200, color="k", linewidth=0.6, linestyle=":")
+    axis.set_xlim(-50, 400)
+    axis.set_xlabel("time after EN (us)")
+    axis.set_ylabel("V")
+    axis.set_title(f"Wake-up, 5 mV input ({found[0].parent.name})")
+    axis.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(picture)
+    print(f"wrote {picture} from {found[0]}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4 or sys.argv[1] != "wakeup":
+        raise SystemExit("usage: python3 -m sucra.plot wakeup RUN_FOLDER PICTURE")
+    wakeup(sys.argv[2], sys.argv[3])

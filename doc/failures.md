@@ -1,0 +1,36 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. Figures are from scratch runs of the block's schematic at the corner named.
+
+## Divider
+
+- **Power-down switch leak.** An nfet_01v8_lvt switch at L = 0.15 um leaked 45 to 56 nA from VREF at ff_hot in power-down, half of the macro's 100 nA budget. We lengthened it to 0.25 um and widened it to 100 um, which gives 7 nA and still 112 Ohm on at ss_cold.
+- **Standard PMOS in the transmission gate.** With pfet_01v8 the gate reached 7 kOhm near mid-rail at ss_cold and 1.62 V. The lvt PMOS fixed it, and its 0.35 um minimum length is why it is 200 um wide.
+- **Parameter named ln.** A subcircuit parameter called `ln` collides with ngspice's `ln()` and breaks the kit's models with "Undefined parameter [l]". It was renamed.
+
+## Amplifier
+
+- **res_high_po taken at the xhigh sheet value.** We first sized with 2 kOhm per square, which is res_xhigh_po. res_high_po is about 1.02 kOhm per um at 0.35 um, so R2 at X2 was six times too small, X2 could not swing and OUT stuck at 0.54 V. The sizing script now takes each corner's measured resistance and MIM capacitance.
+- **Standard PMOS without headroom.** A long pfet_01v8 needed 1.43 V of gate drive for 4 uA, which leaves nothing at 1.62 V. The PMOS sources, cascodes, A2 load and A3 driver are lvt.
+- **Length limit.** The kit stops at L = 20 um (25 um for the lvt NMOS), so 3000 um2 at Vov 0.4 V is not one device. The PMOS sources and NMOS mirror are series stacks of units.
+- **Right-half-plane zero of the input pairs.** The drain charge of the 2400 um2 weak-inversion pairs, about -0.28 of their gate capacitance, puts a zero at 1.5 to 2.7 MHz, and the first cut had 26 to 30 degrees of margin. Shortening L from 10 to 2.5 um only raised gm, because the zero follows area. The Type II lead now covers it, with Cm1 about 3.2 Cm2 and its zero below GBW.
+- **Sizing model too optimistic.** With gate capacitances and one drain term the model was 12 degrees optimistic at 1 MHz. It now carries the full charge matrix of every device.
+- **Solver converging on a fast, unstable loop.** The first target set converged to a follower crossing at 4.3 MHz with -30 degrees of margin. The follower crossover is now a target of its own, equal to the low-frequency GBW.
+- **Systematic offset from A2's input level.** X1 sat at the IBN2 diode level (0.70 V) while the mirror gate was at 0.85 V, giving -26 to -37 uV of unchopped offset and a gain of 99.2 at tt. A2 now takes its reference from REF2, a replica at the mirror's current density, and X1 is held on the mirror line, which leaves under 3 uV.
+- **A3 driver leakage.** The lvt driver leaked 1.38 uA at ff_hot in power-down with X2 at VDD. A series pfet_01v8 on ENB stops it. A 20/0.35 switch degenerated the driver and cost 5 degrees at ss_cold, so it is 80/0.25, which costs about 1 degree.
+
+## Bias
+
+- **Off PMOS leakage at L = 0.15 um.** pfet_01v8 at minimum length leaks about 107 nA per um when off at ff_hot, so two inverters made 364 nA of power-down current, and the off trim switches leaked about 60 nA into the master node and moved IB by 5%. Every logic and switch PMOS is now at L = 0.25 um or longer.
+- **Length beyond the model bins.** L = 40 um gave "could not find a valid modelname", since the longest bin is about 20 um. Two 20 um devices in series replace it.
+- **Boost switched at its drains.** Series switches at the boost drains dumped channel charge onto the master gate line when READY rose, a dip of 10 to 20% in IBTEST. The boost devices are now switched at their gates.
+- **Race between the boost gate switches.** The pull-off switch closed while the pass switch was still on, shorting the master line for about 100 ns (a 6 to 17% dip). The pass switches now open on a sharpened early signal, and the pull-off closes two inverter stages after READY.
+- **Short boost devices.** At L = 1 um the boost ratio moved a lot with process and reached about 230 uA at ff_hot. The boost devices are L = 2 um with a smaller W/L.
+- **READY in a slow supply ramp.** READY comes from a ramp capacitor charged by a fraction of IB, so in a 1 ms supply ramp it integrates the small current that flows during the ramp and rises up to 190 us before VDD is final (at ss_cold). IBTEST still settles before VDD is final, so the start-up row holds, but the holds on X1 and X2 are released early. This is still open.
+
+## Clock
+
+- **Demodulator overlap as long as the user's gap.** With CKO1 = not CK2 and CKO2 = not CK1, CHO and CHM both conducted for the whole non-overlap gap. The folding nodes were shorted together, and the cascode mismatch reached X1 undivided with the same sign in every gap. On one mismatch sample at tt the offset was +114 uV with a 100 ns gap, +123 uV at 150 ns and +290 uV at 1 us, about 195 uV per us of gap. The demodulator phase now comes from a latch and changes at the rising edges of CK1 and CK2, with a make-before-break overlap of 7 to 17 ns from starved inverters, so the gap no longer matters.
+- **Switching the demodulator at the start of the gap.** We first moved the CHO and CHM transition to the falling clock edges. The offset then still grew by 20 to 23% from a 150 ns to a 1 us gap over ten samples (worst 145.8 uV), because the demodulator flipped while CHA and CHB were still open. Switching at the rising edges removed the dependence to within 1 uV.
+- **Overlap too long.** An L = 4 um starved device into 32 fF gave 23 ns of overlap at tt. L = 1.7 um into a 3 x 3 um MIM gives 7 to 17 ns over corners.
+- **Mismatch samples move when devices are added.** The kit draws mismatch per device in netlist order, and sucra_clk comes before sucra_core, so a clock with more devices gives the core a different draw. Comparisons across clock versions used a control with the same device list and the old wiring.

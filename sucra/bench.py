@@ -38,7 +38,6 @@ class Bench:
                  f".include {_environment('SIGNOFF_HEADER')}",
                  f".include {_environment('SIGNOFF_NETLIST')}"]
         lines += _inline(self.text.splitlines()[1:])
-        lines.append(".end")
         path = self.folder / f"{self.name}.run.sp"
         path.write_text("\n".join(line for line in lines if line.strip().lower() != ".end") + "\n.end\n")
         return path
@@ -235,9 +234,10 @@ def measure_param(bench, name):
 def _number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise SimulationError(f"cannot read the number '{text}'")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    try:
+        return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    except (AttributeError, ValueError):
+        raise SimulationError(f"cannot read the number '{text}'") from None
 
 
 RECIPES = {"offset": ("offset", offset), "offset_long_gap": ("offset", offset_long_gap),

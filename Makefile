@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := trim startup follower noise offset wakeup
 SIM_CORNERS := ss_cold tt ff_hot
 
-.PHONY: all netlist sim trim corners mc test layout lvs pex model datasheet
+.PHONY: all netlist sim trim corners mc test layout lvs pex model datasheet sizing sizing-check
 
 all: netlist
 
@@ -42,6 +42,16 @@ corners: netlist
 mc: netlist
 	@mkdir -p build/runs
 	signoff sim signoff/sucra.toml offset --corner tt | tee build/runs/mc.log
+
+# SIZING
+# The operating points come from the follower bench at every locked corner, through build/sizing.
+sizing: netlist
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m sucra.characterize --output sucra/operating_points.py
+	$(PYTHON) -m sucra.sizing
+
+sizing-check: netlist
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m sucra.characterize --output build/sizing/operating_points.py
+	diff -u sucra/operating_points.py build/sizing/operating_points.py
 
 # SIGN-OFF
 test: netlist

@@ -4,7 +4,7 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param gap=150n period=50u tester=0 trim0=0 trim1=0 trim2=0 trim3=1
+.param gap=150n period=50u tester=0 trim0=0 trim1=0 trim2=0 trim3=1 vref_ramp=0
 .param arm_offset={vin * 1k / vdd}
 .param ck1_level={hold_phase == 1 ? vdd : 0}
 .param ck2_level={hold_phase == 2 ? vdd : 0}
@@ -17,7 +17,8 @@ Rbridge4 INN 0 {1k - arm_offset}
 Vsignal inp_bridge INP dc 0 ac 1
 
 * VREF FROM VDD/2 THROUGH 100 OHM
-Vref_src vref_src 0 {vdd / 2}
+* A deck that ramps its supplies sets vref_ramp to the same ramp time, so VREF ramps with them.
+Vref_src vref_src 0 pwl(0 {vref_ramp > 0 ? 0 : vdd / 2} {max(vref_ramp, 10n)} {vdd / 2})
 Rref vref_src VREF 100
 
 * CHOP CLOCK AND EN THROUGH KIT BUFFERS

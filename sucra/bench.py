@@ -16,6 +16,9 @@ PERIOD = 50e-6
 # Longest non-overlap of CK1 and CK2 that the pin table allows.
 LONG_GAP = "1u"
 
+# Slow supply ramp, a whole number of chop periods.
+SUPPLY_RAMP = 1e-3
+
 
 class Bench:
     def __init__(self, name, deck):
@@ -224,6 +227,31 @@ def startup(bench):
     bench.figures["t_start_us"] = measure.worst(times, "max")
 
 
+def wakeup_ramp(bench):
+    bench.trim()
+    bench.set(ramp=f"{SUPPLY_RAMP:g}")
+    bench.run()
+    t = bench.time()
+    s = bench.voltage("out") - bench.voltage("vref")
+    supply = bench.voltage("vdd_pin")
+
+    # Wake-up counts from the end of the ramp, where the supply becomes final.
+    t_final = SUPPLY_RAMP
+    if (abs(np.interp(t_final, t, supply) - bench.vdd) > 1e-3 * bench.vdd
+            or np.interp(0.5 * t_final, t, supply) > 0.6 * bench.vdd):
+        raise SimulationError(f"the supply does not ramp to {bench.vdd:g} V at {t_final:g} s")
+    bench.figures["t_wake_ramp_us"] = measure.wake_time(t, s, t_final, period=PERIOD) * 1e6
+
+    # A stuck output settles at once, so the gain goes with the wake-up time.
+    final = measure.window_mean(t, s, t_final + 300e-6, t_final + 400e-6)
+    bench.figures["gain"] = measure.gain(final, float(measure_param(bench, "vin")))
+
+    tg, average = measure.period_average(t, s, period=PERIOD)
+    np.savez(bench.folder / "wakeup_ramp.npz", t=t, s=s, supply=supply, tg=tg, average=average,
+             ready=bench.voltage("xsucra.xamp.ready"), x1=bench.voltage("xsucra.xamp.x1"),
+             t_final=t_final)
+
+
 def measure_param(bench, name):
     value = bench.defaults.get(name)
     if value is None:
@@ -242,7 +270,8 @@ def _number(text):
 
 RECIPES = {"offset": ("offset", offset), "offset_long_gap": ("offset", offset_long_gap),
            "wakeup": ("wakeup", wakeup), "follower": ("follower", follower),
-           "noise": ("noise", noise), "trim": ("trim", trim_bench), "startup": ("startup", startup)}
+           "noise": ("noise", noise), "trim": ("trim", trim_bench), "startup": ("startup", startup),
+           "wakeup_ramp": ("wakeup_ramp", wakeup_ramp)}
 
 
 def main(argv):

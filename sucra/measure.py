@@ -276,19 +276,22 @@ def phase_margin(freq, loop):
     if np.any(magnitude == 0.0):
         raise MeasureError("loop gain is exactly zero at some frequency")
 
-    falls = np.nonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))[0]
-    if falls.size == 0:
-        raise MeasureError("loop gain never falls through unity in the swept range")
-    k = falls[0]
+    # Every crossing counts, because a loop that dips under unity and rises again can be worst at a later one.
+    above = magnitude >= 1.0
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if crossings.size == 0:
+        raise MeasureError("loop gain never crosses unity in the swept range")
 
     log_f = np.log(freq)
     log_m = np.log(magnitude)
-    fraction = log_m[k] / (log_m[k] - log_m[k + 1])
-    ugf = math.exp(log_f[k] + fraction * (log_f[k + 1] - log_f[k]))
-
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    phase_at_ugf = phase[k] + fraction * (phase[k + 1] - phase[k])
-    return float(180.0 + phase_at_ugf), float(ugf)
+    margins = []
+    for k in crossings:
+        fraction = log_m[k] / (log_m[k] - log_m[k + 1])
+        frequency = math.exp(log_f[k] + fraction * (log_f[k + 1] - log_f[k]))
+        margins.append((180.0 + phase[k] + fraction * (phase[k + 1] - phase[k]), frequency))
+    margin, frequency = min(margins)
+    return float(margin), float(frequency)
 
 
 def noise_at(freq, density, f0):

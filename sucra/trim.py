@@ -41,7 +41,13 @@ def trim_code(i_mid, i_target=1.0e-6):
 
     # Ties round up, so the code never depends on the float's even-odd rule.
     exact = (MID_GAIN * i_target / i_mid - FIXED_SHARE) / STEP_SHARE
-    return min(max(int(math.floor(exact + 0.5)), 0), LAST_CODE)
+    code = math.floor(exact + 0.5) if math.isfinite(exact) else exact
+
+    # A part that needs a code outside the DAC cannot be trimmed, so the tester rejects it.
+    if not 0 <= code <= LAST_CODE:
+        raise TrimError(f"part rejected: mid-code current {i_mid:.4g} A needs code {code} ({exact:.2f}),"
+                        f" outside 0 to {LAST_CODE}")
+    return code
 
 
 def code_bits(code):

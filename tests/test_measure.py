@@ -312,6 +312,55 @@ def test_phase_margin_unwraps_past_minus_180():
     assert ugf == pytest.approx(1e6, rel=2e-3)
 
 
+def resonant_loop(freq):
+    # Falls through unity near 1.1 MHz, then a pole pair peaking at 5 MHz lifts it back above unity.
+    s = 1j * np.asarray(freq)
+    peak = 5e6
+    return 1e4 / (1.0 + s / 100.0) * (s * s + s * peak / 0.5 + peak ** 2) / (s * s + s * peak / 5.0 + peak ** 2)
+
+
+def notched_loop(freq):
+    # A notch at 1 MHz pulls the loop under unity early, and it crosses again near 1.4 and 8.5 MHz.
+    s = 1j * np.asarray(freq)
+    notch = 1e6
+    return (1e5 / (1.0 + s / 100.0) * (s * s + s * notch / 5.0 + notch ** 2)
+            / (s * s + s * notch / 0.2 + notch ** 2) / (1.0 + s / 1e8) ** 2)
+
+
+def exact_crossings(transfer):
+    # Bisection on the analytic loop, apart from the sampled interpolation under test.
+    grid = np.logspace(1, 9, 8001)
+    above = np.abs(transfer(grid)) >= 1.0
+    found = []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        low, high = grid[k], grid[k + 1]
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if (abs(transfer(middle)) >= 1.0) == above[k]:
+                low = middle
+            else:
+                high = middle
+        found.append((180.0 + math.degrees(np.angle(transfer(low))), low))
+    return found
+
+
+@pytest.mark.parametrize("transfer, worst_index, margin, crossing", [
+    (resonant_loop, 2, 43.01, 5.770e6),   # 112.2, 143.9 and 43.0 deg
+    (notched_loop, 0, 31.85, 0.8333e6),   # 31.8, 154.2 and 109.6 deg
+])
+def test_phase_margin_takes_the_worst_of_three_crossings(transfer, worst_index, margin, crossing):
+    crossings = exact_crossings(transfer)
+    margins = [value for value, _ in crossings]
+    assert len(crossings) == 3
+    assert margins.index(min(margins)) == worst_index
+    assert crossings[worst_index] == pytest.approx((margin, crossing), rel=1e-3)
+
+    freq = np.logspace(1, 9, 801)
+    pm, ugf = measure.phase_margin(freq, transfer(freq))
+    assert pm == pytest.approx(margin, abs=0.1)
+    assert ugf == pytest.approx(crossing, rel=2e-3)
+
+
 @pytest.mark.parametrize("scale", [1e-3, 1e9])
 def test_phase_margin_needs_a_crossing(scale):
     freq = np.logspace(0, 9, 91)

@@ -1,7 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
+from sucra import bench
 from sucra.trim import TrimError, TrimResult, code_bits, play_tester, trim_code
 
 
@@ -28,11 +30,30 @@ def test_trim_code_scales_with_target():
     assert trim_code(1.0e-6, i_target=1.2e-6) == 13  # 13.1
 
 
-def test_trim_code_clamps_at_both_ends():
-    assert trim_code(2.0e-6) == 0
-    assert trim_code(1.5e-6) == 0  # -0.5 before the clamp
-    assert trim_code(0.5e-6) == 15
-    assert trim_code(0.7e-6) == 15  # 18.9 before the clamp
+def mid_current(exact):
+    # Mid-code current for which the formula gives this unrounded code
+    return 1.02e-6 / (0.70 + 0.04 * exact)
+
+
+@pytest.mark.parametrize("exact, code", [(-0.49, 0), (0.2, 0), (14.8, 15), (15.49, 15)])
+def test_trim_code_accepts_codes_just_inside(exact, code):
+    assert trim_code(mid_current(exact)) == code
+
+
+@pytest.mark.parametrize("exact, code", [(-0.51, -1), (-4.75, -5), (15.51, 16), (18.9, 19)])
+def test_trim_code_rejects_codes_just_outside(exact, code):
+    with pytest.raises(TrimError, match=f"part rejected: .* needs code {code} "):
+        trim_code(mid_current(exact))
+
+
+def test_trim_code_rejects_part_with_bias_off():
+    with pytest.raises(TrimError, match=r"mid-code current 9\.3e-13 A needs code 27419337 .*outside 0 to 15"):
+        trim_code(0.93e-12)
+
+
+def test_trim_code_rejects_vanishing_current():
+    with pytest.raises(TrimError, match="needs code inf"):
+        trim_code(1e-320)
 
 
 @pytest.mark.parametrize("current", [0.0, -1e-6, math.nan, math.inf, None, "1u", True])
@@ -96,10 +117,41 @@ def test_tester_known_case():
     assert result.error_pct == pytest.approx(1.26, abs=1e-9)
 
 
-def test_tester_reports_clamped_miss():
-    result = play_tester(linear_dac(0.5e-6))
-    assert result.code == 15
-    assert result.error_pct == pytest.approx(35.0, abs=1e-9)
+@pytest.mark.parametrize("core, code", [(0.5e-6, 33), (1.6e-6, -2)])
+def test_tester_rejects_part_out_of_range(core, code):
+    calls = []
+
+    def read_current(trim):
+        calls.append(trim)
+        return linear_dac(core)(trim)
+
+    with pytest.raises(TrimError, match=f"needs code {code} "):
+        play_tester(read_current)
+    assert calls == [8]
+
+
+def test_trim_bench_exits_non_zero_on_reject(monkeypatch, capsys):
+    class Session:
+        def command(self, text):
+            pass
+
+        def vector(self, name):
+            assert name == "i(vtester)"
+            return np.array([-0.93e-12])
+
+    class BiasOff(bench.Bench):
+        def __init__(self, name, deck):
+            self.name = name
+            self.defaults = {}
+            self.vdd = 1.8
+            self.figures = {}
+            self.session = Session()
+
+    monkeypatch.setattr(bench, "Bench", BiasOff)
+    assert bench.main(["bench", "trim"]) == 1
+    output = capsys.readouterr()
+    assert "trim: part rejected: mid-code current 9.3e-13 A" in output.err
+    assert "error_pct" not in output.out
 
 
 @pytest.mark.parametrize("reading", [math.nan, -1e-6, 0.0, None, "open"])

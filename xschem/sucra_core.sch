@@ -190,7 +190,7 @@ C {lab_pin.sym} 0 -980 0 0 {name=l77 lab=FOLD1}
 C {lab_pin.sym} 0 -920 0 0 {name=l78 lab=TAILB}
 C {lab_pin.sym} -40 -950 0 1 {name=l79 lab=GATEBN}
 C {lab_pin.sym} 0 -950 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -780 0 0 {name=MTA L=4 W=2.8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -500 -780 0 0 {name=MTA L=20 W=14 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -198,7 +198,7 @@ C {lab_pin.sym} -480 -810 0 0 {name=l81 lab=TAILA}
 C {lab_pin.sym} -480 -750 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} -520 -780 0 1 {name=l83 lab=IBN1}
 C {lab_pin.sym} -480 -780 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -340 -780 0 0 {name=MTB L=4 W=2.8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -340 -780 0 0 {name=MTB L=20 W=14 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -206,11 +206,11 @@ C {lab_pin.sym} -320 -810 0 0 {name=l85 lab=TAILB}
 C {lab_pin.sym} -320 -750 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} -360 -780 0 1 {name=l87 lab=IBN1}
 C {lab_pin.sym} -320 -780 0 0 {name=l88 lab=VSS}
-T {tails 2 uA, Vov 0.15 V} -500 -700 0 0 0.2 0.2 {}
+T {tails 2 uA, Vov 0.15 V, 280 um2 each for a 0.25% ratio sigma, since the gain is their ratio} -500 -700 0 0 0.2 0.2 {}
 T {drain charge of the pairs makes a right half-plane zero near 2.7 MHz, the Type II lead covers it} -500 -675 0 0 0.2 0.2 {}
 T {PMOS SOURCES} 200 -1100 0 0 0.3 0.3 {}
-T {lvt, 3000 um2 each (3 x 50/20 in series), Vov 0.4 V, 4 uA. pfet_01v8 would need Vsg 1.4 V at this length} 200 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -980 0 0 {name=MP1A L=20 W=50 nf=1 mult=1
+T {lvt, 3000 um2 each (3 x 80/12.5 in series), Vov 0.28 V, 4 uA, so the cascodes keep 0.1 V at 1.62 V and 105 C} 200 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -980 0 0 {name=MP1A L=12.5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 220 -950 0 0 {name=l89 lab=PSTACK1A}
 C {lab_pin.sym} 220 -1010 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 180 -980 0 1 {name=l91 lab=IBP1}
 C {lab_pin.sym} 220 -980 0 0 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -880 0 0 {name=MP1B L=20 W=50 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -880 0 0 {name=MP1B L=12.5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 220 -850 0 0 {name=l93 lab=PSTACK1B}
 C {lab_pin.sym} 220 -910 0 0 {name=l94 lab=PSTACK1A}
 C {lab_pin.sym} 180 -880 0 1 {name=l95 lab=IBP1}
 C {lab_pin.sym} 220 -880 0 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -780 0 0 {name=MP1C L=20 W=50 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -780 0 0 {name=MP1C L=12.5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 220 -750 0 0 {name=l97 lab=FOLD1}
 C {lab_pin.sym} 220 -810 0 0 {name=l98 lab=PSTACK1B}
 C {lab_pin.sym} 180 -780 0 1 {name=l99 lab=IBP1}
 C {lab_pin.sym} 220 -780 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -980 0 0 {name=MP2A L=20 W=50 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -980 0 0 {name=MP2A L=12.5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 420 -950 0 0 {name=l101 lab=PSTACK2A}
 C {lab_pin.sym} 420 -1010 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 380 -980 0 1 {name=l103 lab=IBP1}
 C {lab_pin.sym} 420 -980 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -880 0 0 {name=MP2B L=20 W=50 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -880 0 0 {name=MP2B L=12.5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 420 -850 0 0 {name=l105 lab=PSTACK2B}
 C {lab_pin.sym} 420 -910 0 0 {name=l106 lab=PSTACK2A}
 C {lab_pin.sym} 380 -880 0 1 {name=l107 lab=IBP1}
 C {lab_pin.sym} 420 -880 0 0 {name=l108 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -780 0 0 {name=MP2C L=20 W=50 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -780 0 0 {name=MP2C L=12.5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -294,7 +294,7 @@ C {lab_pin.sym} 1160 -950 0 1 {name=l127 lab=CKO2B}
 C {lab_pin.sym} 1200 -950 0 0 {name=l128 lab=VDD}
 T {CASCODES} 700 -800 0 0 0.3 0.3 {}
 T {1.8 uA each, folding node poles at 15 GBW or more} 700 -770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -680 0 0 {name=MC1 L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -680 0 0 {name=MC1 L=4 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 720 -650 0 0 {name=l129 lab=X1}
 C {lab_pin.sym} 720 -710 0 0 {name=l130 lab=CASC1}
 C {lab_pin.sym} 680 -680 0 1 {name=l131 lab=VCP}
 C {lab_pin.sym} 720 -680 0 0 {name=l132 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -680 0 0 {name=MC2 L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -680 0 0 {name=MC2 L=4 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -428,7 +428,7 @@ C {lab_pin.sym} 380 -260 0 1 {name=l191 lab=MIRROR}
 C {lab_pin.sym} 420 -260 0 0 {name=l192 lab=VSS}
 T {BIAS} -1200 -300 0 0 0.3 0.3 {}
 T {diodes on IBN1 and IBP1, cascode gates from 1 uA branches} -1200 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 -150 0 0 {name=MBN L=4 W=1.4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -150 0 0 {name=MBN L=20 W=7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -436,7 +436,7 @@ C {lab_pin.sym} -1180 -180 0 0 {name=l193 lab=IBN1}
 C {lab_pin.sym} -1180 -120 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} -1220 -150 0 1 {name=l195 lab=IBN1}
 C {lab_pin.sym} -1180 -150 0 0 {name=l196 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -250 0 0 {name=MBPA L=20 W=12.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -250 0 0 {name=MBPA L=12.5 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -444,7 +444,7 @@ C {lab_pin.sym} -980 -220 0 0 {name=l197 lab=PBIASA}
 C {lab_pin.sym} -980 -280 0 0 {name=l198 lab=VDD}
 C {lab_pin.sym} -1020 -250 0 1 {name=l199 lab=IBP1}
 C {lab_pin.sym} -980 -250 0 0 {name=l200 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -150 0 0 {name=MBPB L=20 W=12.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -150 0 0 {name=MBPB L=12.5 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -452,7 +452,7 @@ C {lab_pin.sym} -980 -120 0 0 {name=l201 lab=PBIASB}
 C {lab_pin.sym} -980 -180 0 0 {name=l202 lab=PBIASA}
 C {lab_pin.sym} -1020 -150 0 1 {name=l203 lab=IBP1}
 C {lab_pin.sym} -980 -150 0 0 {name=l204 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -50 0 0 {name=MBPC L=20 W=12.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -50 0 0 {name=MBPC L=12.5 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -461,7 +461,7 @@ C {lab_pin.sym} -980 -80 0 0 {name=l206 lab=PBIASB}
 C {lab_pin.sym} -1020 -50 0 1 {name=l207 lab=IBP1}
 C {lab_pin.sym} -980 -50 0 0 {name=l208 lab=VDD}
 T {quarter of a source, same density} -1000 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -250 0 0 {name=MPC L=20 W=2.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -250 0 0 {name=MPC L=20 W=2.9 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -469,7 +469,7 @@ C {lab_pin.sym} -780 -220 0 0 {name=l209 lab=VCP}
 C {lab_pin.sym} -780 -280 0 0 {name=l210 lab=VDD}
 C {lab_pin.sym} -820 -250 0 1 {name=l211 lab=VCP}
 C {lab_pin.sym} -780 -250 0 0 {name=l212 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -100 0 0 {name=MSC L=4 W=1.4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -800 -100 0 0 {name=MSC L=20 W=7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -477,8 +477,8 @@ C {lab_pin.sym} -780 -130 0 0 {name=l213 lab=VCP}
 C {lab_pin.sym} -780 -70 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} -820 -100 0 1 {name=l215 lab=IBN1}
 C {lab_pin.sym} -780 -100 0 0 {name=l216 lab=VSS}
-T {Vov 0.55 V leaves 0.5 V across the sources} -800 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -250 0 0 {name=MPV L=20 W=4.2 nf=1 mult=1
+T {sets the folding nodes 0.42 V below VDD, 0.1 V beyond the sources' saturation at ff and ss} -800 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -250 0 0 {name=MPV L=20 W=10.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -545,35 +545,3 @@ C {lab_pin.sym} -380 250 0 0 {name=l245 lab=X1}
 C {lab_pin.sym} -380 310 0 0 {name=l246 lab=MIRROR}
 C {lab_pin.sym} -420 280 0 1 {name=l247 lab=READYB}
 C {lab_pin.sym} -380 280 0 0 {name=l248 lab=VSS}
-T {WIRE LOADS} 200 200 0 0 0.3 0.3 {}
-T {estimated wire load, 1 fF per 10 um of route} 200 230 0 0 0.2 0.2 {}
-C {capa.sym} 200 330 0 0 {name=Cwire1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 300 0 0 {name=l249 lab=IBP1}
-C {lab_pin.sym} 200 360 0 0 {name=l250 lab=VSS}
-C {capa.sym} 320 330 0 0 {name=Cwire2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 300 0 0 {name=l251 lab=MIRROR}
-C {lab_pin.sym} 320 360 0 0 {name=l252 lab=VSS}
-C {capa.sym} 440 330 0 0 {name=Cwire3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 440 300 0 0 {name=l253 lab=IBN1}
-C {lab_pin.sym} 440 360 0 0 {name=l254 lab=VSS}
-C {capa.sym} 560 330 0 0 {name=Cwire4 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 560 300 0 0 {name=l255 lab=X1}
-C {lab_pin.sym} 560 360 0 0 {name=l256 lab=VSS}
-C {capa.sym} 680 330 0 0 {name=Cwire5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 680 300 0 0 {name=l257 lab=FOLD1}
-C {lab_pin.sym} 680 360 0 0 {name=l258 lab=VSS}
-C {capa.sym} 800 330 0 0 {name=Cwire6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 300 0 0 {name=l259 lab=FOLD2}
-C {lab_pin.sym} 800 360 0 0 {name=l260 lab=VSS}
-C {capa.sym} 920 330 0 0 {name=Cwire7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 300 0 0 {name=l261 lab=GATEAP}
-C {lab_pin.sym} 920 360 0 0 {name=l262 lab=VSS}
-C {capa.sym} 1040 330 0 0 {name=Cwire8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 300 0 0 {name=l263 lab=GATEAN}
-C {lab_pin.sym} 1040 360 0 0 {name=l264 lab=VSS}
-C {capa.sym} 1160 330 0 0 {name=Cwire9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1160 300 0 0 {name=l265 lab=GATEBP}
-C {lab_pin.sym} 1160 360 0 0 {name=l266 lab=VSS}
-C {capa.sym} 1280 330 0 0 {name=Cwire10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1280 300 0 0 {name=l267 lab=GATEBN}
-C {lab_pin.sym} 1280 360 0 0 {name=l268 lab=VSS}

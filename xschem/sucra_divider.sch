@@ -49,8 +49,8 @@ C {lab_pin.sym} -180 360 0 0 {name=l16 lab=VSS}
 T {long L for low leak, 9 ns delay at ss_cold} -170 410 0 0 0.2 0.2 {}
 T {DIVIDER STRING} 0 -200 0 0 0.3 0.3 {}
 T {100 units of 2.0 kOhm, 2.85 x 16.3 um, 0.3% sigma each} 0 -170 0 0 0.2 0.2 {}
-T {99 units OUT to FB, 1 unit FB to VREF} 0 -145 0 0 0.2 0.2 {}
-T {1.98 kOhm at FB for 5.7 nV/rtHz} 0 -120 0 0 0.2 0.2 {}
+T {99 units OUT to FB, 16 units FB to VREF as four strings of four} 0 -145 0 0 0.2 0.2 {}
+T {1.98 kOhm at FB for 5.7 nV/rtHz, with a quarter of one unit's mismatch} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 60 -60 0 0 {name=R1 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 60 -90 0 0 {name=l17 lab=TOP}
 C {lab_pin.sym} 60 -30 0 0 {name=l18 lab=T1}
@@ -448,9 +448,69 @@ C {lab_pin.sym} 1140 710 0 0 {name=l311 lab=T98}
 C {lab_pin.sym} 1140 770 0 0 {name=l312 lab=FB}
 C {lab_pin.sym} 1120 740 0 0 {name=l313 lab=VSS}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1140 840 0 0 {name=R100 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 1140 810 0 0 {name=l314 lab=FB}
-C {lab_pin.sym} 1140 870 0 0 {name=l315 lab=VREF}
-C {lab_pin.sym} 1120 840 0 0 {name=l316 lab=VSS}
+C {lab_pin.sym} 1140 810 0 0 {name=l400 lab=FB}
+C {lab_pin.sym} 1140 870 0 0 {name=l401 lab=BOTTOM1A}
+C {lab_pin.sym} 1120 840 0 1 {name=l402 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1140 940 0 0 {name=R101 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 910 0 0 {name=l403 lab=BOTTOM1A}
+C {lab_pin.sym} 1140 970 0 0 {name=l404 lab=BOTTOM1B}
+C {lab_pin.sym} 1120 940 0 1 {name=l405 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1140 1040 0 0 {name=R102 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 1010 0 0 {name=l406 lab=BOTTOM1B}
+C {lab_pin.sym} 1140 1070 0 0 {name=l407 lab=BOTTOM1C}
+C {lab_pin.sym} 1120 1040 0 1 {name=l408 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1140 1140 0 0 {name=R103 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 1110 0 0 {name=l409 lab=BOTTOM1C}
+C {lab_pin.sym} 1140 1170 0 0 {name=l410 lab=VREF}
+C {lab_pin.sym} 1120 1140 0 1 {name=l411 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1300 840 0 0 {name=R104 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 810 0 0 {name=l412 lab=FB}
+C {lab_pin.sym} 1300 870 0 0 {name=l413 lab=BOTTOM2A}
+C {lab_pin.sym} 1280 840 0 1 {name=l414 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1300 940 0 0 {name=R105 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 910 0 0 {name=l415 lab=BOTTOM2A}
+C {lab_pin.sym} 1300 970 0 0 {name=l416 lab=BOTTOM2B}
+C {lab_pin.sym} 1280 940 0 1 {name=l417 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1300 1040 0 0 {name=R106 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 1010 0 0 {name=l418 lab=BOTTOM2B}
+C {lab_pin.sym} 1300 1070 0 0 {name=l419 lab=BOTTOM2C}
+C {lab_pin.sym} 1280 1040 0 1 {name=l420 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1300 1140 0 0 {name=R107 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 1110 0 0 {name=l421 lab=BOTTOM2C}
+C {lab_pin.sym} 1300 1170 0 0 {name=l422 lab=VREF}
+C {lab_pin.sym} 1280 1140 0 1 {name=l423 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1460 840 0 0 {name=R108 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 810 0 0 {name=l424 lab=FB}
+C {lab_pin.sym} 1460 870 0 0 {name=l425 lab=BOTTOM3A}
+C {lab_pin.sym} 1440 840 0 1 {name=l426 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1460 940 0 0 {name=R109 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 910 0 0 {name=l427 lab=BOTTOM3A}
+C {lab_pin.sym} 1460 970 0 0 {name=l428 lab=BOTTOM3B}
+C {lab_pin.sym} 1440 940 0 1 {name=l429 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1460 1040 0 0 {name=R110 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 1010 0 0 {name=l430 lab=BOTTOM3B}
+C {lab_pin.sym} 1460 1070 0 0 {name=l431 lab=BOTTOM3C}
+C {lab_pin.sym} 1440 1040 0 1 {name=l432 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1460 1140 0 0 {name=R111 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 1110 0 0 {name=l433 lab=BOTTOM3C}
+C {lab_pin.sym} 1460 1170 0 0 {name=l434 lab=VREF}
+C {lab_pin.sym} 1440 1140 0 1 {name=l435 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1620 840 0 0 {name=R112 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 810 0 0 {name=l436 lab=FB}
+C {lab_pin.sym} 1620 870 0 0 {name=l437 lab=BOTTOM4A}
+C {lab_pin.sym} 1600 840 0 1 {name=l438 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1620 940 0 0 {name=R113 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 910 0 0 {name=l439 lab=BOTTOM4A}
+C {lab_pin.sym} 1620 970 0 0 {name=l440 lab=BOTTOM4B}
+C {lab_pin.sym} 1600 940 0 1 {name=l441 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1620 1040 0 0 {name=R114 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 1010 0 0 {name=l442 lab=BOTTOM4B}
+C {lab_pin.sym} 1620 1070 0 0 {name=l443 lab=BOTTOM4C}
+C {lab_pin.sym} 1600 1040 0 1 {name=l444 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1620 1140 0 0 {name=R115 L=16.3 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 1110 0 0 {name=l445 lab=BOTTOM4C}
+C {lab_pin.sym} 1620 1170 0 0 {name=l446 lab=VREF}
+C {lab_pin.sym} 1600 1140 0 1 {name=l447 lab=VSS}
 T {WIRE LOADS} 1400 -200 0 0 0.3 0.3 {}
 T {estimated wire load} 1400 -170 0 0 0.2 0.2 {}
 C {capa.sym} 1420 -60 0 0 {name=CwireFB m=1 value=20f}

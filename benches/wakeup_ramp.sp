@@ -1,0 +1,20 @@
+sucra wake-up after a supply ramp with EN high
+
+.include spice/sucra_amp.spice
+.include spice/sucra.spice
+.include benches/fixture.spice
+
+.param vin=5m chop=1 hold_phase=1 ramp=0
+
+* SUPPLIES AND VREF RAMP TOGETHER
+* The trim runs at ramp = 0, and the recipe then sets a ramp of whole chop periods.
+.param vref_ramp={ramp}
+Vsupply vdd_pin 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 10n)} {vdd})
+Vbench vbench 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 10n)} {vdd})
+
+* EN TIED TO THE BENCH SUPPLY
+Ren en_src vbench 1k
+
+.save v(OUT) v(VREF) v(vdd_pin) v(xsucra.xamp.READY) v(xsucra.xamp.X1) i(Vtester)
+.tran 20n {ramp + 400u} 0 250n
+.end

@@ -92,7 +92,7 @@ C {lab_pin.sym} -20 -570 0 0 {name=l33 lab=X2}
 C {lab_pin.sym} -20 -630 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} -60 -600 0 1 {name=l35 lab=LOAD2}
 C {lab_pin.sym} -20 -600 0 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 120 -520 0 0 {name=R2 L=272.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 120 -520 0 0 {name=R2 L=272.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 120 -550 0 0 {name=l37 lab=X2}
 C {lab_pin.sym} 120 -490 0 0 {name=l38 lab=LOAD2}
 C {lab_pin.sym} 100 -520 0 1 {name=l39 lab=VSS}

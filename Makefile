@@ -1,15 +1,19 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+SHELL := /bin/bash
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
 LEAVES := sucra_core sucra_amp23 sucra_bias sucra_clk sucra_divider
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BENCHES := trim startup follower noise offset wakeup
+BENCHES := trim startup follower noise offset offset_long_gap wakeup wakeup_ramp
 SIM_CORNERS := ss_cold tt ff_hot
+CROSSINGS := sf,fs,ff_hot_low,ss_cold_high,ss_hot_low,ss_cold_passives_low,ff_hot_passives_high
+SAMPLES ?= 10
+JOBS ?= $(shell nproc)
 
-.PHONY: all netlist sim trim corners mc test layout lvs pex model datasheet sizing sizing-check
+.PHONY: all netlist sim trim corners mc crossings test layout lvs pex model datasheet sizing sizing-check layout-png
 
 all: netlist
 
@@ -41,7 +45,15 @@ corners: netlist
 
 mc: netlist
 	@mkdir -p build/runs
-	signoff sim signoff/sucra.toml offset --corner tt | tee build/runs/mc.log
+	set -o pipefail; signoff sim signoff/sucra.toml offset wakeup --corner tt --samples $(SAMPLES) -j $(JOBS) \
+	  --out build/runs/mc | tee build/runs/mc.log
+
+# CROSSINGS
+# Each bench once at every crossing of the specification's ranges, outside CI.
+crossings: netlist
+	@mkdir -p build/runs
+	set -o pipefail; signoff sim signoff/crossings/sucra.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	  --out build/runs/crossings | tee build/runs/crossings.log
 
 # SIZING
 # The operating points come from the follower bench at every locked corner, through build/sizing.
@@ -54,7 +66,7 @@ sizing-check: netlist
 	diff -u sucra/operating_points.py build/sizing/operating_points.py
 
 # SIGN-OFF
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -62,6 +74,24 @@ test: netlist
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# LAYOUT
+# Magic's script writes the core and its generator cells under build/layout;
+# Magic exits 0 even when the script stops, so the result is checked here.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sucra_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@if grep -q '^Error' build/layout/magic.log || [ ! -f build/layout/sucra_core.mag ]; then \
+	  echo "the layout script stopped"; grep -A3 '^Error' build/layout/magic.log; exit 1; fi
+
+# LVS with Netgen and the C-only extraction to build/extracted, in one signoff command.
+lvs pex: layout netlist
+	signoff extract signoff/sucra_core.toml
+
+layout-png: pex
+	klayout -zz -rd gds=build/extracted/sucra_core.gds -rd png=doc/sucra_core_layout.png -r layout/sucra_core_png.py
+
 # NOT BUILT YET
-layout lvs pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -95,3 +95,73 @@ Two more cases were found later by reading the plan and the specification. We ra
      - medium
      - Not built yet. sucra_ctrl must register EN at a chop period start, count four whole periods from EN's rise before raising VALID, and clear VALID whenever EN falls.
      - pending row ``logic``; its bench is to drive EN_REQ at arbitrary phases and with short low pulses
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run at the specification's crossings and over the 10-sample mismatch run, which CI does not run, and the plan for the layout, the model and the logic was read against it. Figures below are from the schematics unless they say otherwise. P2 to P4 belong to the model and the logic, which are not built yet, so their rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The gain is 100 gmA / gmB, which in weak inversion is the ratio of the tails, two nfet_01v8 of 2.8/4 um. Over the 10-sample run at tt the gain ran from 97.70 to 101.38.
+     - high
+     - Tails of 14/20 um (280 um2, 0.28% ratio sigma in a static run of 10 seeds), drawn in the pairs' common centroid. Two more terms were found on the way. The divider's bottom leg was one unit with 0.3% sigma, and is now four strings of four. The residual offset enters the figure as vos over the 5 mV input, and the PMOS cascodes' mismatch set most of it (16.6 uV of offset per mV), so they grew from 20/2 to 40/4 um.
+     - own row ``gain_mc`` (99 to 101 over 10 samples at tt): 99.32 to 100.35
+   * - L2
+     - At ff, 1.62 V and 105 C the gain fell to 98.77 and the offset reached 135.8 uV over 10 samples.
+     - high
+     - The drain units of the PMOS source stacks sat 39 mV from saturation and the mirror-side PMOS cascode 43 mV, so the first-stage gain fell to about 600 and the offset of A2's reference level reached the input. The sources are now 3 x 80/12.5 um at Vov 0.28 V and the cascode bias diode sets the folding nodes 0.42 V below VDD. Every signal-path device keeps 88 mV or more beyond saturation at ff and ss, 1.62 V, 105 C and at ss, 1.62 V, -40 C.
+     - own rows ``gain_hot_low`` (99.68) and ``offset_mc_hot_low``; ``make crossings``
+   * - L3
+     - The sizing script held about 2,000 operating-point numbers pasted from scratch runs with ideal bias currents, which put ss_cold at 1694 kHz and 52 degrees where the bench measured 817 kHz and 67 degrees.
+     - medium
+     - ``sucra/characterize.py`` takes them from the follower bench at each locked corner with the real bias and writes ``sucra/operating_points.py``, which says that it is generated.
+     - ``make sizing-check`` rewrites the table identically; ``tests/test_characterize.py``
+   * - L4
+     - The tester accepted a part with its bias off (0.93 pA at mid code) by clamping the code to 15.
+     - medium
+     - A computed code outside 0 to 15 is a tester reject, and the bench exits non-zero.
+     - ``tests/test_trim.py``
+   * - L5
+     - The phase margin took the first unity-gain crossing only.
+     - low
+     - Every crossing is found and the worst margin is taken.
+     - ``tests/test_measure.py`` (three crossings, worst last and worst first)
+   * - L6
+     - In a 1 ms supply ramp READY rises up to 186 us before VDD is final, so the holds on X1 and X2 release at low supply.
+     - low
+     - No change to READY. The amplifier is biased and tracks the ramping VREF and bridge, so little is left to settle when VDD becomes final.
+     - own row ``wakeup_after_ramp``: 64 to 83 us after VDD is final at ss_cold, tt and ff_hot
+   * - P1
+     - The tails' ratio is not chopped, and the layout plan matched only the pairs.
+     - high
+     - The tails join the pairs' common centroid in the drawn core.
+     - ``layout/sucra_core.tcl``; row ``gain_mc`` on the extracted core
+   * - P2
+     - A model timed by the follower's crossover predicts the wake-up 24% off at ff_hot.
+     - high
+     - Not built yet. The model is to take its loop from an .ac at gain 100 and a large step.
+     - pending row ``model_wakeup``
+   * - P3
+     - VALID counted from EN_REQ rises after the tt wake-up, so a settling check alone cannot catch it.
+     - high
+     - Not built yet. The logic bench is to check EN and VALID cycle by cycle against a reference of the rule.
+     - pending row ``logic_bench``
+   * - P4
+     - No macro bench drove EN through the logic.
+     - medium
+     - Not built yet. sucra_ctrl is to run inside the wakeup bench by d_cosim.
+     - pending row ``logic``
+   * - P5
+     - A configuration of kind analog cannot include the lock of kind models.
+     - medium
+     - ``signoff/sucra_core.toml`` of kind analog includes its own locked limits with the row ``phase_margin_drawn``.
+     - ``signoff run signoff/sucra_core.toml``

@@ -19,6 +19,8 @@ LONG_GAP = "1u"
 # Slow supply ramp, a whole number of chop periods.
 SUPPLY_RAMP = 1e-3
 
+LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider")
+
 
 class Bench:
     def __init__(self, name, deck):
@@ -37,9 +39,11 @@ class Bench:
 
     # DECK
     def _compose(self):
+        netlist = _environment("SIGNOFF_NETLIST")
         lines = [self.text.splitlines()[0],
                  f".include {_environment('SIGNOFF_HEADER')}",
-                 f".include {_environment('SIGNOFF_NETLIST')}"]
+                 f".include {netlist}"]
+        lines += [f".include {path}" for path in _schematic_leaves(netlist)]
         lines += _inline(self.text.splitlines()[1:])
         path = self.folder / f"{self.name}.run.sp"
         path.write_text("\n".join(line for line in lines if line.strip().lower() != ".end") + "\n.end\n")
@@ -97,6 +101,22 @@ def _environment(name):
     if not value:
         raise SimulationError(f"{name} is not set; run the bench through signoff")
     return value
+
+
+# A configuration that lists one leaf alone names the folder of the other leaves' netlists.
+def _schematic_leaves(netlist):
+    folder = os.environ.get("SUCRA_SCHEMATIC_LEAVES")
+    if not folder:
+        return []
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
+    paths = []
+    for leaf in LEAVES:
+        if leaf not in defined:
+            path = ROOT / folder / f"{leaf}.spice"
+            if not path.exists():
+                raise SimulationError(f"no netlist {path} for the leaf {leaf}; run make netlist")
+            paths.append(path)
+    return paths
 
 
 def _deck_params(text):

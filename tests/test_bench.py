@@ -43,3 +43,32 @@ def test_measure_param_needs_the_deck_to_set_it():
     assert bench.measure_param(Deck, "vin") == pytest.approx(5e-3)
     with pytest.raises(SimulationError, match="sets no t_on"):
         bench.measure_param(Deck, "t_on")
+
+
+# LEAVES BESIDE A DRAWN CORE
+
+def test_schematic_leaves_only_when_asked(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt sucra_core VDD VSS\n.ends\n")
+    monkeypatch.delenv("SUCRA_SCHEMATIC_LEAVES", raising=False)
+    assert bench._schematic_leaves(netlist) == []
+
+
+def test_schematic_leaves_fill_in_what_the_netlist_lacks(tmp_path, monkeypatch):
+    folder = tmp_path / "leaves"
+    folder.mkdir()
+    for leaf in bench.LEAVES:
+        (folder / f"{leaf}.spice").write_text(f".subckt {leaf} A\n.ends\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* extracted\n.SUBCKT sucra_core VDD VSS\n.ends\n.subckt sucra_clk A\n.ends\n")
+    monkeypatch.setenv("SUCRA_SCHEMATIC_LEAVES", str(folder))
+    names = [path.name for path in bench._schematic_leaves(netlist)]
+    assert names == ["sucra_amp23.spice", "sucra_bias.spice", "sucra_divider.spice"]
+
+
+def test_schematic_leaves_fail_on_a_missing_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt sucra_core VDD VSS\n.ends\n")
+    monkeypatch.setenv("SUCRA_SCHEMATIC_LEAVES", str(tmp_path / "empty"))
+    with pytest.raises(SimulationError, match="no netlist .*sucra_amp23"):
+        bench._schematic_leaves(netlist)

@@ -1,0 +1,730 @@
+# SIZES
+# W and L in um as in the schematic, then the split into units of equal fingers.
+set sizes {
+    XM1     nfet_01v8_lvt  960   2.5   4 5
+    XM2     nfet_01v8_lvt  960   2.5   4 5
+    XM3     nfet_01v8_lvt  960   2.5   4 5
+    XM4     nfet_01v8_lvt  960   2.5   4 5
+    XMTA    nfet_01v8      14    20    4 1
+    XMTB    nfet_01v8      14    20    4 1
+    XMBN    nfet_01v8      7     20    2 1
+    XMP1A   pfet_01v8_lvt  80    12.5  4 1
+    XMP1B   pfet_01v8_lvt  80    12.5  4 1
+    XMP1C   pfet_01v8_lvt  80    12.5  4 1
+    XMP2A   pfet_01v8_lvt  80    12.5  4 1
+    XMP2B   pfet_01v8_lvt  80    12.5  4 1
+    XMP2C   pfet_01v8_lvt  80    12.5  4 1
+    XMBPA   pfet_01v8_lvt  20    12.5  1 1
+    XMBPB   pfet_01v8_lvt  20    12.5  1 1
+    XMBPC   pfet_01v8_lvt  20    12.5  1 1
+    XMN1A   nfet_01v8      12.5  20    2 1
+    XMN1B   nfet_01v8      12.5  20    2 1
+    XMN1C   nfet_01v8      12.5  20    2 1
+    XMN1D   nfet_01v8      12.5  20    2 1
+    XMN2A   nfet_01v8      12.5  20    2 1
+    XMN2B   nfet_01v8      12.5  20    2 1
+    XMN2C   nfet_01v8      12.5  20    2 1
+    XMN2D   nfet_01v8      12.5  20    2 1
+    XMSA1N  nfet_01v8_lvt  4     0.15  1 1
+    XMSA2N  nfet_01v8_lvt  4     0.15  1 1
+    XMSA3N  nfet_01v8_lvt  4     0.15  1 1
+    XMSA4N  nfet_01v8_lvt  4     0.15  1 1
+    XMSA1P  pfet_01v8_lvt  4     0.35  1 1
+    XMSA2P  pfet_01v8_lvt  4     0.35  1 1
+    XMSA3P  pfet_01v8_lvt  4     0.35  1 1
+    XMSA4P  pfet_01v8_lvt  4     0.35  1 1
+    XMSB1N  nfet_01v8_lvt  4     0.15  1 1
+    XMSB2N  nfet_01v8_lvt  4     0.15  1 1
+    XMSB3N  nfet_01v8_lvt  4     0.15  1 1
+    XMSB4N  nfet_01v8_lvt  4     0.15  1 1
+    XMSB1P  pfet_01v8_lvt  4     0.35  1 1
+    XMSB2P  pfet_01v8_lvt  4     0.35  1 1
+    XMSB3P  pfet_01v8_lvt  4     0.35  1 1
+    XMSB4P  pfet_01v8_lvt  4     0.35  1 1
+    XMO1    pfet_01v8_lvt  4     0.35  1 1
+    XMO2    pfet_01v8_lvt  4     0.35  1 1
+    XMO3    pfet_01v8_lvt  4     0.35  1 1
+    XMO4    pfet_01v8_lvt  4     0.35  1 1
+    XMC1    pfet_01v8_lvt  40    4     1 5
+    XMC2    pfet_01v8_lvt  40    4     1 5
+    XMC3    nfet_01v8      8     2     1 2
+    XMC4    nfet_01v8      8     2     1 2
+    XMH1    nfet_01v8      2     0.15  1 1
+    XMH2    nfet_01v8      2     0.15  1 1
+    XMH3    nfet_01v8      2     0.15  1 1
+    XMH4    nfet_01v8      2     0.15  1 1
+    XMPC    pfet_01v8_lvt  2.9   20    1 1
+    XMSC    nfet_01v8      7     20    1 2
+    XMPV    pfet_01v8_lvt  10.7  20    1 2
+    XMNV    nfet_01v8      0.72  20    1 1
+    XMDN1   nfet_01v8      0.42  0.15  1 1
+    XMDN2   nfet_01v8      0.42  0.15  1 1
+    XMDN3   nfet_01v8      0.42  0.15  1 1
+    XMDP1   pfet_01v8      0.42  0.15  1 1
+    XMDP2   pfet_01v8      0.42  0.15  1 1
+    XMHOLD  nfet_01v8      0.42  0.15  1 1
+}
+foreach {name model width length units fingers} $sizes {
+    set size($name) [list $model $width $length $units $fingers]
+}
+
+# RULES
+# Tracks are metal2 across a row or channel, trunks are metal3 between rows.
+set track_pitch 0.56
+set track_width 0.38
+set trunk_width 0.4
+set unit_gap 0.3
+set column_gap 1.0
+set chopper_pitch 1.4
+set tap_space 0.8
+set margin 0.3
+
+# DRAWING
+proc um {value} { return [format %.3fum [expr {round($value / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Metal1 to metal3 at a power trunk.
+proc stack {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    via1 $x $y
+    via2 $x $y
+}
+
+proc label_port {net x y layer} {
+    global ports
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c $layer
+    port make [expr {[lsearch $ports $net] + 1}]
+    if {$net in {VDD VSS}} {
+        port $net class inout
+        port $net use [expr {$net eq "VDD" ? "power" : "ground"}]
+    }
+}
+
+# Tap row of p+ (VSS) or n+ (VDD) from x1 to x2, its metal1 reaching the power rails.
+proc tap {y x1 x2 type {reach {}}} {
+    global rail_x
+    if {$reach eq {}} { set reach [list -$rail_x $rail_x] }
+    if {$type eq "n"} { set d nsd; set c nsc } else { set d psd; set c psc }
+    rect $d $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    rect $c [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [lindex $reach 0] [expr {$y - 0.145}] [lindex $reach 1] [expr {$y + 0.145}]
+}
+
+# Tap column between two units of a row, from the row's tap to its far edge.
+proc column {x y1 y2 type} {
+    if {$type eq "n"} { set d nsd; set c nsc } else { set d psd; set c psc }
+    set low [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+    rect $d [expr {$x - 0.145}] $low [expr {$x + 0.145}] $high
+    rect $c [expr {$x - 0.085}] [expr {$low + 0.3}] [expr {$x + 0.085}] [expr {$high - 0.3}]
+    rect li [expr {$x - 0.085}] [expr {$low + 0.04}] [expr {$x + 0.085}] [expr {$high - 0.04}]
+    rect mcon [expr {$x - 0.085}] [expr {$low + 0.3}] [expr {$x + 0.085}] [expr {$high - 0.3}]
+    rect m1 [expr {$x - 0.115}] [expr {$low + 0.14}] [expr {$x + 0.115}] [expr {$high - 0.14}]
+}
+
+# DEVICES
+# Finger width, finger pitch and gate contact offset of a device's units.
+proc geometry {name} {
+    global size
+    lassign $size($name) model width length units fingers
+    set w [expr {double($width) / ($units * $fingers)}]
+    set pitch [expr {$length + 0.29}]
+    set reach [expr {[string match p* $model] ? 0.32 : 0.275}]
+    return [list $model $w $length $fingers $pitch $reach]
+}
+
+proc cell_width {name} {
+    lassign [geometry $name] model w l nf pitch
+    return [expr {$nf * $pitch + 0.29}]
+}
+
+proc place {label model w l nf x y contacts} {
+    global made
+    set topc [expr {$contacts ne "bottom"}]
+    set botc [expr {$contacts ne "top"}]
+    set key [list $model $w $l $nf $topc $botc]
+    if {![info exists made($key)]} {
+        # The toolkit's form of gencell that places by the device's own origin.
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+            w $w l $l nf $nf guard 0 topc $topc botc $botc]
+    }
+    set instance [getcell $made($key) child 0 0 parent [um $x] [um $y]]
+    select cell $instance
+    identify $label
+    select clear
+}
+
+# One unit, centred at x, its diffusion starting at the tap side's edge; dir 1
+# puts the gate contacts above, -1 below. Strips alternate between nets a and b
+# from the left, and a strip on the row's power net runs to the tap.
+proc unit {name index x edge dir a b gate} {
+    global sd gc power tap_y ty
+    lassign [geometry $name] model w l nf pitch reach
+    set y [expr {$edge + $dir * $w / 2.0}]
+    place ${name}_$index $model $w $l $nf $x $y [expr {$dir > 0 ? "top" : "bottom"}]
+    set low [expr {$y - $w / 2.0}]
+    set high [expr {$y + $w / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        set net [expr {$k % 2 ? $b : $a}]
+        if {$net eq $power} {
+            rect m1 [expr {$xs - 0.115}] $edge [expr {$xs + 0.115}] $tap_y
+            continue
+        }
+        set yt $ty($sd,$net)
+        if {$yt < $low + 0.16 || $yt > $high - 0.16} {
+            if {($yt - $edge) * $dir > 0} { error "$name: track $net lies beyond the gate" }
+            rect m1 [expr {$xs - 0.115}] $edge [expr {$xs + 0.115}] $yt
+        }
+        via1 $xs $yt
+        hit $sd $net $xs
+    }
+
+    # Gate contacts joined across the fingers, then one stub to the gate track.
+    set yc [expr {$edge + $dir * ($w + $reach)}]
+    set half [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+    set span [expr {($nf - 1) * $pitch / 2.0 + $half}]
+    rect m1 [expr {$x - $span}] [expr {$yc - 0.115}] [expr {$x + $span}] [expr {$yc + 0.115}]
+    set yt $ty($gc,$gate)
+    if {($yt - $yc) * $dir < 0} { error "$name: gate track $gate lies over the unit" }
+    rect m1 [expr {$x - 0.115}] $yc [expr {$x + 0.115}] $yt
+    via1 $x $yt
+    hit $gc $gate $x
+}
+
+# A dummy finger with every terminal on the tap, through one block of metal1.
+proc dummy {name x edge dir} {
+    global tap_y
+    lassign [geometry $name] model w l nf pitch
+    place ${name}_dummy[incr ::dummies] $model $w $l 1 $x [expr {$edge + $dir * $w / 2.0}] both
+    set half [expr {$pitch / 2.0 + 0.115}]
+    rect m1 [expr {$x - $half}] $edge [expr {$x + $half}] $tap_y
+}
+
+# Centres of a row of cells, centred on x = 0.
+proc row_x {widths gap} {
+    set total [expr {([llength $widths] - 1) * $gap}]
+    foreach w $widths { set total [expr {$total + $w}] }
+    set x [expr {-$total / 2.0}]
+    set centres {}
+    foreach w $widths {
+        lappend centres [expr {$x + $w / 2.0}]
+        set x [expr {$x + $w + $gap}]
+    }
+    return $centres
+}
+
+# A matched row: dummies at both ends, the pattern between them, and with
+# columns a tap between every two cells, since tall units would stand too far
+# from the row's tap for latch-up.
+proc row_widths {pattern} {
+    set dummy_width [expr {[lindex [geometry [lindex $pattern 0]] 4] + 0.29}]
+    set widths [list $dummy_width]
+    foreach name $pattern { lappend widths [cell_width $name] }
+    return [lappend widths $dummy_width]
+}
+
+proc row_half {pattern columns} {
+    global unit_gap column_gap
+    set widths [row_widths $pattern]
+    set centres [row_x $widths [expr {$columns ? $column_gap : $unit_gap}]]
+    return [expr {[lindex $centres end] + [lindex $widths end] / 2.0}]
+}
+
+proc matched_row {pattern edge dir nets gates {columns 0} {beyond {}}} {
+    global unit_gap column_gap power tap_y
+    set widths [row_widths $pattern]
+    set centres [row_x $widths [expr {$columns ? $column_gap : $unit_gap}]]
+    dummy [lindex $pattern 0] [lindex $centres 0] $edge $dir
+    dummy [lindex $pattern 0] [lindex $centres end] $edge $dir
+    foreach name $pattern x [lrange $centres 1 end-1] {
+        incr count($name)
+        unit $name $count($name) $x $edge $dir {*}[dict get $nets $name] [dict get $gates $name]
+    }
+    if {$columns} {
+        set far [expr {$edge + $dir * [lindex [geometry [lindex $pattern 0]] 1]}]
+        foreach x [lrange $centres 0 end-1] w [lrange $widths 0 end-1] {
+            set xc [expr {$x + ($w + $column_gap) / 2.0}]
+            column $xc $tap_y $far [expr {$power eq "VDD" ? "n" : "p"}]
+            if {$beyond ne {}} {
+                rect m1 [expr {$xc - 0.115}] $far [expr {$xc + 0.115}] $beyond
+            }
+        }
+    }
+    return [expr {[lindex $centres end] + [lindex $widths end] / 2.0}]
+}
+
+# ROUTING
+proc track {channel net y} {
+    global ty tx
+    set ty($channel,$net) $y
+    set tx($channel,$net) {}
+}
+
+proc hit {channel net x} {
+    global tx
+    lappend tx($channel,$net) $x
+}
+
+proc trunk {net x channels} {
+    global ty trunk_width
+    set ys {}
+    foreach channel $channels {
+        set y $ty($channel,$net)
+        via2 $x $y
+        hit $channel $net $x
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    set half [expr {$trunk_width / 2.0}]
+    rect m3 [expr {$x - $half}] [expr {[lindex $ys 0] - $half}] \
+        [expr {$x + $half}] [expr {[lindex $ys end] + $half}]
+}
+
+# Every track of a channel spans the whole channel.
+proc draw_tracks {} {
+    global ty tx margin track_width
+    foreach key [array names ty] {
+        set channel [lindex [split $key ,] 0]
+        foreach x $tx($key) {
+            if {![info exists low($channel)] || $x < $low($channel)} { set low($channel) $x }
+            if {![info exists high($channel)] || $x > $high($channel)} { set high($channel) $x }
+        }
+    }
+    foreach key [array names ty] {
+        set channel [lindex [split $key ,] 0]
+        if {[llength $tx($key)] == 0} { error "track $key joins nothing" }
+        set half [expr {$track_width / 2.0}]
+        rect m2 [expr {$low($channel) - $margin}] [expr {$ty($key) - $half}] \
+            [expr {$high($channel) + $margin}] [expr {$ty($key) + $half}]
+    }
+}
+
+# CELL
+set ports {VDD VSS INP INN FB VREF X1 EN ENB READY READYB IBN1 IBP1 CKA1 CKA1B CKA2 CKA2B
+           CKO1 CKO1B CKO2 CKO2B}
+file mkdir build/layout
+cd build/layout
+snap internal
+cellname rename (UNNAMED) sucra_core
+load sucra_core
+set dummies 0
+
+# PATTERNS
+set pair_low {XM2 XM4 XM1 XM3 XM3 XM1 XM4 XM2}
+set pair_high {XM1 XM3 XM2 XM4 XM4 XM2 XM3 XM1}
+set tail_low {XMTB XMTA XMBN XMTA XMTB}
+set tail_high {XMTA XMTB XMBN XMTB XMTA}
+set p_rows {
+    XMP1A XMP2A XMP1A XMP2A XMBPA XMP2A XMP1A XMP2A XMP1A
+    XMP1B XMP2B XMP1B XMP2B XMBPB XMP2B XMP1B XMP2B XMP1B
+    XMP1C XMP2C XMP1C XMP2C XMBPC XMP2C XMP1C XMP2C XMP1C
+}
+
+# Power rails on metal1 at both sides join the tap rows.
+set rail_x [expr {max([row_half $pair_low 1], [row_half [lrange $p_rows 0 8] 1], [row_half $tail_low 0]) + 0.6}]
+set rail_width 0.5
+
+# MIRROR ROWS
+# Four levels of the NMOS mirror stacks, ABBA in each row, the rows sharing taps
+# and gate channels.
+set power VSS
+set mirror_unit [lindex [geometry XMN1A] 1]
+set y 0.0
+set tap_y $y
+set edge [expr {$y + $tap_space}]
+set md_centre [expr {$edge + $mirror_unit / 2.0}]
+set sd MD
+track MD NSTACK1C [expr {$md_centre - 0.7}]
+track MD NSTACK2C [expr {$md_centre + 0.7}]
+set y_gate [expr {$edge + $mirror_unit + 0.275}]
+set gc MDC
+track MDC MIRROR [expr {$y_gate + 0.7}]
+set mirror_half [matched_row {XMN1D XMN2D XMN2D XMN1D} $edge 1 \
+    {XMN1D {VSS NSTACK1C} XMN2D {VSS NSTACK2C}} {XMN1D MIRROR XMN2D MIRROR}]
+
+set edge [expr {$ty(MDC,MIRROR) + 0.7 + 0.275 + $mirror_unit}]
+set mc_centre [expr {$edge - $mirror_unit / 2.0}]
+set tap_y [expr {$edge + $tap_space}]
+set sd MC
+track MC NSTACK1C [expr {$mc_centre - 2.1}]
+track MC NSTACK2C [expr {$mc_centre + 2.1}]
+track MC NSTACK1B [expr {$mc_centre - 0.7}]
+track MC NSTACK2B [expr {$mc_centre + 0.7}]
+matched_row {XMN1C XMN2C XMN2C XMN1C} $edge -1 \
+    {XMN1C {NSTACK1C NSTACK1B} XMN2C {NSTACK2C NSTACK2B}} {XMN1C MIRROR XMN2C MIRROR}
+set mc_tap $tap_y
+
+set edge [expr {$tap_y + $tap_space}]
+set mb_centre [expr {$edge + $mirror_unit / 2.0}]
+set sd MB
+track MB NSTACK1B [expr {$mb_centre - 2.1}]
+track MB NSTACK2B [expr {$mb_centre + 2.1}]
+track MB NSTACK1A [expr {$mb_centre - 0.7}]
+track MB NSTACK2A [expr {$mb_centre + 0.7}]
+set gc MBA
+track MBA MIRROR [expr {$edge + $mirror_unit + 0.275 + 0.7}]
+matched_row {XMN2B XMN1B XMN1B XMN2B} $edge 1 \
+    {XMN1B {NSTACK1B NSTACK1A} XMN2B {NSTACK2B NSTACK2A}} {XMN1B MIRROR XMN2B MIRROR}
+
+set edge [expr {$ty(MBA,MIRROR) + 0.7 + 0.275 + $mirror_unit}]
+set ma_centre [expr {$edge - $mirror_unit / 2.0}]
+set tap_y [expr {$edge + $tap_space}]
+set sd MA
+track MA NSTACK1A [expr {$ma_centre - 2.1}]
+track MA NSTACK2A [expr {$ma_centre + 2.1}]
+track MA MDRAIN1 [expr {$ma_centre - 0.7}]
+track MA MDRAIN2 [expr {$ma_centre + 0.7}]
+matched_row {XMN1A XMN2A XMN2A XMN1A} $edge -1 \
+    {XMN1A {NSTACK1A MDRAIN1} XMN2A {NSTACK2A MDRAIN2}} {XMN1A MIRROR XMN2A MIRROR}
+foreach y_tap [list 0.0 $mc_tap $tap_y] { tap $y_tap -$mirror_half $mirror_half p }
+
+# NMOS CASCODES, MIRROR CHOPPER AND BIAS
+# Gates above, drains and sources down to a channel over the shared tap.
+set sd NS
+set nmos_sd {X1 MIRROR NCASC1 NCASC2 MDRAIN1 MDRAIN2 VCN VCP IBN1}
+set y [expr {$tap_y + 0.6}]
+foreach net $nmos_sd {
+    track NS $net $y
+    set y [expr {$y + $track_pitch}]
+}
+set edge [expr {$y - $track_pitch + 0.5}]
+set gc NG
+set tallest 0.0
+foreach name {XMC3 XMSC XMH1 XMDN1 XMNV} {
+    set tallest [expr {max($tallest, [lindex [geometry $name] 1])}]
+}
+set y [expr {$edge + $tallest + 0.275 + 0.625}]
+foreach net {VCN CKO1 CKO2 ENB READYB IBN1} {
+    track NG $net $y
+    set y [expr {$y + $track_pitch}]
+}
+set nmos_gate_top [expr {$y - $track_pitch}]
+
+# Cascodes symmetric about the centre with the mirror chopper between them.
+set x [expr {-1.5 * $chopper_pitch}]
+foreach name {XMH1 XMH3 XMH4 XMH2} nets {{NCASC1 MDRAIN1} {NCASC1 MDRAIN2} {NCASC2 MDRAIN1} {NCASC2 MDRAIN2}} \
+        gate {CKO1 CKO2 CKO2 CKO1} {
+    unit $name 1 $x $edge 1 {*}$nets $gate
+    set x [expr {$x + $chopper_pitch}]
+}
+set offset [expr {1.5 * $chopper_pitch + 1.0 + [cell_width XMC3] / 2.0}]
+unit XMC3 1 -$offset $edge 1 NCASC1 X1 VCN
+unit XMC4 1 $offset $edge 1 NCASC2 MIRROR VCN
+set x [expr {-$offset - [cell_width XMC3] / 2.0 - 1.0}]
+foreach name {XMDN1 XMDN2} drain {IBN1 VCN} {
+    set x [expr {$x - [cell_width $name] / 2.0}]
+    unit $name 1 $x $edge 1 VSS $drain ENB
+    set x [expr {$x - [cell_width $name] / 2.0 - 1.0}]
+}
+set x [expr {$x - [cell_width XMSC] / 2.0}]
+unit XMSC 1 $x $edge 1 VSS VCP IBN1
+set x [expr {$offset + [cell_width XMC4] / 2.0 + 1.0}]
+foreach name {XMDN3 XMHOLD} nets {{VSS MIRROR} {X1 MIRROR}} gate {ENB READYB} {
+    set x [expr {$x + [cell_width $name] / 2.0}]
+    unit $name 1 $x $edge 1 {*}$nets $gate
+    set x [expr {$x + [cell_width $name] / 2.0 + 1.0}]
+}
+set x [expr {$x + [cell_width XMNV] / 2.0}]
+unit XMNV 1 $x $edge 1 VSS VCN VCN
+
+# TAIL ROWS
+# One row below and one above the pairs, ABBA with the bias diode in the middle,
+# so that the tails share the pairs' centre.
+set tail_unit [lindex [geometry XMTA] 1]
+set edge [expr {$nmos_gate_top + 0.9}]
+set tail_centre [expr {$edge + $tail_unit / 2.0}]
+set tap_y [expr {$edge + $tail_unit + $tap_space}]
+set sd TB
+track TB TAILA [expr {$tail_centre + 1.05}]
+track TB IBN1 $tail_centre
+track TB TAILB [expr {$tail_centre - 1.05}]
+set tail_half [matched_row $tail_low [expr {$edge + $tail_unit}] -1 \
+    {XMTA {VSS TAILA} XMTB {VSS TAILB} XMBN {VSS IBN1}} {XMTA IBN1 XMTB IBN1 XMBN IBN1}]
+tap $tap_y -$tail_half $tail_half p
+set low_tap $tap_y
+
+# INPUT PAIRS
+# Two rows of units, ABBA along each row and mirrored between the rows, port A's
+# pair interleaved with port B's. Gates go outwards, taps meet in the middle.
+set pair_unit [lindex [geometry XM1] 1]
+set pair_reach 0.275
+set y [expr {$tap_y + 0.7}]
+foreach net {GATEBP GATEBN GATEAP GATEAN} {
+    track GB $net $y
+    set y [expr {$y + $track_pitch}]
+}
+set edge [expr {$y - $track_pitch + 0.625 + $pair_reach}]
+set low_centre [expr {$edge + $pair_unit / 2.0}]
+set mid [expr {$edge + $pair_unit + 1.25}]
+set tap_y $mid
+set sd PL
+track PL TAILA [expr {$low_centre + 2.1}]
+track PL FOLD1 [expr {$low_centre + 0.7}]
+track PL FOLD2 [expr {$low_centre - 0.7}]
+track PL TAILB [expr {$low_centre - 2.1}]
+set gc GB
+set pair_nets {XM1 {TAILA FOLD1} XM2 {TAILA FOLD2} XM3 {TAILB FOLD2} XM4 {TAILB FOLD1}}
+set pair_gates {XM1 GATEAP XM2 GATEAN XM3 GATEBP XM4 GATEBN}
+set pair_half [matched_row $pair_low [expr {$edge + $pair_unit}] -1 $pair_nets $pair_gates 1 $low_tap]
+
+set edge [expr {$mid + 1.25}]
+set high_centre [expr {$edge + $pair_unit / 2.0}]
+set sd PH
+track PH TAILA [expr {$high_centre - 2.1}]
+track PH FOLD1 [expr {$high_centre - 0.7}]
+track PH FOLD2 [expr {$high_centre + 0.7}]
+track PH TAILB [expr {$high_centre + 2.1}]
+set y [expr {$edge + $pair_unit + $pair_reach + 0.625}]
+foreach net {GATEAP GATEAN GATEBP GATEBN} {
+    track GT $net $y
+    set y [expr {$y + $track_pitch}]
+}
+set gc GT
+set high_tap [expr {$y - $track_pitch + 0.7}]
+matched_row $pair_high $edge 1 $pair_nets $pair_gates 1 $high_tap
+
+# The middle tap reaches VSS through the columns and the tail rows' taps.
+tap $mid -$pair_half $pair_half p [list -$pair_half $pair_half]
+
+# Chop clocks of the input choppers cross between the rows.
+foreach net {CKA1 CKA2 CKA1B CKA2B} step {1.5 0.5 -0.5 -1.5} {
+    track MID $net [expr {$mid + $step * $track_pitch}]
+}
+
+set tap_y $high_tap
+set edge [expr {$tap_y + $tap_space}]
+set tail_centre [expr {$edge + $tail_unit / 2.0}]
+set sd TT
+track TT TAILA [expr {$tail_centre - 1.05}]
+track TT IBN1 $tail_centre
+track TT TAILB [expr {$tail_centre + 1.05}]
+set gc TG
+track TG IBN1 [expr {$edge + $tail_unit + 0.275 + 0.625}]
+matched_row $tail_high $edge 1 \
+    {XMTA {VSS TAILA} XMTB {VSS TAILB} XMBN {VSS IBN1}} {XMTA IBN1 XMTB IBN1 XMBN IBN1}
+tap $tap_y -$tail_half $tail_half p
+set vss_top $tap_y
+
+# PMOS CASCODES, OUTPUT CHOPPER AND BIAS
+set power VDD
+set well_low [expr {$ty(TG,IBN1) + 0.6}]
+set tap_y [expr {$well_low + 0.5}]
+set vdd_low $tap_y
+lappend vdd_taps $tap_y
+set sd PS
+set y [expr {$tap_y + 0.6}]
+foreach net {X1 MIRROR CASC1 CASC2 FOLD1 FOLD2 VCP VCN IBP1} {
+    track PS $net $y
+    set y [expr {$y + $track_pitch}]
+}
+set edge [expr {$y - $track_pitch + 0.5}]
+set tallest 0.0
+foreach name {XMC1 XMPV XMPC XMO1 XMDP1} {
+    set tallest [expr {max($tallest, [lindex [geometry $name] 1])}]
+}
+set gc PG
+set y [expr {$edge + $tallest + 0.32 + 0.625}]
+foreach net {VCP CKO1B CKO2B EN IBP1} {
+    track PG $net $y
+    set y [expr {$y + $track_pitch}]
+}
+set pmos_gate_top [expr {$y - $track_pitch}]
+
+set x [expr {-1.5 * $chopper_pitch}]
+foreach name {XMO1 XMO4 XMO3 XMO2} nets {{CASC1 FOLD1} {CASC1 FOLD2} {CASC2 FOLD1} {CASC2 FOLD2}} \
+        gate {CKO1B CKO2B CKO2B CKO1B} {
+    unit $name 1 $x $edge 1 {*}$nets $gate
+    set x [expr {$x + $chopper_pitch}]
+}
+set offset [expr {1.5 * $chopper_pitch + 1.0 + [cell_width XMC1] / 2.0}]
+unit XMC1 1 -$offset $edge 1 CASC1 X1 VCP
+unit XMC2 1 $offset $edge 1 CASC2 MIRROR VCP
+set x [expr {-$offset - [cell_width XMC1] / 2.0 - 1.5 - [cell_width XMDP1] / 2.0}]
+unit XMDP1 1 $x $edge 1 VDD IBP1 EN
+set x [expr {$x - [cell_width XMDP1] / 2.0 - 1.5 - [cell_width XMPV] / 2.0}]
+unit XMPV 1 $x $edge 1 VDD VCN IBP1
+set x [expr {$offset + [cell_width XMC2] / 2.0 + 1.5 + [cell_width XMDP2] / 2.0}]
+unit XMDP2 1 $x $edge 1 VDD VCP EN
+set x [expr {$x + [cell_width XMDP2] / 2.0 + 1.5 + [cell_width XMPC] / 2.0}]
+unit XMPC 1 $x $edge 1 VDD VCP VCP
+
+# PMOS SOURCE STACKS
+# Three levels, the two sides alternating unit by unit around the bias diode.
+set p_unit [lindex [geometry XMP1A] 1]
+set p_reach 0.32
+set edge [expr {$pmos_gate_top + 0.6 + $p_reach + $p_unit}]
+set pc_centre [expr {$edge - $p_unit / 2.0}]
+set tap_y [expr {$edge + $tap_space}]
+set sd PCR
+foreach net {PSTACK1B PSTACK2B PBIASB FOLD1 FOLD2 IBP1} offset {-3.5 3.5 -2.1 -0.7 0.7 2.1} {
+    track PCR $net [expr {$pc_centre + $offset}]
+}
+set p_nets {XMP1A {VDD PSTACK1A} XMP2A {VDD PSTACK2A} XMBPA {VDD PBIASA}
+            XMP1B {PSTACK1A PSTACK1B} XMP2B {PSTACK2A PSTACK2B} XMBPB {PBIASA PBIASB}
+            XMP1C {PSTACK1B FOLD1} XMP2C {PSTACK2B FOLD2} XMBPC {PBIASB IBP1}}
+set p_gates {XMP1A IBP1 XMP2A IBP1 XMBPA IBP1 XMP1B IBP1 XMP2B IBP1 XMBPB IBP1
+             XMP1C IBP1 XMP2C IBP1 XMBPC IBP1}
+set p_half [matched_row [lrange $p_rows 18 26] $edge -1 $p_nets $p_gates 1]
+lappend vdd_taps $tap_y
+
+set edge [expr {$tap_y + $tap_space}]
+set pb_centre [expr {$edge + $p_unit / 2.0}]
+set sd PBR
+foreach net {PSTACK1A PSTACK2A PBIASA PSTACK1B PSTACK2B PBIASB} offset {-3.5 -2.1 -0.7 0.7 2.1 3.5} {
+    track PBR $net [expr {$pb_centre + $offset}]
+}
+set gc PAB
+track PAB IBP1 [expr {$edge + $p_unit + $p_reach + 0.625}]
+matched_row [lrange $p_rows 9 17] $edge 1 $p_nets $p_gates 1
+
+set edge [expr {$ty(PAB,IBP1) + 0.625 + $p_reach + $p_unit}]
+set pa_centre [expr {$edge - $p_unit / 2.0}]
+set tap_y [expr {$edge + $tap_space}]
+set sd PAR
+foreach net {PSTACK1A PSTACK2A PBIASA} offset {-1.4 0 1.4} {
+    track PAR $net [expr {$pa_centre + $offset}]
+}
+matched_row [lrange $p_rows 0 8] $edge -1 $p_nets $p_gates 1
+lappend vdd_taps $tap_y
+foreach y_tap $vdd_taps { tap $y_tap -$p_half $p_half n }
+set vdd_high $tap_y
+rect nwell [expr {-$p_half - 0.5}] $well_low [expr {$p_half + 0.5}] [expr {$vdd_high + 0.5}]
+
+# INPUT CHOPPERS
+# CHA beside the pairs on the left, CHB its mirror image on the right. Each is a
+# row of transmission gates' nfets above the clock channel and pfets below it.
+set vdd_trunk [expr {$pair_half + 10.7}]
+if {$vdd_trunk + 0.6 > $rail_x - $rail_width / 2.0} { error "the input choppers do not fit beside the pairs" }
+proc chopper {side names nets gates inputs outputs} {
+    global mid chopper_pitch rail_x vdd_trunk sd gc power tap_y ty tap_space pair_half track_pitch
+    set trunks [list [lindex $outputs 0] [expr {$side * ($pair_half + 1.0)}] \
+        [lindex $outputs 1] [expr {$side * ($pair_half + 2.0)}] \
+        [lindex $inputs 0] [expr {$side * ($vdd_trunk - 2.0)}] \
+        [lindex $inputs 1] [expr {$side * ($vdd_trunk - 1.0)}]]
+    set x0 [expr {$side * ($pair_half + 3.5)}]
+    set n_unit [lindex [geometry [lindex $names 0]] 1]
+    set p_unit [lindex [geometry [lindex $names 4]] 1]
+
+    # Nfets above the clock channel, gates down.
+    set power VSS
+    set gc MID
+    set edge [expr {$mid + 1.5 * $track_pitch + 0.625 + 0.275 + $n_unit}]
+    set centre [expr {$edge - $n_unit / 2.0}]
+    set tap_y [expr {$edge + $tap_space}]
+    set sd CH${side}N
+    foreach net [list [lindex $inputs 0] {*}$outputs [lindex $inputs 1]] offset {-1.05 -0.35 0.35 1.05} {
+        track $sd $net [expr {$centre + $offset}]
+    }
+    set x $x0
+    foreach name [lrange $names 0 3] pair [lrange $nets 0 3] gate [lrange $gates 0 3] {
+        unit $name 1 $x $edge -1 {*}$pair $gate
+        set x [expr {$x + $side * $chopper_pitch}]
+    }
+    set inner [expr {$x0 - $side * 1.0}]
+    set outer [expr {$x - $side * ($chopper_pitch - 1.0)}]
+    set left [expr {min($inner, $outer)}]
+    set right [expr {max($inner, $outer)}]
+    tap $tap_y $left $right p [lsort -real [list $inner [expr {$side * $rail_x}]]]
+
+    # Pfets below it in a well of their own, gates up.
+    set power VDD
+    set edge [expr {$mid - 1.5 * $track_pitch - 0.625 - 0.32 - $p_unit}]
+    set centre [expr {$edge + $p_unit / 2.0}]
+    set tap_y [expr {$edge - $tap_space}]
+    set sd CH${side}P
+    foreach net [list [lindex $inputs 0] {*}$outputs [lindex $inputs 1]] offset {1.05 0.35 -0.35 -1.05} {
+        track $sd $net [expr {$centre + $offset}]
+    }
+    set x $x0
+    foreach name [lrange $names 4 7] pair [lrange $nets 4 7] gate [lrange $gates 4 7] {
+        unit $name 1 $x $edge 1 {*}$pair $gate
+        set x [expr {$x + $side * $chopper_pitch}]
+    }
+    tap $tap_y $left $right n [lsort -real [list $inner [expr {$side * ($vdd_trunk + 0.2)}]]]
+    stack [expr {$side * $vdd_trunk}] $tap_y
+    rect nwell [expr {$left - 0.5}] [expr {$tap_y - 0.5}] [expr {$right + 0.5}] [expr {$mid - 1.0}]
+    foreach {net x} $trunks {
+        if {$net in $outputs} {
+            trunk $net $x [list CH${side}N CH${side}P GB GT]
+        } else {
+            trunk $net $x [list CH${side}N CH${side}P]
+        }
+    }
+    return $tap_y
+}
+
+set cha_tap [chopper -1 {XMSA1N XMSA2N XMSA3N XMSA4N XMSA1P XMSA2P XMSA3P XMSA4P} \
+    {{GATEAP INP} {GATEAN INN} {GATEAN INP} {GATEAP INN} {GATEAP INP} {GATEAN INN} {GATEAN INP} {GATEAP INN}} \
+    {CKA1 CKA1 CKA2 CKA2 CKA1B CKA1B CKA2B CKA2B} {INP INN} {GATEAP GATEAN}]
+chopper 1 {XMSB1N XMSB2N XMSB3N XMSB4N XMSB1P XMSB2P XMSB3P XMSB4P} \
+    {{GATEBP FB} {GATEBN VREF} {GATEBN FB} {GATEBP VREF} {GATEBP FB} {GATEBN VREF} {GATEBN FB} {GATEBP VREF}} \
+    {CKA1 CKA1 CKA2 CKA2 CKA1B CKA1B CKA2B CKA2B} {FB VREF} {GATEBP GATEBN}
+
+# TRUNKS
+trunk IBN1 0 {NS NG TB TT TG}
+trunk IBP1 0 {PS PG PCR PAB}
+foreach {net x channels} {
+    TAILA -2 {TB PL PH TT}    FOLD1 -4 {PL PH PCR PS}   X1 -6 {NS PS}
+    VCP -8 {NS PS PG}         MDRAIN1 -10 {MA NS}       NSTACK1A -12 {MA MB}
+    NSTACK1B -14 {MB MC}      NSTACK1C -16 {MC MD}      PSTACK1A -10 {PAR PBR}
+    PSTACK1B -12 {PBR PCR}    PBIASA -14 {PAR PBR}
+    TAILB 2 {TB PL PH TT}     FOLD2 4 {PL PH PCR PS}    MIRROR 6 {MDC MBA NS PS}
+    VCN 8 {NS NG PS}          MDRAIN2 10 {MA NS}        NSTACK2A 12 {MA MB}
+    NSTACK2B 14 {MB MC}       NSTACK2C 16 {MC MD}       PSTACK2A 10 {PAR PBR}
+    PSTACK2B 12 {PBR PCR}     PBIASB 14 {PBR PCR}
+} {
+    trunk $net $x $channels
+}
+draw_tracks
+
+# POWER
+# Metal1 rails join the tap rows of each well; a metal3 trunk on each side takes
+# VDD down to the choppers' wells.
+set half [expr {$rail_width / 2.0}]
+foreach side {-1 1} {
+    set x [expr {$side * $rail_x}]
+    rect m1 [expr {$x - $half}] -0.145 [expr {$x + $half}] [expr {$vss_top + 0.145}]
+    rect m1 [expr {$x - $half}] [expr {$vdd_low - 0.145}] [expr {$x + $half}] [expr {$vdd_high + 0.145}]
+    set x [expr {$side * $vdd_trunk}]
+    stack $x $vdd_low
+    rect m3 [expr {$x - 0.2}] [expr {$cha_tap - 0.2}] [expr {$x + 0.2}] [expr {$vdd_low + 0.2}]
+}
+
+# PORTS
+label_port VSS -$rail_x [expr {$vss_top / 2.0}] m1
+label_port VDD -$rail_x [expr {($vdd_low + $vdd_high) / 2.0}] m1
+foreach {net channel} {INP CH-1N INN CH-1N FB CH1N VREF CH1N} {
+    label_port $net [lindex $tx($channel,$net) end] $ty($channel,$net) m2
+}
+foreach {net channel} {X1 PS IBN1 NG IBP1 PG CKA1 MID CKA1B MID CKA2 MID CKA2B MID
+                       CKO1 NG CKO2 NG ENB NG READYB NG CKO1B PG CKO2B PG EN PG} {
+    label_port $net [lindex $tx($channel,$net) 0] $ty($channel,$net) m2
+}
+# READY has no device in the core; its pin stands alone.
+set y $ty(NG,READYB)
+rect m2 [expr {-$mirror_half - 0.15}] [expr {$y - 0.15}] [expr {-$mirror_half + 0.15}] [expr {$y + 0.15}]
+label_port READY -$mirror_half $y m2
+
+select top cell
+save sucra_core
+writeall force
+quit -noprompt

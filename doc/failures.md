@@ -7,6 +7,7 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Power-down switch leak.** An nfet_01v8_lvt switch at L = 0.15 um leaked 45 to 56 nA from VREF at ff_hot in power-down, half of the macro's 100 nA budget. We lengthened it to 0.25 um and widened it to 100 um, which gives 7 nA and still 112 Ohm on at ss_cold.
 - **Standard PMOS in the transmission gate.** With pfet_01v8 the gate reached 7 kOhm near mid-rail at ss_cold and 1.62 V. The lvt PMOS fixed it, and its 0.35 um minimum length is why it is 200 um wide.
 - **Parameter named ln.** A subcircuit parameter called `ln` collides with ngspice's `ln()` and breaks the kit's models with "Undefined parameter [l]". It was renamed.
+- **One unit at the bottom of the divider.** The FB to VREF leg was a single 2.85 x 16.3 um unit, whose 0.3% mismatch went straight into the gain, as much as the first tails' share once they were enlarged. The leg is now four parallel strings of four units, the same resistance with a quarter of the sigma.
 
 ## Amplifier
 
@@ -18,6 +19,10 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Solver converging on a fast, unstable loop.** The first target set converged to a follower crossing at 4.3 MHz with -30 degrees of margin. The follower crossover is now a target of its own, equal to the low-frequency GBW.
 - **Systematic offset from A2's input level.** X1 sat at the IBN2 diode level (0.70 V) while the mirror gate was at 0.85 V, giving -26 to -37 uV of unchopped offset and a gain of 99.2 at tt. A2 now takes its reference from REF2, a replica at the mirror's current density, and X1 is held on the mirror line, which leaves under 3 uV.
 - **A3 driver leakage.** The lvt driver leaked 1.38 uA at ff_hot in power-down with X2 at VDD. A series pfet_01v8 on ENB stops it. A 20/0.35 switch degenerated the driver and cost 5 degrees at ss_cold, so it is 80/0.25, which costs about 1 degree.
+- **Tails too small for the gain.** The gain is the tail current ratio, and the first tails of 2.8/4 um gave a gain of 97.70 to 101.38 over the 10-sample run at tt. Tails of 14/20 um at the same density give a ratio sigma of 0.28%, from a static run of 10 seeds.
+- **Offset inside the gain figure.** With the tails fixed, the gain still spread by 0.55% sigma, because the gain is the final value over a 5 mV input, so 20 uV of residual offset moves it by 0.4%. Holding the choppers in each phase showed that the residual offset is the unchopped part, and a 1 mV gate step on each unchopped device found the PMOS cascodes at 16.6 uV per mV. Their Vt shift moves the folding node, whose conductance (the PMOS sources and the pair drains) turns it into current. The cascodes grew from 20/2 to 40/4 um, which halved the worst of 10 samples to 28 uV. Longer input pairs helped less (to 13.9 uV per mV at L = 5 um).
+- **Headroom hot at the lowest supply.** At ff, 1.62 V and 105 C the gain fell to 98.8. The PMOS source stacks at Vov 0.4 V left their drain units 39 mV from saturation and the mirror-side cascode 43 mV, so the first-stage gain fell to about 600 and the 34 mV by which A2's reference misses the mirror level reached the input as -39 uV. The sources are now 3 x 80/12.5 um at Vov 0.28 V, and the cascode bias diode (2.9/20 um) places the folding nodes 0.42 V below VDD. The worst margin beyond saturation at the hot-low and cold-low crossings is now 88 mV, and the gain there is 99.68. The lower Vov adds about 2 nV/rtHz of noise at the hot corners.
+- **Network solved on pasted operating points.** The sizing table had been pasted from runs with ideal 1 uA bias currents, and predicted 1694 kHz and 52 degrees at ss_cold where the bench gave 817 kHz and 67 degrees. The table is now generated from the follower bench with the real bias at each corner (`make sizing`), and the network re-solved on it (Rm1 94.1 um, Cm1 41.7 um, R2 272.0 um) raised the slowest crossover from 713 to 791 kHz.
 
 ## Bias
 
@@ -26,7 +31,7 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Boost switched at its drains.** Series switches at the boost drains dumped channel charge onto the master gate line when READY rose, a dip of 10 to 20% in IBTEST. The boost devices are now switched at their gates.
 - **Race between the boost gate switches.** The pull-off switch closed while the pass switch was still on, shorting the master line for about 100 ns (a 6 to 17% dip). The pass switches now open on a sharpened early signal, and the pull-off closes two inverter stages after READY.
 - **Short boost devices.** At L = 1 um the boost ratio moved a lot with process and reached about 230 uA at ff_hot. The boost devices are L = 2 um with a smaller W/L.
-- **READY in a slow supply ramp.** READY comes from a ramp capacitor charged by a fraction of IB, so in a 1 ms supply ramp it integrates the small current that flows during the ramp and rises up to 190 us before VDD is final (at ss_cold). IBTEST still settles before VDD is final, so the start-up row holds, but the holds on X1 and X2 are released early. This is still open.
+- **READY in a slow supply ramp.** READY comes from a ramp capacitor charged by a fraction of IB, so in a 1 ms supply ramp it integrates the small current that flows during the ramp and rises up to 190 us before VDD is final (at ss_cold). IBTEST still settles before VDD is final, so the start-up row holds, and the holds on X1 and X2 are released early. The wakeup_ramp bench shows that this costs nothing, because the amplifier is biased and tracks the ramping VREF and bridge. The output is within 0.5% 64 to 83 us after VDD becomes final at ss_cold, tt and ff_hot, so READY was left as it is.
 
 ## Clock
 
@@ -34,3 +39,9 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Switching the demodulator at the start of the gap.** We first moved the CHO and CHM transition to the falling clock edges. The offset then still grew by 20 to 23% from a 150 ns to a 1 us gap over ten samples (worst 145.8 uV), because the demodulator flipped while CHA and CHB were still open. Switching at the rising edges removed the dependence to within 1 uV.
 - **Overlap too long.** An L = 4 um starved device into 32 fF gave 23 ns of overlap at tt. L = 1.7 um into a 3 x 3 um MIM gives 7 to 17 ns over corners.
 - **Mismatch samples move when devices are added.** The kit draws mismatch per device in netlist order, and sucra_clk comes before sucra_core, so a clock with more devices gives the core a different draw. Comparisons across clock versions used a control with the same device list and the old wiring.
+
+## Layout
+
+- **Diffusion too far from a tap.** Magic's full rules (LU.2, LU.3) want every diffusion within 15 um of a tap, and the 40 to 48 um finger units of the pairs and the PMOS stacks had a tap on one side only. The KLayout deck does not check this rule. Tap columns between the units of the tall rows, joined to the tail rows' taps, fixed it.
+- **Integer division in the size table.** Tcl divided 14 by 4 as integers, so the tail units summed to W = 12 instead of 14. LVS caught it, and widths are now divided as doubles.
+- **Folding-node wiring.** The extracted core lowers the follower's unity-gain frequency by 8 to 9% against the schematic (726 against 791 kHz at ss_cold). Most of it is about 300 fF on each folding node, half of which is the finger strips' coupling to the pair gates, and the wake-up grows by about 5 us.

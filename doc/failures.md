@@ -44,4 +44,4 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 
 - **Diffusion too far from a tap.** Magic's full rules (LU.2, LU.3) want every diffusion within 15 um of a tap, and the 40 to 48 um finger units of the pairs and the PMOS stacks had a tap on one side only. The KLayout deck does not check this rule. Tap columns between the units of the tall rows, joined to the tail rows' taps, fixed it.
 - **Integer division in the size table.** Tcl divided 14 by 4 as integers, so the tail units summed to W = 12 instead of 14. LVS caught it, and widths are now divided as doubles.
-- **Folding-node wiring.** The extracted core lowers the follower's unity-gain frequency by 8 to 9% against the schematic (726 against 791 kHz at ss_cold). Most of it is about 300 fF on each folding node, half of which is the finger strips' coupling to the pair gates, and the wake-up grows by about 5 us.
+- **Folding-node wiring.** The extracted core lowers the follower's unity-gain frequency by 8 to 9% against the schematic (726 against 791 kHz at ss_cold). Most of it is about 300 fF on each folding node, half of which is the finger strips' coupling to the pair gates. The ss_cold wake-up grew from 115 to 120 us with it.

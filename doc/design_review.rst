@@ -113,7 +113,7 @@ The first circuit was run at the specification's crossings and over the 10-sampl
    * - L1
      - The gain is 100 gmA / gmB, which in weak inversion is the ratio of the tails, two nfet_01v8 of 2.8/4 um. Over the 10-sample run at tt the gain ran from 97.70 to 101.38.
      - high
-     - Tails of 14/20 um (280 um2, 0.28% ratio sigma in a static run of 10 seeds), drawn in the pairs' common centroid. Two more terms were found on the way. The divider's bottom leg was one unit with 0.3% sigma, and is now four strings of four. The residual offset enters the figure as vos over the 5 mV input, and the PMOS cascodes' mismatch set most of it (16.6 uV of offset per mV), so they grew from 20/2 to 40/4 um.
+     - Tails of 14/20 um (280 um2, 0.28% ratio sigma in a scratch .op of the schematic over 10 mismatch seeds), drawn in the pairs' common centroid. Two more terms were found on the way. The divider's bottom leg was one unit with 0.3% sigma, and is now four strings of four. The residual offset enters the figure as vos over the 5 mV input, and the PMOS cascodes' mismatch set most of it (16.6 uV of offset per mV in a scratch .op with each phase held), so they grew from 20/2 to 40/4 um.
      - own row ``gain_mc`` (99 to 101 over 10 samples at tt): 99.32 to 100.35
    * - L2
      - At ff, 1.62 V and 105 C the gain fell to 98.77 and the offset reached 135.8 uV over 10 samples.

@@ -39,9 +39,9 @@ trim: netlist
 
 corners: netlist
 	@mkdir -p build/runs
-	@status=0; for b in $(BENCHES); do for c in $(SIM_CORNERS); do \
+	@set -o pipefail; { status=0; for b in $(BENCHES); do for c in $(SIM_CORNERS); do \
 	  echo "== $$b $$c"; signoff sim signoff/sucra.toml $$b --corner $$c || status=1; \
-	done; done | tee build/runs/corners.log; exit $$status
+	done; done; exit $$status; } | tee build/runs/corners.log
 
 mc: netlist
 	@mkdir -p build/runs

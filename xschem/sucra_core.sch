@@ -206,7 +206,7 @@ C {lab_pin.sym} -320 -810 0 0 {name=l85 lab=TAILB}
 C {lab_pin.sym} -320 -750 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} -360 -780 0 1 {name=l87 lab=IBN1}
 C {lab_pin.sym} -320 -780 0 0 {name=l88 lab=VSS}
-T {tails 2 uA, Vov 0.15 V, 280 um2 each for a 0.25% ratio sigma, since the gain is their ratio} -500 -700 0 0 0.2 0.2 {}
+T {tails 2 uA, Vov 0.15 V, 280 um2 each for a 0.28% ratio sigma, since the gain is their ratio} -500 -700 0 0 0.2 0.2 {}
 T {drain charge of the pairs makes a right half-plane zero near 2.7 MHz, the Type II lead covers it} -500 -675 0 0 0.2 0.2 {}
 T {PMOS SOURCES} 200 -1100 0 0 0.3 0.3 {}
 T {lvt, 3000 um2 each (3 x 80/12.5 in series), Vov 0.28 V, 4 uA, so the cascodes keep 0.1 V at 1.62 V and 105 C} 200 -1060 0 0 0.2 0.2 {}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 1200 -980 0 0 {name=l126 lab=FOLD2}
 C {lab_pin.sym} 1160 -950 0 1 {name=l127 lab=CKO2B}
 C {lab_pin.sym} 1200 -950 0 0 {name=l128 lab=VDD}
 T {CASCODES} 700 -800 0 0 0.3 0.3 {}
-T {1.8 uA each, folding node poles at 15 GBW or more} 700 -770 0 0 0.2 0.2 {}
+T {2 uA each, PMOS 40/4 because their unchopped Vt mismatch moves the folding nodes (17 uV per mV)} 700 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -680 0 0 {name=MC1 L=4 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

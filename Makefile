@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
 
 # SIMULATION
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/sucra.toml wakeup --corner tt
 	$(PYTHON) -m sucra.plot wakeup build/signoff/sucra.sim.wakeup doc/wakeup_tt.png
 
@@ -92,6 +92,12 @@ lvs pex: layout netlist
 layout-png: pex
 	klayout -zz -rd gds=build/extracted/sucra_core.gds -rd png=doc/sucra_core_layout.png -r layout/sucra_core_png.py
 
+# MODEL
+# Block benches, the transistor wake-up and the Verilator model at tt, with both wake-ups plotted.
+model: netlist layout
+	signoff sim signoff/sucra.toml model --corner tt --out build/runs/model
+	$(PYTHON) -m sucra.plot model build/runs/model doc/model_wakeup_tt.png
+
 # NOT BUILT YET
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

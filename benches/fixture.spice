@@ -5,6 +5,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param gap=150n period=50u tester=0 trim0=0 trim1=0 trim2=0 trim3=1 vref_ramp=0
+.param step0=0 step1=0 step2=0 step1_at=1 step2_at=2
 .param arm_offset={vin * 1k / vdd}
 .param ck1_level={hold_phase == 1 ? vdd : 0}
 .param ck2_level={hold_phase == 2 ? vdd : 0}
@@ -14,7 +15,9 @@ Rbridge1 vbench inp_bridge {1k - arm_offset}
 Rbridge2 inp_bridge 0 {1k + arm_offset}
 Rbridge3 vbench INN {1k + arm_offset}
 Rbridge4 INN 0 {1k - arm_offset}
-Vsignal inp_bridge INP dc 0 ac 1
+* Steps of the differential input, added to the bridge's, for the large-step bench.
+Vsignal inp_bridge INP dc 0 ac 1 pwl(0 {-step0} {step1_at} {-step0} {step1_at + 10n} {-step1}
++ {step2_at} {-step1} {step2_at + 10n} {-step2})
 
 * VREF FROM VDD/2 THROUGH 100 OHM
 * A deck that ramps its supplies sets vref_ramp to the same ramp time, so VREF ramps with them.

@@ -13,6 +13,6 @@ Vbench vbench 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 10n)} {vdd})
 * EN STEP, OR EN TIED HIGH
 Ven en_src 0 pwl(0 {en0} {t_en} {en0} {t_en + 10n} {vdd})
 
-.save i(Vtester) v(vdd_pin)
+.save i(Vtester) v(vdd_pin) v(OUT) v(VREF) v(xsucra.xamp.ready)
 .tran 20n {t_stop} 0 250n
 .end

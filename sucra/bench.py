@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sucra import measure, trim
+from sucra import logic, measure, model as behaviour, parameters, trim
 from sucra.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +23,7 @@ LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider
 
 
 class Bench:
-    def __init__(self, name, deck):
+    def __init__(self, name, deck, session=None):
         self.name = name
         self.deck = ROOT / "benches" / f"{deck}.sp"
         if not self.deck.exists():
@@ -33,7 +33,7 @@ class Bench:
         self.vdd = float(_environment("SIGNOFF_VDD"))
         self.text = self.deck.read_text()
         self.defaults = _deck_params(self.text)
-        self.session = Session(self.folder / "ngspice.log")
+        self.session = session or Session(self.folder / "ngspice.log")
         self.session.load(self._compose())
         self.figures = {}
 
@@ -58,7 +58,7 @@ class Bench:
         self.session.command(analysis)
 
     # TRIM
-    def trim(self):
+    def trim(self, sweep=False):
         overrides = {"vdd": TRIM_VDD, "tester": 1}
         for name, value in (("chop", 0), ("hold_phase", 1), ("en0", TRIM_VDD)):
             if name in self.defaults:
@@ -74,6 +74,14 @@ class Bench:
             return -float(self.session.vector("i(vtester)")[0])
 
         result = trim.play_tester(read_current)
+
+        # Every code's current for the datasheet, then the trimmed code again.
+        if sweep:
+            codes = np.arange(16)
+            currents = np.array([read_current(code) for code in codes])
+            np.savez(self.folder / "trim.npz", codes=codes, currents=currents, code=result.code)
+            read_current(result.code)
+
         restore = {name: self.defaults.get(name, 0) for name in overrides}
         restore["vdd"] = self.vdd
         self.set(**restore)
@@ -186,7 +194,7 @@ def wakeup(bench):
                                + abs(measure.mean_current(t, reference_current, *late_off))) * 1e9
     tg, average = measure.period_average(t, s, period=PERIOD)
     np.savez(bench.folder / "wakeup.npz", t=t, s=s, tg=tg, average=average,
-             t_enable=t_enable, final=final)
+             t_enable=t_enable, t_off=t_off, vin=vin, final=final)
 
 
 def follower(bench):
@@ -201,6 +209,7 @@ def follower(bench):
         margins.append(margin)
         crossings.append(crossing)
         bench.figures[f"pm_phase{phase}_deg"] = margin
+        np.savez(bench.folder / f"follower_phase{phase}.npz", frequency=frequency, loop=loop)
     worse = margins.index(measure.worst(margins, "min"))
     bench.figures["pm_deg"] = margins[worse]
     bench.figures["ugf_khz"] = crossings[worse] / 1e3
@@ -222,12 +231,13 @@ def noise(bench):
         density = np.real(bench.session.vector("inoise_spectrum"))
         value = measure.noise_at(frequency, density, 20e3) * 1e9
         densities.append(value)
+        np.savez(bench.folder / f"noise_phase{phase}.npz", frequency=frequency, density=density)
         bench.figures[f"en_phase{phase}_nv"] = value
     bench.figures["en_nv"] = measure.worst(densities, "max")
 
 
 def trim_bench(bench):
-    bench.trim()
+    bench.trim(sweep=True)
 
 
 def startup(bench):
@@ -272,6 +282,147 @@ def wakeup_ramp(bench):
              t_final=t_final)
 
 
+# MODEL
+# Output span of the static curve's fit, and the model's sine for THD.
+CURVE_SPAN = 0.6
+CURVE_INPUT = 6.5e-3
+CURVE_STEP = 0.25e-3
+SINE_FREQUENCY = 100.0
+STEP_WINDOWS = {"high": (90e-6, 100e-6), "fall": (100e-6, 150e-6), "low": (140e-6, 150e-6),
+                "rise": (150e-6, 300e-6)}
+
+
+def model(bench):
+    values = block_parameters(bench)
+    _write_figures(bench, values)
+
+    # TRANSISTOR WAKE-UP
+    transistor = Bench("model_wakeup", "wakeup", session=bench.session)
+    wakeup(transistor)
+    record = np.load(transistor.folder / "wakeup.npz")
+    t_transistor = transistor.figures["t_wake_us"] * 1e-6
+    if transistor.figures["code"] != bench.figures["code"]:
+        raise SimulationError("the wake-up deck trimmed to another code than the block benches")
+
+    # MODEL WAKE-UP AND SINE
+    path = bench.folder / "model.params"
+    behaviour.write_params(path, {name: values[name] for name in behaviour.PARAMETERS})
+    binary = behaviour.build(bench.folder / "verilator")
+    model_values = behaviour.read_params(path)
+    run = behaviour.run(binary, model_values, "wakeup", bench.folder, vin=float(record["vin"]),
+                        t_off=float(record["t_off"]), t_on=float(record["t_enable"]),
+                        t_stop=float(record["t_enable"]) + 400e-6)
+    t_model = measure.wake_time(run["t"], run["out"], float(record["t_enable"]), period=PERIOD)
+    sine = behaviour.run(binary, model_values, "sine", bench.folder)
+    bench.figures["t_wake_transistor_us"] = t_transistor * 1e6
+    bench.figures["t_wake_model_us"] = t_model * 1e6
+    bench.figures["wake_error_pct"] = 100.0 * abs(t_model - t_transistor) / t_transistor
+    bench.figures["thd_dbc"] = measure.thd_dbc(sine["t"], sine["out"], SINE_FREQUENCY)
+    np.savez(bench.folder / "model.npz", t=record["t"], s=record["s"], t_model=run["t"], s_model=run["out"],
+             t_enable=record["t_enable"])
+
+
+# LOGIC
+# The model around sucra_ctrl takes its parameters from the block benches at this corner.
+LOGIC_SEED = 1
+
+
+def logic_benches(bench):
+    values = block_parameters(bench)
+    path = bench.folder / "model.params"
+    behaviour.write_params(path, {name: values[name] for name in behaviour.PARAMETERS})
+    bench.figures["unknown_outputs"] = logic.reset_test(bench.folder / "reset")
+    bench.figures["failures"] = logic.logic_bench(path, bench.folder / "logic", seed=LOGIC_SEED)
+
+
+def block_parameters(bench):
+    """Every parameter of the model, from block benches at this corner."""
+    bench.trim()
+    values = {}
+
+    # LOOP AT GAIN 100
+    poles = []
+    for phase in (1, 2):
+        bench.set(hold_phase=phase)
+        bench.run()
+        frequency = np.real(bench.session.vector("frequency"))
+        response = bench.voltage("out") - bench.voltage("vref")
+        poles.append(parameters.closed_loop(frequency, response))
+        np.savez(bench.folder / f"closed_loop_phase{phase}.npz", frequency=frequency, response=response)
+    for name in ("f3db", "peaking_db", "f_slow", "f_fast"):
+        values[name] = float(np.mean([entry[name] for entry in poles]))
+    if values["peaking_db"] > 0.0:
+        raise SimulationError(f"the loop at gain 100 peaks by {values['peaking_db']:.3g} dB, "
+                              "which the model's two real poles can't represent")
+
+    # STATIC CURVE
+    # Each half starts from the operating point at zero input, where it converges at once.
+    bench.set(hold_phase=1)
+    x, y = [], []
+    for stop, step in ((CURVE_INPUT, CURVE_STEP), (-CURVE_INPUT, -CURVE_STEP)):
+        bench.session.command(f"dc vsignal 0 {-stop:g} {-step:g}")
+        x.append(-np.real(bench.session.vector("v-sweep")))
+        y.append(np.real(bench.voltage("out") - bench.voltage("vref")))
+    x[1], y[1] = x[1][1:], y[1][1:]
+    values.update(parameters.static_curve(np.concatenate(x), np.concatenate(y), CURVE_SPAN))
+
+    # START-UP AND RECOVERY
+    startup_bench = Bench("model_startup", "startup", session=bench.session)
+    startup_bench.trim()
+    t_enable = 10e-6
+    startup_bench.set(en0=0, ramp=0, t_en=f"{t_enable:g}", t_stop="160u")
+    startup_bench.run()
+    t = startup_bench.time()
+    s = startup_bench.voltage("out") - startup_bench.voltage("vref")
+    values["tau_bias"] = parameters.bias_time_constant(t, -startup_bench.current("vtester"), t_enable)
+    t_ready = parameters.crossing(t, startup_bench.voltage("xsucra.xamp.ready"), startup_bench.vdd / 2, t_enable)
+    values["t_ready"] = t_ready - t_enable
+    taken = parameters.recovery(t, s, t_ready, 1.0 / (2.0 * np.pi * values["f_slow"]))
+    values["t_recover"] = taken["t_leave"] - t_ready
+    values["y_recover"] = taken["y_recover"]
+
+    # LARGE STEPS AND RELEASE
+    step = Bench("model_step", "step", session=bench.session)
+    step.trim()
+    step.run()
+    t = step.time()
+    out = step.voltage("out")
+    vref = step.voltage("vref")
+    s = out - vref
+    t_release = measure_param(step, "t_release")
+    values["vref"] = measure.window_mean(t, vref, t_release - 50e-6, t_release)
+    values["clamp_high"] = parameters.clamp(t, s, *STEP_WINDOWS["high"])
+    values["clamp_low"] = parameters.clamp(t, s, *STEP_WINDOWS["low"])
+    values["slew_fall"] = parameters.slew(t, s, *STEP_WINDOWS["fall"], "fall")
+    values["slew_rise"] = parameters.slew(t, s, *STEP_WINDOWS["rise"], "rise")
+    values["tau_release"] = parameters.release(t, out, t_release + 2e-6, t_release + 30e-6)
+
+    # RIPPLE AND RESIDUAL OFFSET
+    chopped = Bench("model_offset", "offset", session=bench.session)
+    chopped.trim()
+    chopped.run()
+    t = chopped.time()
+    s = chopped.voltage("out") - chopped.voltage("vref")
+    values["ripple"] = measure.ripple(t, s, 300e-6, 400e-6, period=PERIOD)
+    values["offset"] = measure.window_mean(t, s, 300e-6, 400e-6) / values["gain"]
+
+    codes = {part.figures["code"] for part in (bench, startup_bench, step, chopped)}
+    if len(codes) != 1:
+        raise SimulationError(f"the block benches trimmed to different codes {sorted(codes)}")
+    return values
+
+
+def _write_figures(bench, values):
+    scales = {"f3db": ("f3db_khz", 1e-3), "f_slow": ("f_slow_khz", 1e-3), "f_fast": ("f_fast_khz", 1e-3),
+              "tau_bias": ("tau_bias_us", 1e6), "t_ready": ("t_ready_us", 1e6),
+              "t_recover": ("t_recover_us", 1e6), "tau_release": ("tau_release_us", 1e6),
+              "slew_rise": ("slew_rise_v_us", 1e-6), "slew_fall": ("slew_fall_v_us", 1e-6),
+              "ripple": ("ripple_mv", 1e3), "offset": ("offset_uv", 1e6)}
+    for name, value in values.items():
+        label, scale = scales.get(name, (name, 1.0))
+        bench.figures[label] = value * scale
+
+
 def measure_param(bench, name):
     value = bench.defaults.get(name)
     if value is None:
@@ -291,7 +442,8 @@ def _number(text):
 RECIPES = {"offset": ("offset", offset), "offset_long_gap": ("offset", offset_long_gap),
            "wakeup": ("wakeup", wakeup), "follower": ("follower", follower),
            "noise": ("noise", noise), "trim": ("trim", trim_bench), "startup": ("startup", startup),
-           "wakeup_ramp": ("wakeup_ramp", wakeup_ramp)}
+           "wakeup_ramp": ("wakeup_ramp", wakeup_ramp),
+           "model": ("closed_loop", model), "logic": ("closed_loop", logic_benches)}
 
 
 def main(argv):
@@ -302,7 +454,7 @@ def main(argv):
         deck, recipe = RECIPES[argv[1]]
         bench = Bench(argv[1], deck)
         recipe(bench)
-    except (SimulationError, measure.MeasureError, ValueError) as error:
+    except (SimulationError, measure.MeasureError, behaviour.ModelError, logic.LogicError, ValueError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     bench.report()

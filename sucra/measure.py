@@ -1,9 +1,16 @@
 import math
+import numbers
 
 import numpy as np
 
 
 GRID_STEP = 0.1e-6  # period-average grid, s
+
+# A distortion record may miss a whole number of signal periods by this share of one sample.
+PERIOD_SLACK = 1e-3
+
+# The fundamental must hold at least this share of the record's power.
+FUNDAMENTAL_SHARE = 1e-12
 
 
 class MeasureError(ValueError):
@@ -302,3 +309,40 @@ def noise_at(freq, density, f0):
     if not freq[0] <= f0 <= freq[-1]:
         raise MeasureError(f"f0 {f0:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
     return float(np.exp(np.interp(math.log(f0), np.log(freq), np.log(density))))
+
+
+# DISTORTION
+
+def thd_dbc(t, y, f0, harmonics=10):
+    t, y = _series("t", t, y=y)
+    f0 = _positive("f0", f0)
+    if isinstance(harmonics, bool) or not isinstance(harmonics, numbers.Integral) or harmonics < 2:
+        raise MeasureError(f"harmonics must be an integer of at least 2, got {harmonics!r}")
+
+    # UNIFORM SAMPLING
+    step = (t[-1] - t[0]) / (t.size - 1)
+    if np.max(np.abs(np.diff(t) - step)) > 1e-6 * step:
+        raise MeasureError("t is not uniformly sampled")
+
+    # WHOLE PERIODS
+    # N samples span N steps, since the sample after the last starts the next period.
+    samples_per_period = 1.0 / (f0 * step)
+    periods = round(t.size / samples_per_period)
+    if periods < 1:
+        raise MeasureError(f"record of {t.size} samples is shorter than one period of {f0:g} Hz")
+    if abs(t.size - periods * samples_per_period) > PERIOD_SLACK:
+        raise MeasureError(f"record holds {t.size / samples_per_period:.6f} periods of {f0:g} Hz,"
+                           " not a whole number")
+    if harmonics * periods >= t.size / 2:
+        raise MeasureError(f"harmonic {harmonics} at {harmonics * f0:g} Hz is not below"
+                           f" the Nyquist frequency {0.5 / step:g} Hz")
+
+    # SPECTRUM
+    power = np.abs(np.fft.rfft(y - y.mean())) ** 2
+    fundamental = power[periods]
+    if not fundamental > FUNDAMENTAL_SHARE * power.sum():
+        raise MeasureError(f"the record has no fundamental at {f0:g} Hz")
+    distortion = power[periods * np.arange(2, harmonics + 1)].sum()
+    if distortion == 0.0:
+        return -math.inf
+    return float(10.0 * math.log10(distortion / fundamental))

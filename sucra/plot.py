@@ -7,6 +7,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from sucra import measure
+
 
 def wakeup(run_folder, picture):
     found = sorted(Path(run_folder).rglob("wakeup.npz"))
@@ -32,7 +34,33 @@ def wakeup(run_folder, picture):
     print(f"wrote {picture} from {found[0]}")
 
 
+def model(run_folder, picture):
+    found = sorted(Path(run_folder).rglob("model.npz"))
+    if not found:
+        raise SystemExit(f"no model.npz under {run_folder}")
+    data = np.load(found[0])
+    t_enable = float(data["t_enable"])
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for t, s, colour, name in ((data["t"], data["s"], "C0", "transistors"),
+                               (data["t_model"], data["s_model"], "C1", "model")):
+        grid, average = measure.period_average(t, s, period=50e-6)
+        axis.plot((t - t_enable) * 1e6, s, color=colour, linewidth=0.5, alpha=0.4)
+        axis.plot((grid - t_enable) * 1e6, average, color=colour, label=f"{name}, period average")
+    axis.axvline(200, color="k", linewidth=0.6, linestyle=":")
+    axis.set_xlim(-50, 400)
+    axis.set_xlabel("time after EN (us)")
+    axis.set_ylabel("OUT - VREF (V)")
+    axis.set_title(f"Wake-up of transistors and model, 5 mV input ({found[0].parent.name})")
+    axis.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(picture)
+    print(f"wrote {picture} from {found[0]}")
+
+
+PLOTS = {"wakeup": wakeup, "model": model}
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] != "wakeup":
-        raise SystemExit("usage: python3 -m sucra.plot wakeup RUN_FOLDER PICTURE")
-    wakeup(sys.argv[2], sys.argv[3])
+    if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
+        raise SystemExit(f"usage: python3 -m sucra.plot {{{','.join(PLOTS)}}} RUN_FOLDER PICTURE")
+    PLOTS[sys.argv[1]](sys.argv[2], sys.argv[3])

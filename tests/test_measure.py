@@ -423,3 +423,74 @@ def test_noise_at_interpolates_log_log():
 def test_noise_at_rejects_garbled_input(freq, density, f0, message):
     with pytest.raises(MeasureError, match=message):
         measure.noise_at(freq, density, f0)
+
+
+# DISTORTION
+
+def harmonic_record(levels, f0=100.0, periods=20, rate=100e3):
+    t = np.arange(round(periods * rate / f0)) / rate
+    y = 0.1 + 0.5 * np.sin(2 * np.pi * f0 * t)
+    for order, dbc in levels.items():
+        y += 0.5 * 10 ** (dbc / 20) * np.sin(2 * np.pi * order * f0 * t + 0.3 * order)
+    return t, y
+
+
+@pytest.mark.parametrize("levels", [{2: -50.0, 3: -70.0}, {2: -70.0, 3: -50.0}])
+def test_thd_sums_harmonic_powers(levels):
+    # 10 log10(1e-5 + 1e-7), whichever harmonic is the larger.
+    t, y = harmonic_record(levels)
+    assert measure.thd_dbc(t, y, 100.0) == pytest.approx(-49.957, abs=0.005)
+
+
+def test_thd_stops_at_the_last_harmonic():
+    t, y = harmonic_record({2: -50.0, 11: -40.0})
+    assert measure.thd_dbc(t, y, 100.0) == pytest.approx(-50.0, abs=0.005)
+    assert measure.thd_dbc(t, y, 100.0, harmonics=11) == pytest.approx(10 * math.log10(1.1e-4), abs=0.005)
+
+
+def test_thd_of_a_pure_sine():
+    t, y = harmonic_record({})
+    assert measure.thd_dbc(t, y, 100.0) < -120.0
+
+
+def test_thd_needs_whole_periods():
+    t, y = harmonic_record({3: -60.0}, periods=20.5)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.thd_dbc(t, y, 100.0)
+
+
+def test_thd_needs_uniform_sampling():
+    t, y = harmonic_record({3: -60.0})
+    t = t.copy()
+    t[100] += 0.1 * (t[1] - t[0])
+    with pytest.raises(MeasureError, match="uniform"):
+        measure.thd_dbc(t, y, 100.0)
+
+
+def test_thd_needs_harmonics_below_nyquist():
+    t, y = harmonic_record({3: -60.0}, rate=1e3)
+    assert measure.thd_dbc(t, y, 100.0, harmonics=4) == pytest.approx(-60.0, abs=0.005)
+    with pytest.raises(MeasureError, match="Nyquist"):
+        measure.thd_dbc(t, y, 100.0, harmonics=5)
+
+
+@pytest.mark.parametrize("t, y, f0, harmonics, message", [
+    (None, [0.0, 1.0], 100.0, 10, "missing"),
+    ([0.0, 1e-3], ["a", "b"], 100.0, 10, "not numeric"),
+    ([0.0, 1e-3, 2e-3], [0.0, math.nan, 1.0], 100.0, 10, "NaN"),
+    ([0.0], [0.0], 100.0, 10, "at least two"),
+    ([0.0, 1e-3, 2e-3], [0.0, 1.0, 0.0], 100.0, 10, "shorter than one period"),
+    ([0.0, 1e-3], [0.0, 1.0], 0.0, 10, "f0"),
+    ([0.0, 1e-3], [0.0, 1.0], 100.0, 1, "harmonics"),
+    ([0.0, 1e-3], [0.0, 1.0], 100.0, 2.5, "harmonics"),
+    ([0.0, 1e-3], [0.0, 1.0], 100.0, True, "harmonics"),
+])
+def test_thd_rejects_garbled_input(t, y, f0, harmonics, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.thd_dbc(t, y, f0, harmonics)
+
+
+def test_thd_needs_a_fundamental():
+    t, y = harmonic_record({})
+    with pytest.raises(MeasureError, match="no fundamental"):
+        measure.thd_dbc(t, np.sin(2 * np.pi * 300.0 * t), 100.0)

@@ -1,0 +1,341 @@
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from sucra import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "sucra.toml"
+CORNERS = ("ss_cold", "tt", "ff_hot")
+UNDRAWN = ("sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider")
+
+# Diffusion length beside each finger, as in the schematics' ad and as.
+DIFFUSION = 0.29
+
+PINS = (
+    ("VDD, VSS", "supply", "1.62 to 1.98 V"),
+    ("INP, INN", "input", "bridge outputs, common mode VDD/2"),
+    ("VREF", "input", "VDD/2 from a low-impedance source; the divider returns here"),
+    ("OUT", "output", "VREF + 100 (INP - INN) into 50 pF in parallel with 300 kOhm to VSS; released in power-down"),
+    ("EN", "input", "1 runs, 0 powers down; driven by sucra_ctrl"),
+    ("CK1, CK2", "input", "non-overlapping 20 kHz chop clock, CMOS levels, non-overlap 100 ns to 1 us"),
+    ("TRIM[3:0]", "input", "bias trim code, static"),
+    ("IBTEST", "output", "trimmed bias test current, sinks 1.00 uA at target when held at VDD/2"),
+)
+
+RANGE = (
+    ("supply VDD", "1.62 to 1.98 V"),
+    ("temperature", "-40 to 105 C"),
+    ("load", "50 pF in parallel with 300 kOhm to VSS"),
+    ("input common mode", "VDD/2"),
+    ("chop clock", "20 kHz, non-overlap 100 ns to 1 us"),
+    ("gain", "100, fixed"),
+)
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# SIGN-OFF RECORDS
+
+def read_rows(config):
+    """Name, figure and description of every row, from the configuration and its lock."""
+    rows = []
+    for path in (config.parent / "sucra.limits.toml", config):
+        rows += tomllib.loads(path.read_text()).get("spec", [])
+    return {row["about"]: row for row in rows}
+
+
+def read_table(path):
+    if not path.is_file():
+        raise DatasheetError(f"no {path}; run signoff run signoff/sucra.toml first")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path} holds no rows")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    table = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path}: a row has {len(cells)} cells, the header {len(header)}")
+        table.append(dict(zip(header, cells)))
+    return table
+
+
+def read_values(path):
+    if not path.is_file():
+        raise DatasheetError(f"no {path}; run signoff run signoff/sucra.toml first")
+    with path.open() as stream:
+        values = list(csv.DictReader(stream))
+    if not values or not {"row", "where", "value", "unit"} <= set(values[0]):
+        raise DatasheetError(f"{path} holds no values")
+    return values
+
+
+def core_area(report):
+    if not report.is_file():
+        raise DatasheetError(f"no {report}; run signoff run signoff/sucra_core.toml first")
+    figures = json.loads(report.read_text()).get("figures", {})
+    if "sucra_core.area_um2" not in figures:
+        raise DatasheetError(f"{report} gives no area of sucra_core")
+    return figures["sucra_core.area_um2"], figures.get("sucra_core.wiring_fF")
+
+
+# SOURCE OF EACH FIGURE
+
+def source(figure, extracted):
+    bench = figure.split(".")[0]
+    if figure == "model.thd_dbc":
+        return "model"
+    if bench == "model":
+        return "model against " + ("extracted core" if extracted else "schematics")
+    if bench == "logic":
+        return "RTL (Verilator, Icarus)"
+    if bench == "flow":
+        return "routed logic (OpenROAD)"
+    return "extracted core, other leaves schematics" if extracted else "schematics"
+
+
+def core_is_extracted(spec):
+    netlists = sorted(spec.glob("wakeup/*/cells.spice"))
+    if not netlists:
+        raise DatasheetError(f"no wakeup netlist under {spec}")
+    return "extracted by Magic" in netlists[0].read_text()[:2000]
+
+
+# AREA OF THE LEAVES NOT DRAWN
+
+def device_area(netlist):
+    """Sum of gate and diffusion areas of MOS, and body areas of resistors and capacitors, in um2."""
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    total = 0.0
+    for line in text.splitlines():
+        if not line.startswith(("X", "x")):
+            continue
+        fields = dict(re.findall(r"(\w+)=([0-9.eE+-]+)", line))
+        model = re.search(r"sky130_fd_pr__(\w+)", line)
+        if model is None:
+            continue
+        name = model.group(1)
+        if name.startswith(("nfet", "pfet")):
+            width, length, fingers = float(fields["W"]), float(fields["L"]), float(fields.get("nf", 1))
+            total += width * length + (fingers + 1) * width / fingers * DIFFUSION
+        elif name.startswith("res_high_po_"):
+            width = float(name.rsplit("_", 1)[1].replace("p", "."))
+            total += width * float(fields["L"]) * float(fields.get("mult", 1))
+        elif name.startswith("cap_mim"):
+            total += float(fields["W"]) * float(fields["L"]) * float(fields.get("MF", 1))
+        else:
+            raise DatasheetError(f"{netlist}: no area rule for {name}")
+    return total
+
+
+# PLOTS
+
+def _load(spec, pattern):
+    found = sorted(spec.glob(pattern))
+    if not found:
+        raise DatasheetError(f"no {pattern} under {spec}")
+    return np.load(found[0])
+
+
+def plot_wakeup(spec, picture):
+    data = _load(spec, "model/tt/model.npz")
+    t_enable = float(data["t_enable"])
+    figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=90)
+    for t, s, colour, name in ((data["t"], data["s"], "C0", "transistors"),
+                               (data["t_model"], data["s_model"], "C1", "model")):
+        grid, average = measure.period_average(t, s, period=50e-6)
+        axis.plot((t - t_enable) * 1e6, s, color=colour, linewidth=0.5, alpha=0.4)
+        axis.plot((grid - t_enable) * 1e6, average, color=colour, label=f"{name}, period average")
+    axis.axvline(200, color="k", linewidth=0.6, linestyle=":")
+    axis.set_xlim(-20, 400)
+    axis.set_xlabel("time after EN (us)")
+    axis.set_ylabel("OUT - VREF (V)")
+    axis.set_title("Wake-up with a 5 mV input at tt")
+    axis.legend(loc="lower right")
+    _save(figure, picture)
+
+
+def plot_loop(spec, picture):
+    follower = _load(spec, "follower/tt/follower_phase1.npz")
+    closed = _load(spec, "model/tt/closed_loop_phase1.npz")
+
+    # The gain-100 loop gain follows from its closed-loop gain and the divider's 1/100.
+    response = np.abs(closed["response"]) / 100.0
+    loop_100 = response / np.maximum(1.0 - response, 1e-12)
+    figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=90)
+    axis.loglog(follower["frequency"], np.abs(follower["loop"]), label="follower loop gain")
+    axis.loglog(closed["frequency"], loop_100, label="gain-100 loop gain")
+    axis.axhline(1.0, color="k", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|loop gain|")
+    axis.set_title("Loop gains at tt, choppers held in phase 1")
+    axis.legend(loc="lower left")
+    _save(figure, picture)
+
+
+def plot_noise(spec, picture):
+    figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=90)
+    for corner in CORNERS:
+        data = _load(spec, f"noise/{corner}/noise_phase1.npz")
+        axis.loglog(data["frequency"], data["density"] * 1e9, label=corner)
+    axis.axvline(20e3, color="k", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.set_title("Input-referred noise, choppers held in phase 1")
+    axis.legend()
+    _save(figure, picture)
+
+
+def plot_offset(values, picture):
+    samples = [float(entry["value"]) for entry in values if entry["row"] == "offset_mc"]
+    if not samples:
+        raise DatasheetError("values.csv holds no offset_mc samples")
+    figure, axis = plt.subplots(figsize=(6.4, 3.0), dpi=90)
+    axis.bar(range(1, len(samples) + 1), samples, color="C0")
+    axis.axhline(150, color="C3", linewidth=0.8, linestyle="--", label="limit")
+    axis.set_xlabel("mismatch sample")
+    axis.set_ylabel("residual offset (uV)")
+    axis.set_title(f"Residual offset over the {len(samples)}-sample mismatch run at tt")
+    axis.legend()
+    _save(figure, picture)
+
+
+def plot_trim(spec, picture):
+    figure, axis = plt.subplots(figsize=(6.4, 3.0), dpi=90)
+    for corner in CORNERS:
+        data = _load(spec, f"trim/{corner}/trim.npz")
+        axis.plot(data["codes"], data["currents"] * 1e6, marker="o", markersize=3,
+                  label=f"{corner}, trimmed to {int(data['code'])}")
+    axis.axhline(1.0, color="k", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("IBTEST at 27 C, 1.8 V (uA)")
+    axis.set_title("Bias trim steps")
+    axis.legend()
+    _save(figure, picture)
+
+
+def _save(figure, picture):
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+
+
+# DOCUMENT
+
+def corner_values(values, row):
+    by_corner = {}
+    for entry in values:
+        if entry["row"] == row and entry["where"] in CORNERS:
+            by_corner[entry["where"]] = entry["value"]
+    return [by_corner.get(corner, "") for corner in CORNERS]
+
+
+def write(run, core_report, output, pictures):
+    spec = run / "spec"
+    rows = read_rows(CONFIG)
+    table = read_table(spec / "table.md")
+    values = read_values(spec / "values.csv")
+    extracted = core_is_extracted(spec)
+    area, wiring = core_area(core_report)
+    leaves = {leaf: device_area(ROOT / "build" / "xschem" / f"{leaf}.spice") for leaf in UNDRAWN}
+    params = {corner: (spec / "model" / corner / "model.params") for corner in CORNERS}
+
+    plots = {"wakeup": plot_wakeup, "loop": plot_loop, "noise": plot_noise, "trim": plot_trim}
+    for name, plot in plots.items():
+        plot(spec, pictures / f"datasheet_{name}.png")
+    plot_offset(values, pictures / "datasheet_offset.png")
+
+    lines = ["# sucra datasheet", "",
+             "This file is generated by `make datasheet` (sucra/datasheet.py) from the last "
+             "`signoff run signoff/sucra.toml` (its spec/table.md, spec/values.csv and the bench records) "
+             "and from `signoff run signoff/sucra_core.toml` for the area. Edit the generator, not this file.", "",
+             "sucra is a chopper-stabilized instrumentation amplifier with a fixed gain of 100 and a trimmed bias, "
+             "a SKY130 hard macro for duty-cycled bridge transmitters. From power-down its period-averaged output "
+             "settles to 0.5% within 200 us.", "",
+             "## Pins", "", "| pin | direction | function |", "|---|---|---|"]
+    lines += [f"| {pin} | {direction} | {function} |" for pin, direction, function in PINS]
+    lines += ["", "## Operating range", "", "| quantity | range |", "|---|---|"]
+    lines += [f"| {quantity} | {span} |" for quantity, span in RANGE]
+
+    # ROWS
+    lines += ["", "## Figures", "",
+              "Each row gives its limit, the worst figure over the corners and mismatch samples that sign-off ran "
+              "and where it fell, and the figure at each corner where the row runs there. "
+              "Corners are ss_cold (ss, 1.62 V, -40 C), tt (1.8 V, 27 C) and ff_hot (ff, 1.98 V, 105 C).", "",
+              "| row | limit | worst | where | ss_cold | tt | ff_hot | from | status |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for entry in table:
+        row = rows.get(entry["Row"])
+        if row is None:
+            raise DatasheetError(f"table.md row '{entry['Row']}' is in no configuration")
+        unit = f" {entry['Unit']}" if entry["Unit"] else ""
+        cells = corner_values(values, row["name"])
+        lines.append(f"| {row['about']} | {entry['Limit']}{unit} | {entry['Worst']}{unit} | {entry['Where']} | "
+                     + " | ".join(cells) + f" | {source(row['figure'], extracted)} | {entry['Status']} |")
+
+    # AREA
+    lines += ["", "## Area", "",
+              f"The drawn core sucra_core measures {area:,.0f} um2 in sign-off's reading of its layout"
+              + (f", with {wiring:,.0f} fF of extracted wiring." if wiring is not None else "."),
+              "The other leaves are not drawn yet. Their area below is the sum of their devices alone "
+              "(gate and diffusion of each MOS, body of each resistor and capacitor), with no spacing, wells or "
+              "wiring, so the drawn blocks will be larger.", "",
+              "| block | area (um2) | from |", "|---|---|---|",
+              f"| sucra_core | {area:,.0f} | drawn layout |"]
+    lines += [f"| {leaf} | {value:,.0f} | sum of devices |" for leaf, value in leaves.items()]
+
+    # MODEL
+    lines += ["", "## Model parameters", "",
+              "The real-number model takes these from block benches at each corner in the model bench.", "",
+              "| parameter | ss_cold | tt | ff_hot |", "|---|---|---|---|"]
+    read = {corner: _read_params(path) for corner, path in params.items()}
+    for name in read["tt"]:
+        lines.append(f"| {name} | " + " | ".join(f"{read[corner][name]:.4g}" for corner in CORNERS) + " |")
+
+    # PLOTS
+    lines += ["", "## Plots", "",
+              "![Wake-up of transistors and model](datasheet_wakeup.png)", "",
+              "![Loop gains](datasheet_loop.png)", "",
+              "![Noise spectrum](datasheet_noise.png)", "",
+              "![Offset over the mismatch run](datasheet_offset.png)", "",
+              "![Trim steps](datasheet_trim.png)", "",
+              "![Layout of sucra_core](sucra_core_layout.png)", ""]
+    output.write_text("\n".join(lines))
+
+
+def _read_params(path):
+    from sucra import model
+
+    return model.read_params(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sucra.datasheet")
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "sucra")
+    parser.add_argument("--core", type=Path, default=ROOT / "build" / "signoff" / "sucra_core" / "report.json")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    args = parser.parse_args(argv)
+    try:
+        write(args.run, args.core, args.output, args.output.parent)
+    except (DatasheetError, measure.MeasureError, KeyError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

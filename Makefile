@@ -96,8 +96,9 @@ layout-png: pex
 # Block benches, the transistor wake-up and the Verilator model at tt, with both wake-ups plotted.
 model: netlist layout
 	signoff sim signoff/sucra.toml model --corner tt --out build/runs/model
-	$(PYTHON) -m sucra.plot model build/runs/model doc/model_wakeup_tt.png
+	$(PYTHON) -m sucra.plot model build/runs/model build/runs/model/model_wakeup_tt.png
 
-# NOT BUILT YET
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# DATASHEET
+# From the last signoff run of both configurations, which make test leaves under build/signoff.
+datasheet: netlist
+	$(PYTHON) -m sucra.datasheet

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started. Each finding below names the case that broke the plan, how serious it was, what we changed, and the bench, row or test in this project that shows it closed. A finding whose test is not built yet says so, and its row stands in ``signoff/pending``.
+The plan was reviewed before design work started. Each finding below names the case that broke the plan, how serious it was, what we changed, and the bench, row or test in this project that shows it closed. A finding whose test is not built yet says so, and its row stands in ``signoff/pending``. Every finding below now has its test.
 
 First review
 ------------
@@ -44,7 +44,7 @@ First review
      - Wake-up counted only the bias start-up. The chopped loads' gate lines, a floating X1 and a drooping OUT took ss_cold to 192 to 218 us.
      - high
      - Bias boost from EN until READY, X1 and X2 held in power-down and released by READY, wake-up budgeted term by term.
-     - wakeup bench at every corner; startup bench; row ``model_wakeup`` (pending until the model exists)
+     - wakeup bench at every corner; startup bench; row ``model_wakeup``
    * - R7
      - The offset budget was spent by the input pairs alone, and the ripple formula gave 132 mV, not the 120 mV budgeted.
      - medium
@@ -93,13 +93,13 @@ Two more cases were found later by reading the plan and the specification. We ra
    * - S2
      - A counter of chop edges behind a direct EN pass can raise VALID 50 us early (at 150 us, before a 161 us wake-up at ss_cold), and an EN_REQ low pulse between edges restarts the macro while VALID stays high.
      - medium
-     - Not built yet. sucra_ctrl must register EN at a chop period start, count four whole periods from EN's rise before raising VALID, and clear VALID whenever EN falls.
-     - pending row ``logic``; its bench is to drive EN_REQ at arbitrary phases and with short low pulses
+     - sucra_ctrl registers EN_REQ through two CK1 registers, so EN changes only at a chop period start, raises VALID at the fourth CK1 edge after EN rose and clears it in the cycle that EN falls.
+     - row ``logic_bench`` (EN_REQ at arbitrary phases, low pulses shorter and longer than a period, trim writes and resets); own row ``valid_after_settle``
 
 Review of the first circuit
 ---------------------------
 
-The first circuit was run at the specification's crossings and over the 10-sample mismatch run, which CI does not run, and the plan for the layout, the model and the logic was read against it. Figures below are from the schematics unless they say otherwise. P2 to P4 belong to the model and the logic, which are not built yet, so their rows stand in ``signoff/pending``.
+The first circuit was run at the specification's crossings and over the 10-sample mismatch run, which CI does not run, and the plan for the layout, the model and the logic was read against it. Figures below are from the schematics unless they say otherwise. P2 to P4 belong to the model and the logic, and their rows were added with them.
 
 .. list-table::
    :header-rows: 1
@@ -148,18 +148,18 @@ The first circuit was run at the specification's crossings and over the 10-sampl
    * - P2
      - A model timed by the follower's crossover predicts the wake-up 24% off at ff_hot.
      - high
-     - Not built yet. The model is to take its loop from an .ac at gain 100 and a large step.
-     - pending row ``model_wakeup``
+     - The model takes its two closed-loop poles from an .ac at gain 100 with the choppers held, clamps, slew and release from a large-step bench at gain 100, and the moment and state at which the loop takes OUT from the start-up bench. The follower's figures are not used.
+     - row ``model_wakeup`` at ss_cold, tt and ff_hot on the extracted core; ``tests/test_parameters.py``
    * - P3
      - VALID counted from EN_REQ rises after the tt wake-up, so a settling check alone cannot catch it.
      - high
-     - Not built yet. The logic bench is to check EN and VALID cycle by cycle against a reference of the rule.
-     - pending row ``logic_bench``
+     - The Verilator bench around the model checks EN, TRIM and VALID at every CK1 edge against a reference of the rule written apart from the RTL, and also counts VALID high while the model's period average is outside 0.5%.
+     - row ``logic_bench``; planted fault ``tests/faults/valid_from_request.patch`` (VALID counted from the first synchroniser register) fails it; ``tests/test_logic.py``
    * - P4
      - No macro bench drove EN through the logic.
      - medium
-     - Not built yet. sucra_ctrl is to run inside the wakeup bench by d_cosim.
-     - pending row ``logic``
+     - The wakeup bench runs sucra_ctrl under Icarus by d_cosim, raises EN_REQ at an arbitrary phase of the chop clock and prints the time from the wake-up to VALID.
+     - own row ``valid_after_settle`` (t_valid - t_wake at least 0) at every corner; planted fault ``tests/faults/cm1_twice_area.patch`` makes it negative at ss_cold
    * - P5
      - A configuration of kind analog cannot include the lock of kind models.
      - medium

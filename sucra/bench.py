@@ -1,5 +1,8 @@
+import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +22,17 @@ LONG_GAP = "1u"
 # Slow supply ramp, a whole number of chop periods.
 SUPPLY_RAMP = 1e-3
 
+# The wakeup bench reads the power-down current over the last fifth of a power-down at least this long.
+POWER_DOWN = 50e-6
+
+# Longest delay from a CK1 edge to EN at the macro's pin.
+EDGE_DELAY = 1e-6
+
+# sucra_ctrl, and the deck that runs it under Icarus between the buffered CK1 and the EN buffer.
+LOGIC = ROOT / "rtl" / "sucra_ctrl.sv"
+LOGIC_DECK = ROOT / "benches" / "sucra_ctrl.spice"
+TESTER_EN = "Ven en_src 0 {vdd}"
+
 LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider")
 
 
@@ -34,18 +48,30 @@ class Bench:
         self.text = self.deck.read_text()
         self.defaults = _deck_params(self.text)
         self.session = session or Session(self.folder / "ngspice.log")
-        self.session.load(self._compose())
+        body = self.text.splitlines()[1:]
+        self.path = self._compose(self.name, body)
+
+        # Icarus runs once per process and d_cosim starts it at every analysis, so the tester's trim
+        # plays on a copy of the deck with EN tied high in place of the logic.
+        tester_body = _without_logic(body)
+        self.tester_path = None
+        if tester_body != body:
+            self.tester_path = self._compose(f"{self.name}.tester", tester_body)
+        self.session.load(self.path)
         self.figures = {}
 
     # DECK
-    def _compose(self):
+    def _compose(self, name, body):
         netlist = _environment("SIGNOFF_NETLIST")
         lines = [self.text.splitlines()[0],
                  f".include {_environment('SIGNOFF_HEADER')}",
                  f".include {netlist}"]
         lines += [f".include {path}" for path in _schematic_leaves(netlist)]
-        lines += _inline(self.text.splitlines()[1:])
-        path = self.folder / f"{self.name}.run.sp"
+        lines += _inline(body)
+
+        # A deck names what its recipe writes, such as the compiled logic, by $SIGNOFF_DIR.
+        lines = [line.replace("$SIGNOFF_DIR", str(self.folder.resolve())) for line in lines]
+        path = self.folder / f"{name}.run.sp"
         path.write_text("\n".join(line for line in lines if line.strip().lower() != ".end") + "\n.end\n")
         return path
 
@@ -73,17 +99,23 @@ class Bench:
             self.run("op")
             return -float(self.session.vector("i(vtester)")[0])
 
+        # A new circuit in the same session draws the same mismatch sample.
+        if self.tester_path:
+            self.session.load(self.tester_path)
         result = trim.play_tester(read_current)
 
-        # Every code's current for the datasheet, then the trimmed code again.
+        # Every code's current for the datasheet.
         if sweep:
             codes = np.arange(16)
             currents = np.array([read_current(code) for code in codes])
             np.savez(self.folder / "trim.npz", codes=codes, currents=currents, code=result.code)
-            read_current(result.code)
+
+        if self.tester_path:
+            self.session.load(self.path)
 
         restore = {name: self.defaults.get(name, 0) for name in overrides}
         restore["vdd"] = self.vdd
+        restore.update({f"trim{i}": bit for i, bit in enumerate(trim.code_bits(result.code))})
         self.set(**restore)
         self.figures.update(code=result.code, i_mid_ua=result.i_mid * 1e6,
                             i_trim_ua=result.i_trim * 1e6, error_pct=result.error_pct)
@@ -125,6 +157,22 @@ def _schematic_leaves(netlist):
                 raise SimulationError(f"no netlist {path} for the leaf {leaf}; run make netlist")
             paths.append(path)
     return paths
+
+
+def _without_logic(lines):
+    out = []
+    for line in lines:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and _project_path(match.group(1)) == LOGIC_DECK:
+            out.append(TESTER_EN)
+        else:
+            out.append(line)
+    return out
+
+
+def _project_path(name):
+    path = Path(name)
+    return (path if path.is_absolute() else ROOT / path).resolve()
 
 
 def _deck_params(text):
@@ -175,26 +223,61 @@ def offset_long_gap(bench):
 
 
 def wakeup(bench):
+    compile_logic(bench.folder)
     bench.trim()
     bench.run()
     t = bench.time()
     s = bench.voltage("out") - bench.voltage("vref")
-    t_off = float(measure_param(bench, "t_off"))
-    t_enable = float(measure_param(bench, "t_on"))
+
+    # EN AND VALID EDGES
+    # Both are timed at half the supply, EN at the macro's pin.
+    level = 0.5 * bench.vdd
+    t_enable = measure.rising_edge(t, bench.voltage("en"), level)
+    t_valid = measure.rising_edge(t, bench.voltage("valid"), level)
+
+    # CK1 rises at whole periods from zero, and the power-down lasts until the CK1 edge that raises EN.
+    t_power_down = math.floor(t_enable / PERIOD) * PERIOD
+    if t_enable - t_power_down > EDGE_DELAY:
+        raise SimulationError(f"EN rises at {t_enable * 1e6:.4g} us, not at a CK1 edge")
+    if t_power_down < POWER_DOWN:
+        raise SimulationError(
+            f"EN rises at {t_enable * 1e6:.4g} us, before {POWER_DOWN * 1e6:g} us of power-down")
+
+    # FIGURES
     vin = float(measure_param(bench, "vin"))
     final = measure.window_mean(t, s, t_enable + 300e-6, t_enable + 400e-6)
     supply_current = -bench.current("vsupply")
     reference_current = -bench.current("vref_src")
-    late_off = (t_enable - 0.2 * (t_enable - t_off), t_enable)
-    bench.figures["t_wake_us"] = measure.wake_time(t, s, t_enable, period=PERIOD) * 1e6
+    late_off = (0.8 * t_power_down, t_power_down)
+    t_wake = measure.wake_time(t, s, t_enable, period=PERIOD)
+    bench.figures["t_wake_us"] = t_wake * 1e6
     bench.figures["gain"] = measure.gain(final, vin)
     bench.figures["p_uw"] = measure.mean_power(t, bench.voltage("vdd_pin"), supply_current,
                                                t_enable + 300e-6, t_enable + 400e-6) * 1e6
     bench.figures["ipd_na"] = (abs(measure.mean_current(t, supply_current, *late_off))
                                + abs(measure.mean_current(t, reference_current, *late_off))) * 1e9
+    bench.figures["t_valid_margin_us"] = (t_valid - t_enable - t_wake) * 1e6
+
     tg, average = measure.period_average(t, s, period=PERIOD)
     np.savez(bench.folder / "wakeup.npz", t=t, s=s, tg=tg, average=average,
-             t_enable=t_enable, t_off=t_off, vin=vin, final=final)
+             t_enable=t_enable, t_valid=t_valid, vin=vin, final=final)
+
+
+def compile_logic(folder):
+    compiler = shutil.which("iverilog")
+    if compiler is None:
+        raise SimulationError("iverilog not found, and the wakeup bench runs sucra_ctrl under Icarus")
+    if not LOGIC.exists():
+        raise SimulationError(f"no RTL {LOGIC}")
+
+    # A stale program must not outlive a failed compile.
+    program = Path(folder) / "sucra_ctrl.vvp"
+    program.unlink(missing_ok=True)
+    result = subprocess.run([compiler, "-g2012", "-s", "sucra_ctrl", "-o", str(program), str(LOGIC)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not program.exists():
+        raise SimulationError(f"iverilog failed on {LOGIC.name}: {result.stderr.strip()}")
+    return program
 
 
 def follower(bench):
@@ -288,6 +371,8 @@ CURVE_SPAN = 0.6
 CURVE_INPUT = 6.5e-3
 CURVE_STEP = 0.25e-3
 SINE_FREQUENCY = 100.0
+
+# Windows of the step deck's clamps and edges, which step at 100 and 150 us.
 STEP_WINDOWS = {"high": (90e-6, 100e-6), "fall": (100e-6, 150e-6), "low": (140e-6, 150e-6),
                 "rise": (150e-6, 300e-6)}
 
@@ -309,9 +394,10 @@ def model(bench):
     behaviour.write_params(path, {name: values[name] for name in behaviour.PARAMETERS})
     binary = behaviour.build(bench.folder / "verilator")
     model_values = behaviour.read_params(path)
+
+    # The macro starts powered down, as in the transistor bench, and EN rises where it did there.
     run = behaviour.run(binary, model_values, "wakeup", bench.folder, vin=float(record["vin"]),
-                        t_off=float(record["t_off"]), t_on=float(record["t_enable"]),
-                        t_stop=float(record["t_enable"]) + 400e-6)
+                        t_off=0.0, t_on=float(record["t_enable"]), t_stop=float(record["t_enable"]) + 400e-6)
     t_model = measure.wake_time(run["t"], run["out"], float(record["t_enable"]), period=PERIOD)
     sine = behaviour.run(binary, model_values, "sine", bench.folder)
     bench.figures["t_wake_transistor_us"] = t_transistor * 1e6
@@ -347,8 +433,8 @@ def block_parameters(bench):
         bench.run()
         frequency = np.real(bench.session.vector("frequency"))
         response = bench.voltage("out") - bench.voltage("vref")
-        poles.append(parameters.closed_loop(frequency, response))
         np.savez(bench.folder / f"closed_loop_phase{phase}.npz", frequency=frequency, response=response)
+        poles.append(parameters.closed_loop(frequency, response))
     for name in ("f3db", "peaking_db", "f_slow", "f_fast"):
         values[name] = float(np.mean([entry[name] for entry in poles]))
     if values["peaking_db"] > 0.0:
@@ -356,7 +442,7 @@ def block_parameters(bench):
                               "which the model's two real poles can't represent")
 
     # STATIC CURVE
-    # Each half starts from the operating point at zero input, where it converges at once.
+    # Each half starts from the operating point at zero input and sweeps outward.
     bench.set(hold_phase=1)
     x, y = [], []
     for stop, step in ((CURVE_INPUT, CURVE_STEP), (-CURVE_INPUT, -CURVE_STEP)):

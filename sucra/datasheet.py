@@ -7,12 +7,13 @@ import tomllib
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from sucra import measure
+from sucra import measure, plot
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sucra.toml"
@@ -41,6 +42,13 @@ RANGE = (
     ("chop clock", "20 kHz, non-overlap 100 ns to 1 us"),
     ("gain", "100, fixed"),
 )
+
+
+PARAMETER_UNITS = {
+    "vref": "V", "tau_bias": "s", "t_ready": "s", "t_recover": "s", "y_recover": "V", "tau_release": "s",
+    "gain": "", "poly2": "1/V", "poly3": "1/V2", "f_slow": "Hz", "f_fast": "Hz", "slew_rise": "V/s",
+    "slew_fall": "V/s", "clamp_high": "V", "clamp_low": "V", "ripple": "V", "offset": "V",
+}
 
 
 class DatasheetError(RuntimeError):
@@ -151,38 +159,29 @@ def _load(spec, pattern):
 
 
 def plot_wakeup(spec, picture):
-    data = _load(spec, "model/tt/model.npz")
-    t_enable = float(data["t_enable"])
-    figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=90)
-    for t, s, colour, name in ((data["t"], data["s"], "C0", "transistors"),
-                               (data["t_model"], data["s_model"], "C1", "model")):
-        grid, average = measure.period_average(t, s, period=50e-6)
-        axis.plot((t - t_enable) * 1e6, s, color=colour, linewidth=0.5, alpha=0.4)
-        axis.plot((grid - t_enable) * 1e6, average, color=colour, label=f"{name}, period average")
-    axis.axvline(200, color="k", linewidth=0.6, linestyle=":")
-    axis.set_xlim(-20, 400)
-    axis.set_xlabel("time after EN (us)")
-    axis.set_ylabel("OUT - VREF (V)")
-    axis.set_title("Wake-up with a 5 mV input at tt")
-    axis.legend(loc="lower right")
-    _save(figure, picture)
+    plot.model_wakeups(_load(spec, "model/tt/model.npz"), picture, "Wake-up with a 5 mV input at tt")
 
 
 def plot_loop(spec, picture):
     follower = _load(spec, "follower/tt/follower_phase1.npz")
     closed = _load(spec, "model/tt/closed_loop_phase1.npz")
+    loop = np.abs(follower["loop"])
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=90)
 
-    # The gain-100 loop gain follows from its closed-loop gain and the divider's 1/100.
-    response = np.abs(closed["response"]) / 100.0
-    loop_100 = response / np.maximum(1.0 - response, 1e-12)
-    figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=90)
-    axis.loglog(follower["frequency"], np.abs(follower["loop"]), label="follower loop gain")
-    axis.loglog(closed["frequency"], loop_100, label="gain-100 loop gain")
-    axis.axhline(1.0, color="k", linewidth=0.6, linestyle=":")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("|loop gain|")
-    axis.set_title("Loop gains at tt, choppers held in phase 1")
-    axis.legend(loc="lower left")
+    # The gain-100 loop is the follower's loop with the divider's 1/100 in it.
+    left.loglog(follower["frequency"], loop, label="follower")
+    left.loglog(follower["frequency"], loop / 100.0, label="with the divider's 1/100")
+    left.axhline(1.0, color="k", linewidth=0.6, linestyle=":")
+    left.set_xlabel("frequency (Hz)")
+    left.set_ylabel("|loop gain|")
+    left.set_title("Loop gain at tt")
+    left.legend(loc="lower left")
+
+    right.semilogx(closed["frequency"], 20.0 * np.log10(np.abs(closed["response"])))
+    right.axhline(40.0 - 3.0, color="k", linewidth=0.6, linestyle=":")
+    right.set_xlabel("frequency (Hz)")
+    right.set_ylabel("OUT over input (dB)")
+    right.set_title("Closed loop at gain 100, tt")
     _save(figure, picture)
 
 
@@ -192,6 +191,8 @@ def plot_noise(spec, picture):
         data = _load(spec, f"noise/{corner}/noise_phase1.npz")
         axis.loglog(data["frequency"], data["density"] * 1e9, label=corner)
     axis.axvline(20e3, color="k", linewidth=0.6, linestyle=":")
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.ScalarFormatter())
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
     axis.set_title("Input-referred noise, choppers held in phase 1")
@@ -200,7 +201,8 @@ def plot_noise(spec, picture):
 
 
 def plot_offset(values, picture):
-    samples = [float(entry["value"]) for entry in values if entry["row"] == "offset_mc"]
+    samples = [float(entry["value"]) for entry in sorted(
+        (entry for entry in values if entry["row"] == "offset_mc"), key=lambda entry: int(entry["where"].split()[-1]))]
     if not samples:
         raise DatasheetError("values.csv holds no offset_mc samples")
     figure, axis = plt.subplots(figsize=(6.4, 3.0), dpi=90)
@@ -216,7 +218,7 @@ def plot_offset(values, picture):
 def plot_trim(spec, picture):
     figure, axis = plt.subplots(figsize=(6.4, 3.0), dpi=90)
     for corner in CORNERS:
-        data = _load(spec, f"trim/{corner}/trim.npz")
+        data = _load(spec, f"trim/{corner}_*/trim.npz")
         axis.plot(data["codes"], data["currents"] * 1e6, marker="o", markersize=3,
                   label=f"{corner}, trimmed to {int(data['code'])}")
     axis.axhline(1.0, color="k", linewidth=0.6, linestyle=":")
@@ -236,11 +238,26 @@ def _save(figure, picture):
 # DOCUMENT
 
 def corner_values(values, row):
+    """The row's figure at each corner, at the supply or temperature the row names, with no mismatch."""
     by_corner = {}
     for entry in values:
-        if entry["row"] == row and entry["where"] in CORNERS:
-            by_corner[entry["where"]] = entry["value"]
+        words = entry["where"].split()
+        if entry["row"] == row and words[0] in CORNERS and "sample" not in words:
+            by_corner[words[0]] = _figure(entry["value"])
     return [by_corner.get(corner, "") for corner in CORNERS]
+
+
+def _figure(text):
+    try:
+        number = float(text)
+    except ValueError:
+        raise DatasheetError(f"values.csv holds a figure that is not a number: '{text}'") from None
+    return f"{number:.0f}" if abs(number) >= 1000 else f"{number:.4g}"
+
+
+def _status(text):
+    # Sign-off's status names the netlist, which the column before it gives in full.
+    return text.replace(" on the schematic", "")
 
 
 def write(run, core_report, output, pictures):
@@ -273,7 +290,8 @@ def write(run, core_report, output, pictures):
     # ROWS
     lines += ["", "## Figures", "",
               "Each row gives its limit, the worst figure over the corners and mismatch samples that sign-off ran "
-              "and where it fell, and the figure at each corner where the row runs there. "
+              "and where it fell, and the figure at each corner where the row runs there without mismatch, "
+              "at the supply or temperature that the row names. "
               "Corners are ss_cold (ss, 1.62 V, -40 C), tt (1.8 V, 27 C) and ff_hot (ff, 1.98 V, 105 C).", "",
               "| row | limit | worst | where | ss_cold | tt | ff_hot | from | status |",
               "|---|---|---|---|---|---|---|---|---|"]
@@ -283,8 +301,8 @@ def write(run, core_report, output, pictures):
             raise DatasheetError(f"table.md row '{entry['Row']}' is in no configuration")
         unit = f" {entry['Unit']}" if entry["Unit"] else ""
         cells = corner_values(values, row["name"])
-        lines.append(f"| {row['about']} | {entry['Limit']}{unit} | {entry['Worst']}{unit} | {entry['Where']} | "
-                     + " | ".join(cells) + f" | {source(row['figure'], extracted)} | {entry['Status']} |")
+        lines.append(f"| {row['about']} | {entry['Limit']}{unit} | {_figure(entry['Worst'])}{unit} | {entry['Where']} | "
+                     + " | ".join(cells) + f" | {source(row['figure'], extracted)} | {_status(entry['Status'])} |")
 
     # AREA
     lines += ["", "## Area", "",
@@ -300,10 +318,11 @@ def write(run, core_report, output, pictures):
     # MODEL
     lines += ["", "## Model parameters", "",
               "The real-number model takes these from block benches at each corner in the model bench.", "",
-              "| parameter | ss_cold | tt | ff_hot |", "|---|---|---|---|"]
+              "| parameter | unit | ss_cold | tt | ff_hot |", "|---|---|---|---|---|"]
     read = {corner: _read_params(path) for corner, path in params.items()}
     for name in read["tt"]:
-        lines.append(f"| {name} | " + " | ".join(f"{read[corner][name]:.4g}" for corner in CORNERS) + " |")
+        lines.append(f"| {name} | {PARAMETER_UNITS[name]} | "
+                     + " | ".join(f"{read[corner][name]:.4g}" for corner in CORNERS) + " |")
 
     # PLOTS
     lines += ["", "## Plots", "",

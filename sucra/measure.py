@@ -209,6 +209,26 @@ def settle_time(t, x, t_ref, tol=0.05, final=None):
     return float(settled - t_ref)
 
 
+# EDGES
+
+def rising_edge(t, x, level):
+    """Time at which a signal that starts below level crosses it once and stays above."""
+    t, x = _series("t", t, x=x)
+    level = _number("level", level)
+    if x[0] >= level:
+        raise MeasureError(f"signal starts at {x[0]:g}, not below {level:g}")
+    above = x >= level
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if crossings.size == 0:
+        raise MeasureError(f"signal never rises through {level:g}")
+    if crossings.size > 1:
+        raise MeasureError(
+            f"signal crosses {level:g} {crossings.size} times, first at {t[crossings[0] + 1]:g} s")
+    k = crossings[0]
+    fraction = (level - x[k]) / (x[k + 1] - x[k])
+    return float(t[k] + fraction * (t[k + 1] - t[k]))
+
+
 # STATIC FIGURES
 
 def gain(final, vin):
@@ -270,13 +290,18 @@ def worst(values, sense):
 
 # FREQUENCY DOMAIN
 
-def phase_margin(freq, loop):
+def _spectrum(freq, name, values):
     freq = _array("freq", freq)
-    loop = _complex_array("loop", loop)
-    if loop.size != freq.size:
-        raise MeasureError(f"loop has {loop.size} points but freq has {freq.size}")
+    values = _complex_array(name, values)
+    if values.size != freq.size:
+        raise MeasureError(f"{name} has {values.size} points but freq has {freq.size}")
     if freq[0] <= 0.0 or not np.all(np.diff(freq) > 0.0):
         raise MeasureError("freq must be positive and strictly increasing")
+    return freq, values
+
+
+def phase_margin(freq, loop):
+    freq, loop = _spectrum(freq, "loop", loop)
     magnitude = np.abs(loop)
     if np.real(loop[0]) <= 0.0:
         raise MeasureError("loop gain at the lowest frequency is not positive, so the loop is not negative feedback")

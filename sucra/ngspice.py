@@ -34,6 +34,10 @@ _FATAL = ("error", "fatal", "singular matrix", "timestep too small", "could not 
           "no such vector", "unknown subckt", "unable to find definition", "transient op")
 _HARMLESS = ("warning", "error(s) in the netlist are ignored")
 
+# d_cosim reports a co-simulation that did not start or lost its time on stdout, some of it as a warning.
+_FATAL_COSIMULATION = ("mismatched xspice/co-simulator", "d_cosim failed", "time is behind vtime",
+                       "event is in the past", "impossible delay", "output in the past")
+
 
 def _library():
     for candidate in (os.environ.get("NGSPICE_LIBRARY"), "/usr/local/lib/libngspice.so.0",
@@ -71,6 +75,10 @@ class Session:
                         "set numdgt=10", "set ngbehavior=hsa"):
             self.command(setting)
 
+        # ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, such as the wakeup bench's
+        # logic. Its analog part keeps the time-step control of every other bench.
+        self.command("set xtrtol=7")
+
     def _on_char(self, text, ident, user):
         line = text.decode(errors="replace")
         self.lines.append(line)
@@ -83,6 +91,8 @@ class Session:
             if any(word in lowered for word in _FATAL) and not any(
                     word in lowered for word in _HARMLESS):
                 self.errors.append(line)
+        if any(words in lowered for words in _FATAL_COSIMULATION):
+            self.errors.append(line)
         return 0
 
     def _on_exit(self, status, unload, quit_, ident, user):

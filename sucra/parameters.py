@@ -2,22 +2,18 @@ import math
 
 import numpy as np
 
-from sucra.measure import (MeasureError, _complex_array, _array, _number, _positive, _series,
-                           settle_time, window_mean)
+from sucra.measure import (MeasureError, _array, _number, _positive, _series, _spectrum, settle_time,
+                           window_mean)
 
 
 # LOOP AT GAIN 100
 # How far above the fitted band a pole too far to show in it is sought.
 FAR = 10.0
 
+
 def closed_loop(freq, response):
     """-3 dB frequency, peaking and the two real poles of a closed-loop response."""
-    freq = _array("freq", freq)
-    response = _complex_array("response", response)
-    if response.size != freq.size:
-        raise MeasureError(f"response has {response.size} points but freq has {freq.size}")
-    if freq[0] <= 0.0 or not np.all(np.diff(freq) > 0.0):
-        raise MeasureError("freq must be positive and strictly increasing")
+    freq, response = _spectrum(freq, "response", response)
 
     # Normalised to the lowest frequency, which lies far below the band.
     normal = response / response[0]

@@ -38,9 +38,13 @@ def model(run_folder, picture):
     found = sorted(Path(run_folder).rglob("model.npz"))
     if not found:
         raise SystemExit(f"no model.npz under {run_folder}")
-    data = np.load(found[0])
-    t_enable = float(data["t_enable"])
+    model_wakeups(np.load(found[0]), picture,
+                  f"Wake-up of transistors and model, 5 mV input ({found[0].parent.name})")
+    print(f"wrote {picture} from {found[0]}")
 
+
+def model_wakeups(data, picture, title):
+    t_enable = float(data["t_enable"])
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for t, s, colour, name in ((data["t"], data["s"], "C0", "transistors"),
                                (data["t_model"], data["s_model"], "C1", "model")):
@@ -51,11 +55,11 @@ def model(run_folder, picture):
     axis.set_xlim(-50, 400)
     axis.set_xlabel("time after EN (us)")
     axis.set_ylabel("OUT - VREF (V)")
-    axis.set_title(f"Wake-up of transistors and model, 5 mV input ({found[0].parent.name})")
+    axis.set_title(title)
     axis.legend(loc="lower right")
     figure.tight_layout()
     figure.savefig(picture)
-    print(f"wrote {picture} from {found[0]}")
+    plt.close(figure)
 
 
 PLOTS = {"wakeup": wakeup, "model": model}

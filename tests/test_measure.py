@@ -206,6 +206,42 @@ def test_settle_time_rejects_reference_outside_record():
         measure.settle_time(t, t + 1.0, 1.5)
 
 
+# EDGES
+
+def test_rising_edge_interpolates_the_crossing():
+    t = [0.0, 1e-6, 2e-6, 3e-6]
+    x = [0.0, 0.0, 1.8, 1.8]
+    assert measure.rising_edge(t, x, 0.9) == pytest.approx(1.5e-6, rel=1e-12)
+
+
+def test_rising_edge_of_a_slow_ramp_with_uneven_steps():
+    t = uneven_time(1e-3, 991)
+    x = np.clip((t - 200e-6) / 100e-6, 0.0, 1.0) * 1.8
+    assert measure.rising_edge(t, x, 0.45) == pytest.approx(225e-6, rel=1e-9)
+
+
+def test_rising_edge_counts_a_level_reached_exactly():
+    assert measure.rising_edge([0, 1, 2, 3], [0, 0.9, 0.9, 1.8], 0.9) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("t, x, level, message", [
+    ([0, 1, 2, 3], [0, 0, 0, 0], 0.9, "never rises"),
+    ([0, 1, 2, 3], [0, 0.8, 0.5, 0.8], 0.9, "never rises"),
+    ([0, 1, 2, 3], [1.8, 1.8, 0, 1.8], 0.9, "starts at"),
+    ([0, 1, 2, 3], [0, 1.8, 0, 1.8], 0.9, "3 times"),
+    ([0, 1, 2, 3], [0, 1.8, 1.8, 0], 0.9, "2 times"),
+    ([0, 1, 2, 3], [0, 1.8, 1.8], 0.9, "points"),
+    ([0, 1, 1, 3], [0, 0, 1.8, 1.8], 0.9, "increasing"),
+    ([0, 1, 2, 3], [0, math.nan, 1.8, 1.8], 0.9, "NaN"),
+    ([0, 1, 2, 3], [0, 0, 1.8, 1.8], None, "level"),
+    ([0, 1, 2, 3], [0, 0, 1.8, 1.8], "half", "level"),
+    (None, [0, 0, 1.8, 1.8], 0.9, "missing"),
+])
+def test_rising_edge_rejects_missing_and_garbled_input(t, x, level, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.rising_edge(t, x, level)
+
+
 # GAIN AND OFFSET
 
 def test_gain_keeps_sign():

@@ -146,6 +146,7 @@ def test_trim_bench_exits_non_zero_on_reject(monkeypatch, capsys):
             self.vdd = 1.8
             self.figures = {}
             self.session = Session()
+            self.tester_path = None
 
     monkeypatch.setattr(bench, "Bench", BiasOff)
     assert bench.main(["bench", "trim"]) == 1

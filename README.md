@@ -24,7 +24,7 @@ The input stage is a chopped differential difference amplifier. The bridge drive
 
 ## Results
 
-Every figure below comes from the extracted layout of sucra_core (Magic's C-only extraction) with the other four leaves as schematics (xschem netlists with junction areas and estimated wire loads). They were run together as `signoff sim signoff/sucra.toml trim startup follower noise offset offset_long_gap wakeup wakeup_ramp --corner ss_cold,tt,ff_hot`, each bench with the code that the tester trims at 27 C and 1.8 V at that process corner. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them.
+Every transistor figure below comes from the extracted layout of sucra_core (Magic's C-only extraction) with the other four leaves as schematics (xschem netlists with junction areas and estimated wire loads). All figures are from one `signoff run signoff/sucra.toml`, as `make test` runs it, the same run from which `make datasheet` wrote `doc/datasheet.md`. Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -34,23 +34,34 @@ Every figure below comes from the extracted layout of sucra_core (Magic's C-only
 | residual offset with a 1 us gap, mismatch run at tt | at most 150 uV | 39.6 uV worst | | | offset_long_gap |
 | follower phase margin | at least 50 deg | 66.2 deg | 60.8 deg | 64.7 deg | follower |
 | follower unity-gain frequency | | 828 kHz | 726 kHz | 869 kHz | follower |
-| wake-up to 0.5% | at most 200 us | 104.8 us | 120.1 us | 108.7 us | wakeup |
+| wake-up to 0.5% | at most 200 us | 104.6 us | 122.4 us | 108.6 us | wakeup |
 | gain | 99 to 101 at tt, 98 to 102 | 99.99 | 99.99 | 99.96 | wakeup |
 | gain, mismatch run at tt | 99 to 101 | 99.22 to 100.10 | | | wakeup |
 | gain at 1.62 V | 99 to 101 at ff_hot | | | 99.65 | wakeup |
+| VALID after the wake-up, t_valid - t_wake (own row) | at least 0 us | 95.4 us | 77.6 us | 91.4 us | wakeup |
 | residual offset at 1.62 V, mismatch run | at most 150 uV at ff_hot | | | 56.2 uV worst | offset |
 | input noise at 20 kHz | at most 80 nV/rtHz | 66.5 | 61.0 | 74.2 | noise |
 | bias current after trim | within 6% | 0.21% (code 8) | 1.14% (code 11) | 2.44% (code 5) | trim |
 | bias start-up | at most 20 us | 1.8 us | 3.2 us | 1.3 us | startup |
 | wake-up after a 1 ms supply ramp, from VDD final | at most 200 us | 66.6 us | 78.4 us | 61.8 us | wakeup_ramp |
 | enabled power | at most 300 uW at tt | 153 uW | 114 uW | 199 uW | wakeup |
-| power-down current (stretch) | at most 200 nA at ff_hot | 3.2 nA | 2.0 nA | 18.5 nA | wakeup |
-| model wake-up against transistors | within 15% | not built | | | model |
-| THD from the model (stretch) | at most -60 dBc | not built | | | model |
+| power-down current (stretch) | at most 200 nA at ff_hot | 1.0 nA | 0.4 nA | 23.2 nA | wakeup |
+| model wake-up against transistors | within 15% | 6.9% (111.8 against 104.6 us) | 5.9% (129.7 against 122.4 us) | 6.6% (101.5 against 108.6 us) | model |
+| THD from the model (stretch) | at most -60 dBc | -98.7 dBc | -91.7 dBc | -105.2 dBc | model |
 
-The specification's crossings and a 30-sample mismatch run were run on the schematics outside CI, and `doc/crossings.md` records them. Every row held there too, with noise at ss, 1.62 V and 105 C the tightest figure (79.2 nV/rtHz).
+The logic rows run once, at tt, in the same sign-off run.
 
-The control logic and the real-number model are not built yet, so `signoff run signoff/sucra.toml` ends in SIGNOFF OPEN with their rows in `signoff/pending`. One 400 us transient of the whole macro at tt takes about 12 s of CPU time.
+| row | limit | figure | bench |
+|---|---|---|---|
+| self-checking bench of sucra_ctrl around the model, failures | 0 | 0 | logic (Verilator) |
+| outputs unknown after reset | 0 | 0 | logic (Icarus) |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 39996 ns | flow (OpenROAD) |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.115 ns | flow (OpenROAD) |
+| routing DRC and antenna violations | 0 | 0 | flow (OpenROAD) |
+
+`signoff run` ends in SIGNOFF PASS for both `signoff/sucra.toml` and `signoff/sucra_core.toml`, with `signoff/pending` empty. Its four planted faults are caught: Cm2 returned to X2 fails the phase margin, Cm1 at twice its area fails the wake-up at ss_cold, a demodulator drain on the wrong folding node fails LVS, and VALID counted from the first synchroniser register fails the logic bench.
+
+The specification's crossings and a 30-sample mismatch run were run on the schematics outside CI, before the logic drove EN, and `doc/crossings.md` records them. Every row held there too, with noise at ss, 1.62 V and 105 C the tightest figure (79.2 nV/rtHz). One 500 us transient of the whole macro at tt takes about 14 s of CPU time.
 
 ## Layout
 
@@ -64,7 +75,7 @@ The plot shows OUT - VREF and its period average after EN rises, from the wakeup
 
 ## Running it
 
-On a fresh machine of the chip kind (ngspice, xschem and the SKY130 kit under `$PDK_ROOT`), from the checkout:
+On a fresh machine of the chip kind (ngspice with its Icarus library ivlng, Icarus Verilog, Verilator, xschem, Magic, Netgen, KLayout, the OpenROAD flow under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`), from the checkout:
 
 ```
 python3 -m pip install pytest numpy matplotlib && make sim
@@ -87,7 +98,8 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `make layout`, `make lvs`, `make pex` | draw sucra_core with `layout/sucra_core.tcl`, then LVS and the C-only extraction (`signoff extract`) |
 | `make layout-png` | the layout plot in `doc/sucra_core_layout.png` |
 | `make test` | pytest, `signoff run` on both configurations and the pending list |
-| `make model`, `make datasheet` | not built yet; they say so and fail |
+| `make model` | the model bench at tt (block benches, transistor wake-up, Verilator model) and its plot of both wake-ups |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (run `make test` first) |
 
 ## Pins
 
@@ -106,11 +118,66 @@ The non-overlap range is the one the offset benches cover. The demodulator CHO a
 
 ## Production trim
 
-The tester holds IBTEST at VDD/2 at 27 C and 1.8 V, reads the current at mid code 8, computes code = round((1.02 Itarget / Imid - 0.70) / 0.04), applies it and measures again. A part whose code falls outside 0 to 15 cannot be trimmed and is rejected, and the bench then exits non-zero. `sucra/trim.py` holds this procedure, and every bench plays it first in the same ngspice session, so a mismatch sample keeps its draw.
+The tester holds IBTEST at VDD/2 at 27 C and 1.8 V, reads the current at mid code 8, computes code = round((1.02 Itarget / Imid - 0.70) / 0.04), applies it and measures again. A part whose code falls outside 0 to 15 cannot be trimmed and is rejected, and the bench then exits non-zero. `sucra/trim.py` holds this procedure, and every bench plays it first in the same ngspice session, so a mismatch sample keeps its draw. The wakeup bench plays it on a copy of its deck with EN tied high in place of the logic, because Icarus runs only once in a process. A new circuit in the session draws the same sample.
 
 ## Control logic
 
-sucra_ctrl is not built yet. It will hold the trim code (reset value 8), pass EN_REQ to EN and raise VALID to the ADC. VALID must rise only after four whole chop periods counted from the chop period start at which EN was registered, and it must clear whenever EN falls, so that a short power-down between clock edges cannot leave it high through a restart. Its bench will drive EN_REQ at arbitrary phases and with short low pulses.
+sucra_ctrl (`rtl/sucra_ctrl.sv`) is clocked by CK1, whose rising edge starts a chop period. It holds the trim code, passes EN_REQ to EN through two registers and raises VALID at the fourth CK1 edge after EN rose. VALID clears in the cycle that EN falls, so a short power-down between clock edges cannot leave it high through a restart.
+
+| port | direction | function |
+|---|---|---|
+| CK1 | input | chop clock, rising edge starts a period |
+| RST_N | input | asynchronous reset, active low |
+| EN_REQ | input | enable request at any phase |
+| TRIM_IN[3:0], TRIM_WE | input | trim code, loaded at a CK1 edge while TRIM_WE is high |
+| EN | output | to the macro's EN pin, two CK1 edges after EN_REQ |
+| TRIM[3:0] | output | trim code, 8 after reset |
+| VALID | output | high from the fourth CK1 edge after EN rose until EN falls |
+
+The wakeup bench runs sucra_ctrl inside ngspice under Icarus (d_cosim, compiled into the bench's folder at each run). The logic takes the buffered CK1 that the macro sees, and its EN drives the macro's EN pin through the kit's buffer on the bench supply. The macro's TRIM pins stay on the tester's static code, and the logic's TRIM output is left open.
+
+| signal | time | effect |
+|---|---|---|
+| RST_N | low from 0, released at 2 us | EN low, so the macro starts powered down |
+| EN_REQ | rises at 33.7 us, in the CK2 half of the first period | EN rises at the CK1 edge at 100 us |
+| VALID | 200 us after EN | t_valid_margin_us, its time after the wake-up |
+
+Wake-up, gain and power count from EN's rise at the macro's pin. The power-down current is the mean over the last fifth of the power-down, up to the CK1 edge that raises EN. The macro is powered down from the operating point on, so this current carries no tail from an earlier run.
+
+### Logic benches and flow
+
+The logic bench (`python3 -m sucra.bench logic`) first runs the model's block benches at tt, then two checks of sucra_ctrl.
+
+- `tb/sucra_ctrl_bench.sv` runs sucra_ctrl with the real-number model in Verilator from a fixed seed. EN_REQ moves at arbitrary phases of CK1, with low pulses shorter and longer than a period, trim writes and resets. At every CK1 edge it compares EN, TRIM and VALID with a reference of the rule written apart from the RTL, and it counts every period in which VALID is high while the model's period average is outside 0.5% of its final value. It prints the sum as `failures`.
+- `tb/sucra_ctrl_reset.sv` holds RST_N low in Icarus and releases it with the other inputs at 0 and at 1. It prints `unknown_outputs`, the count of output bits that are x or z after reset.
+
+`flow/run.py` runs the kit's stock OpenROAD flow (ORFS, sky130hd) on sucra_ctrl with CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95), a 5% derate in the SDC and the 50 us CK1 period, and prints the worst setup and hold slack and the routing DRC and antenna violations. EN_REQ has no hold check, since it arrives at any phase. The worst hold path is the removal check of RST_N.
+
+## Real-number model
+
+`model/sucra_model.sv` is a real-number model of the macro at one corner, run in Verilator at a fixed 10 ns step with `model/harness.cpp`. Its sections follow the amplifier.
+
+- The bias current rises after EN with its start-up time constant, and READY follows after its delay.
+- Until READY plus a recovery time, OUT is released and decays through the load toward VSS.
+- The loop then takes OUT with its slow state at the level where the transistor loop takes it. The slow state settles toward the static curve gain v + poly2 v^2 + poly3 v^3 through the slower closed-loop pole, and OUT follows it through the faster pole within the slew limits and swing clamps.
+- The chop ripple is a 20 kHz triangle from CK1's rising edge, and the residual offset adds to the input.
+
+The model bench (`python3 -m sucra.bench model`) takes every parameter from block benches at the corner, then runs the transistor wakeup bench and the model's wake-up with the same EN time and input.
+
+| parameters | bench | measurement |
+|---|---|---|
+| f_slow, f_fast | `closed_loop`, .ac at gain 100, choppers held in each phase | two real poles fitted to the closed-loop response up to 3 times its -3 dB frequency |
+| gain, poly2, poly3 | `closed_loop`, .dc of the bridge input | cubic fit within 0.6 V of output |
+| tau_bias, t_ready | `startup`, EN step | IBTEST's 95% time over ln 20, and READY at VDD/2 |
+| t_recover, y_recover | `startup`, the same run at zero input | the last moment after READY at which OUT sits at its lowest level, and the slow tail fitted back to that moment |
+| clamp_high, clamp_low, slew_rise, slew_fall, tau_release, vref | `step`, input steps into both clamps, then 5 mV from VSS, then EN falls | clamp means, fastest change over 1 us, log-linear decay of the released OUT |
+| ripple, offset | `offset` | largest peak-to-peak within a period, and the mean over 300 to 400 us |
+
+It prints `wake_error_pct` = 100 |t_model - t_transistor| / t_transistor and `thd_dbc` from a 200 ms model record of a 100 Hz, 1 Vpp output (FFT over 20 whole periods, harmonics 2 to 10). The recovery is measured rather than taken from the large step, because the holds on X1 and X2 start the loop's slow state near VREF + 0.3 V at tt, while a step from a wound-up loop starts it at VSS and settles far later (`doc/failures.md`).
+
+`make model` runs the model bench at tt and plots both wake-ups in `build/runs/model/model_wakeup_tt.png`. The datasheet's plot below is the same from the last sign-off run.
+
+![Wake-up of transistors and model at tt](doc/datasheet_wakeup.png)
 
 ## Layout of the tree
 
@@ -119,8 +186,11 @@ sucra_ctrl is not built yet. It will hold the trim code (reset value 8), pass EN
 | `xschem/` | leaf schematics: sucra_core, sucra_amp23, sucra_bias, sucra_clk, sucra_divider |
 | `spice/` | the levels above: sucra_amp (all leaves but the divider) and sucra (the macro) |
 | `benches/` | ngspice decks and the macro testbench fixture |
-| `sucra/` | compensation sizing, trim, measurements, bench runner and plots |
+| `sucra/` | compensation sizing, trim, measurements, model parameters, bench runner, model and logic runners, datasheet and plots |
+| `model/` | the real-number model and its Verilator harness |
+| `rtl/`, `tb/` | sucra_ctrl and its Verilator and Icarus benches |
+| `flow/` | the stock OpenROAD flow script for sucra_ctrl with its configuration and constraints |
 | `layout/` | the Magic script of sucra_core and its plot script |
 | `signoff/` | the sign-off configurations, the locked limits, the pending list and the crossing corners |
-| `tests/` | pytest, `tests/faults/` for planted faults |
-| `doc/` | design review, failure notes and plots |
+| `tests/` | pytest, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
+| `doc/` | datasheet, design review, failure notes and plots |

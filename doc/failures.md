@@ -45,3 +45,15 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Diffusion too far from a tap.** Magic's full rules (LU.2, LU.3) want every diffusion within 15 um of a tap, and the 40 to 48 um finger units of the pairs and the PMOS stacks had a tap on one side only. The KLayout deck does not check this rule. Tap columns between the units of the tall rows, joined to the tail rows' taps, fixed it.
 - **Integer division in the size table.** Tcl divided 14 by 4 as integers, so the tail units summed to W = 12 instead of 14. LVS caught it, and widths are now divided as doubles.
 - **Folding-node wiring.** The extracted core lowers the follower's unity-gain frequency by 8 to 9% against the schematic (726 against 791 kHz at ss_cold). Most of it is about 300 fF on each folding node, half of which is the finger strips' coupling to the pair gates. The ss_cold wake-up grew from 115 to 120 us with it.
+
+## Model
+
+- **Recovery taken from a large step.** The step bench's rise from VSS at gain 100 is a plain exponential of 15.8 us after a 7 us delay at tt, because the loop has wound X1 to its rail. It leaves 0.14 V of error 38 us after OUT leaves VSS, where the wake-up leaves 0.012 V. A model whose slow state starts at VSS would therefore settle far too late. The holds on X1 and X2 start the loop's slow state near VREF + 0.3 V at tt whatever the input, so the model takes that state, and the moment the loop takes OUT, from the start-up bench's run at zero input.
+- **Static sweep from one end.** A .dc of the bridge input from -8 to 8 mV in 0.1 mV steps went through gmin stepping at each point at ss_cold and ff_hot and ran for minutes. The sweep now starts at the zero-input operating point and runs outward in two halves of 0.25 mV steps.
+- **A zero in the gain-100 loop.** With Cm1 at twice its area (the planted fault) the closed loop at ss_cold lags less at its -3 dB frequency than one pole would, so a zero shapes it. The model's two real poles cannot represent that loop, and the model bench stops with an error rather than fit it. At tt the same fault leaves two poles, and the model then followed the transistors (f_slow 5.73 kHz, wake-up 197.4 us against 197.6 us).
+
+## Benches
+
+- **Icarus starts once in a process.** d_cosim starts the Icarus library at every analysis, and it runs only once per process, so the tester's operating points used it up before the wake-up. The wakeup bench now plays the tester on a copy of its deck with EN tied high in place of the logic, then loads the full deck. A new circuit in the same session draws the same mismatch sample.
+- **Time-step tolerance with code models.** ngspice tightens trtol from 7 to 1 in a circuit with code models, which doubled the wake-up transient and moved the tt wake-up from 104.5 to 103.3 us. The bench sets xtrtol to 7, the value of every other bench.
+- **Time reversal in d_cosim.** With d_cosim's default output delay of 1 ns the run at tt and 1.62 V stopped with "time reversal" from the Icarus library. A delay of 10 ns was clean in all 36 runs of the wakeup bench at ss_cold, tt and ff_hot (nominal, 1.62 V and 10 mismatch samples at each). We did not find the cause.

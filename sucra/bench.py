@@ -259,8 +259,9 @@ def wakeup(bench):
     bench.figures["t_valid_margin_us"] = (t_valid - t_enable - t_wake) * 1e6
 
     tg, average = measure.period_average(t, s, period=PERIOD)
-    np.savez(bench.folder / "wakeup.npz", t=t, s=s, tg=tg, average=average,
-             t_enable=t_enable, t_valid=t_valid, vin=vin, final=final)
+    record = dict(t=t, s=s, tg=tg, average=average, t_enable=t_enable, t_valid=t_valid, vin=vin, final=final)
+    np.savez(bench.folder / "wakeup.npz", **record)
+    return record
 
 
 def compile_logic(folder):
@@ -371,6 +372,7 @@ CURVE_SPAN = 0.6
 CURVE_INPUT = 6.5e-3
 CURVE_STEP = 0.25e-3
 SINE_FREQUENCY = 100.0
+MODEL_PARAMS = "model.params"
 
 # Windows of the step deck's clamps and edges, which step at 100 and 150 us.
 STEP_WINDOWS = {"high": (90e-6, 100e-6), "fall": (100e-6, 150e-6), "low": (140e-6, 150e-6),
@@ -383,17 +385,14 @@ def model(bench):
 
     # TRANSISTOR WAKE-UP
     transistor = Bench("model_wakeup", "wakeup", session=bench.session)
-    wakeup(transistor)
-    record = np.load(transistor.folder / "wakeup.npz")
+    record = wakeup(transistor)
     t_transistor = transistor.figures["t_wake_us"] * 1e-6
     if transistor.figures["code"] != bench.figures["code"]:
         raise SimulationError("the wake-up deck trimmed to another code than the block benches")
 
     # MODEL WAKE-UP AND SINE
-    path = bench.folder / "model.params"
-    behaviour.write_params(path, {name: values[name] for name in behaviour.PARAMETERS})
+    model_values = _model_params(bench, values)
     binary = behaviour.build(bench.folder / "verilator")
-    model_values = behaviour.read_params(path)
 
     # The macro starts powered down, as in the transistor bench, and EN rises where it did there.
     run = behaviour.run(binary, model_values, "wakeup", bench.folder, vin=float(record["vin"]),
@@ -414,9 +413,8 @@ LOGIC_SEED = 1
 
 
 def logic_benches(bench):
-    values = block_parameters(bench)
-    path = bench.folder / "model.params"
-    behaviour.write_params(path, {name: values[name] for name in behaviour.PARAMETERS})
+    _model_params(bench, block_parameters(bench))
+    path = bench.folder / MODEL_PARAMS
     bench.figures["unknown_outputs"] = logic.reset_test(bench.folder / "reset")
     bench.figures["failures"] = logic.logic_bench(path, bench.folder / "logic", seed=LOGIC_SEED)
 
@@ -477,8 +475,8 @@ def block_parameters(bench):
     s = out - vref
     t_release = measure_param(step, "t_release")
     values["vref"] = measure.window_mean(t, vref, t_release - 50e-6, t_release)
-    values["clamp_high"] = parameters.clamp(t, s, *STEP_WINDOWS["high"])
-    values["clamp_low"] = parameters.clamp(t, s, *STEP_WINDOWS["low"])
+    values["clamp_high"] = measure.window_mean(t, s, *STEP_WINDOWS["high"])
+    values["clamp_low"] = measure.window_mean(t, s, *STEP_WINDOWS["low"])
     values["slew_fall"] = parameters.slew(t, s, *STEP_WINDOWS["fall"], "fall")
     values["slew_rise"] = parameters.slew(t, s, *STEP_WINDOWS["rise"], "rise")
     values["tau_release"] = parameters.release(t, out, t_release + 2e-6, t_release + 30e-6)
@@ -496,6 +494,13 @@ def block_parameters(bench):
     if len(codes) != 1:
         raise SimulationError(f"the block benches trimmed to different codes {sorted(codes)}")
     return values
+
+
+def _model_params(bench, values):
+    """The model's parameters, also written to the bench's folder for the datasheet and the logic bench."""
+    chosen = {name: values[name] for name in behaviour.PARAMETERS}
+    behaviour.write_params(bench.folder / MODEL_PARAMS, chosen)
+    return chosen
 
 
 def _write_figures(bench, values):

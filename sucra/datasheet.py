@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from sucra import measure, plot
+from sucra import measure, model as behaviour, plot
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sucra.toml"
@@ -319,7 +319,7 @@ def write(run, core_report, output, pictures):
     lines += ["", "## Model parameters", "",
               "The real-number model takes these from block benches at each corner in the model bench.", "",
               "| parameter | unit | ss_cold | tt | ff_hot |", "|---|---|---|---|---|"]
-    read = {corner: _read_params(path) for corner, path in params.items()}
+    read = {corner: behaviour.read_params(path) for corner, path in params.items()}
     for name in read["tt"]:
         lines.append(f"| {name} | {PARAMETER_UNITS[name]} | "
                      + " | ".join(f"{read[corner][name]:.4g}" for corner in CORNERS) + " |")
@@ -335,11 +335,6 @@ def write(run, core_report, output, pictures):
     output.write_text("\n".join(lines))
 
 
-def _read_params(path):
-    from sucra import model
-
-    return model.read_params(path)
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sucra.datasheet")
@@ -349,7 +344,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write(args.run, args.core, args.output, args.output.parent)
-    except (DatasheetError, measure.MeasureError, KeyError, OSError) as error:
+    except (DatasheetError, measure.MeasureError, behaviour.ModelError, KeyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.output}")

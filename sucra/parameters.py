@@ -99,11 +99,6 @@ def _sorted(x, y):
 
 # LARGE STEPS
 
-def clamp(t, s, start, stop):
-    """Output level held in a clamp, the mean over the window."""
-    return window_mean(t, s, start, stop)
-
-
 def slew(t, s, start, stop, sense, width=1e-6):
     """Fastest change of the output over any interval of the given width inside the window."""
     t, s = _series("t", t, s=s)

@@ -222,9 +222,11 @@ def offset_long_gap(bench):
     offset(bench, gap=LONG_GAP)
 
 
-def wakeup(bench):
+def wakeup(bench, vin=None):
     compile_logic(bench.folder)
     bench.trim()
+    if vin is not None:
+        bench.set(vin=f"{vin:g}")
     bench.run()
     t = bench.time()
     s = bench.voltage("out") - bench.voltage("vref")
@@ -244,7 +246,8 @@ def wakeup(bench):
             f"EN rises at {t_enable * 1e6:.4g} us, before {POWER_DOWN * 1e6:g} us of power-down")
 
     # FIGURES
-    vin = float(measure_param(bench, "vin"))
+    if vin is None:
+        vin = float(measure_param(bench, "vin"))
     final = measure.window_mean(t, s, t_enable + 300e-6, t_enable + 400e-6)
     supply_current = -bench.current("vsupply")
     reference_current = -bench.current("vref_src")
@@ -262,6 +265,11 @@ def wakeup(bench):
     record = dict(t=t, s=s, tg=tg, average=average, t_enable=t_enable, t_valid=t_valid, vin=vin, final=final)
     np.savez(bench.folder / "wakeup.npz", **record)
     return record
+
+
+# The other sign of the specification's 5 mV input.
+def wakeup_negative(bench):
+    wakeup(bench, vin=-5e-3)
 
 
 def compile_logic(folder):
@@ -531,7 +539,7 @@ def _number(text):
 
 
 RECIPES = {"offset": ("offset", offset), "offset_long_gap": ("offset", offset_long_gap),
-           "wakeup": ("wakeup", wakeup), "follower": ("follower", follower),
+           "wakeup": ("wakeup", wakeup), "wakeup_negative": ("wakeup", wakeup_negative), "follower": ("follower", follower),
            "noise": ("noise", noise), "trim": ("trim", trim_bench), "startup": ("startup", startup),
            "wakeup_ramp": ("wakeup_ramp", wakeup_ramp),
            "model": ("closed_loop", model), "logic": ("closed_loop", logic_benches)}

@@ -92,7 +92,7 @@ C {lab_pin.sym} -20 -570 0 0 {name=l33 lab=X2}
 C {lab_pin.sym} -20 -630 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} -60 -600 0 1 {name=l35 lab=LOAD2}
 C {lab_pin.sym} -20 -600 0 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 120 -520 0 0 {name=R2 L=272.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 120 -520 0 0 {name=R2 L=263.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 120 -550 0 0 {name=l37 lab=X2}
 C {lab_pin.sym} 120 -490 0 0 {name=l38 lab=LOAD2}
 C {lab_pin.sym} 100 -520 0 1 {name=l39 lab=VSS}
@@ -136,18 +136,18 @@ C {lab_pin.sym} 620 -420 0 0 {name=l55 lab=VSS}
 T {gmf, 10 uA at the REF2 level} 630 -360 0 0 0.2 0.2 {}
 T {TYPE II NETWORK} 400 -250 0 0 0.3 0.3 {}
 T {Rm1, Cm1, Cm2 from the sizing script} 400 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -120 0 0 {name=CM1 model=cap_mim_m3_1 W=41.7 L=41.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -120 0 0 {name=CM1 model=cap_mim_m3_1 W=49.8 L=49.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -150 0 0 {name=l56 lab=NETWORK}
 C {lab_pin.sym} 400 -90 0 0 {name=l57 lab=OUT}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -120 0 0 {name=RM1 L=94.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 -120 0 0 {name=RM1 L=66.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -150 0 0 {name=l58 lab=X1}
 C {lab_pin.sym} 600 -90 0 0 {name=l59 lab=NETWORK}
 C {lab_pin.sym} 580 -120 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -120 0 0 {name=CM2 model=cap_mim_m3_1 W=24.6 L=24.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -120 0 0 {name=CM2 model=cap_mim_m3_1 W=27.3 L=27.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -150 0 0 {name=l61 lab=X1}
 C {lab_pin.sym} 800 -90 0 0 {name=l62 lab=OUT}
 T {POWER-DOWN AND X2 HOLD} -700 -200 0 0 0.3 0.3 {}
-T {X2 follows LOAD2 to VDD in power-down, so the driver is off and OUT is released} -700 -170 0 0 0.2 0.2 {}
+T {X2 held at VDD until READY, so the driver stays off and OUT released until the loop drives it} -700 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 -80 0 0 {name=MDN1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -177,7 +177,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -200 -50 0 0 {name=l75 lab=X2}
-C {lab_pin.sym} -200 -110 0 0 {name=l76 lab=LOAD2}
+C {lab_pin.sym} -200 -110 0 0 {name=l76 lab=VDD}
 C {lab_pin.sym} -240 -80 0 1 {name=l77 lab=READY}
 C {lab_pin.sym} -200 -80 0 0 {name=l78 lab=VDD}
 T {WIRE LOADS} -700 50 0 0 0.3 0.3 {}

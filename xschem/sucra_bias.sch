@@ -367,7 +367,7 @@ C {lab_pin.sym} 320 2390 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 280 2360 0 0 {name=l160 lab=master}
 C {lab_pin.sym} 320 2360 0 1 {name=l161 lab=VSS}
 T {1:1 test copy} 240 2410 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2360 0 0 {name=MNP1 L=16 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 2360 0 0 {name=MNP1 L=16 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -391,7 +391,7 @@ C {lab_pin.sym} 1220 2330 0 1 {name=l170 lab=mirror_p}
 C {lab_pin.sym} 1220 2390 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 1180 2360 0 0 {name=l172 lab=master}
 C {lab_pin.sym} 1220 2360 0 1 {name=l173 lab=VSS}
-T {feeds the PMOS diode} 1140 2410 0 0 0.18 0.18 {}
+T {4 IB to the core's PMOS diode} 1140 2410 0 0 0.18 0.18 {}
 C {capa.sym} 1500 2360 0 0 {name=Cwire2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 2330 0 1 {name=l174 lab=master}
 C {lab_pin.sym} 1500 2390 0 1 {name=l175 lab=VSS}
@@ -571,7 +571,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2100 3440 0 0 {name=MPR2 L=0.25 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 3470 0 1 {name=l256 lab=READY}
+C {lab_pin.sym} 2120 3470 0 1 {name=l256 lab=boost_done}
 C {lab_pin.sym} 2120 3410 0 1 {name=l257 lab=VDD}
 C {lab_pin.sym} 2080 3440 0 0 {name=l258 lab=boost_on}
 C {lab_pin.sym} 2120 3440 0 1 {name=l259 lab=VDD}
@@ -579,26 +579,26 @@ C {sky130_fd_pr/nfet_01v8.sym} 2400 3440 0 0 {name=MNR2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 3410 0 1 {name=l260 lab=READY}
+C {lab_pin.sym} 2420 3410 0 1 {name=l260 lab=boost_done}
 C {lab_pin.sym} 2420 3470 0 1 {name=l261 lab=VSS}
 C {lab_pin.sym} 2380 3440 0 0 {name=l262 lab=boost_on}
 C {lab_pin.sym} 2420 3440 0 1 {name=l263 lab=VSS}
-T {drives the holds} 2340 3490 0 0 0.18 0.18 {}
+T {boost done} 2340 3490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 3440 0 0 {name=MPR3 L=0.25 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 3470 0 1 {name=l264 lab=READYB}
+C {lab_pin.sym} 2720 3470 0 1 {name=l264 lab=boost_done_n}
 C {lab_pin.sym} 2720 3410 0 1 {name=l265 lab=VDD}
-C {lab_pin.sym} 2680 3440 0 0 {name=l266 lab=READY}
+C {lab_pin.sym} 2680 3440 0 0 {name=l266 lab=boost_done}
 C {lab_pin.sym} 2720 3440 0 1 {name=l267 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 3440 0 0 {name=MNR3 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 3410 0 1 {name=l268 lab=READYB}
+C {lab_pin.sym} 3020 3410 0 1 {name=l268 lab=boost_done_n}
 C {lab_pin.sym} 3020 3470 0 1 {name=l269 lab=VSS}
-C {lab_pin.sym} 2980 3440 0 0 {name=l270 lab=READY}
+C {lab_pin.sym} 2980 3440 0 0 {name=l270 lab=boost_done}
 C {lab_pin.sym} 3020 3440 0 1 {name=l271 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 3440 0 0 {name=MPR6 L=0.25 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -606,7 +606,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 3470 0 1 {name=l272 lab=boost_off}
 C {lab_pin.sym} 3320 3410 0 1 {name=l273 lab=VDD}
-C {lab_pin.sym} 3280 3440 0 0 {name=l274 lab=READYB}
+C {lab_pin.sym} 3280 3440 0 0 {name=l274 lab=boost_done_n}
 C {lab_pin.sym} 3320 3440 0 1 {name=l275 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 3440 0 0 {name=MNR6 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -614,7 +614,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 3410 0 1 {name=l276 lab=boost_off}
 C {lab_pin.sym} 3620 3470 0 1 {name=l277 lab=VSS}
-C {lab_pin.sym} 3580 3440 0 0 {name=l278 lab=READYB}
+C {lab_pin.sym} 3580 3440 0 0 {name=l278 lab=boost_done_n}
 C {lab_pin.sym} 3620 3440 0 1 {name=l279 lab=VSS}
 T {boost gates pulled off two stages later} 3540 3490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 3440 0 0 {name=MPR7 L=0.25 W=0.84 nf=1 mult=1
@@ -633,3 +633,108 @@ C {lab_pin.sym} 4220 3410 0 1 {name=l284 lab=boost_off_n}
 C {lab_pin.sym} 4220 3470 0 1 {name=l285 lab=VSS}
 C {lab_pin.sym} 4180 3440 0 0 {name=l286 lab=boost_off}
 C {lab_pin.sym} 4220 3440 0 1 {name=l287 lab=VSS}
+T {SETTLING DELAY} -140 3630 0 0 0.4 0.4 {}
+T {READY waits one more ramp after the boost ends, so the gate lines and the mirror settle before the holds release} -140 3670 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3740 0 0 {name=MPRS L=16 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3710 0 1 {name=l1001 lab=VDD}
+C {lab_pin.sym} 20 3770 0 1 {name=l1002 lab=settle_ramp}
+C {lab_pin.sym} -20 3740 0 0 {name=l1003 lab=mirror_p}
+C {lab_pin.sym} 20 3740 0 1 {name=l1004 lab=VDD}
+T {same ramp current as READY's first ramp} -60 3790 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3740 0 0 {name=CRS model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 3710 0 1 {name=l1005 lab=settle_ramp}
+C {lab_pin.sym} 300 3770 0 1 {name=l1006 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3740 0 0 {name=MNRS L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 3710 0 1 {name=l1007 lab=settle_ramp}
+C {lab_pin.sym} 620 3770 0 1 {name=l1008 lab=VSS}
+C {lab_pin.sym} 580 3740 0 0 {name=l1009 lab=boost_on}
+C {lab_pin.sym} 620 3740 0 1 {name=l1010 lab=VSS}
+T {held empty while the boost runs and in power-down} 540 3790 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3740 0 0 {name=MPR8 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 3710 0 1 {name=l1011 lab=VDD}
+C {lab_pin.sym} 920 3770 0 1 {name=l1012 lab=settle_n}
+C {lab_pin.sym} 880 3740 0 0 {name=l1013 lab=settle_ramp}
+C {lab_pin.sym} 920 3740 0 1 {name=l1014 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3740 0 0 {name=MNR8 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3710 0 1 {name=l1015 lab=settle_n}
+C {lab_pin.sym} 1220 3770 0 1 {name=l1016 lab=VSS}
+C {lab_pin.sym} 1180 3740 0 0 {name=l1017 lab=settle_ramp}
+C {lab_pin.sym} 1220 3740 0 1 {name=l1018 lab=VSS}
+T {slow edge, sharpened below} 840 3790 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3740 0 0 {name=MPR9 L=0.25 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3710 0 1 {name=l1019 lab=VDD}
+C {lab_pin.sym} 1520 3770 0 1 {name=l1020 lab=settle_x}
+C {lab_pin.sym} 1480 3740 0 0 {name=l1021 lab=settle_n}
+C {lab_pin.sym} 1520 3740 0 1 {name=l1022 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3740 0 0 {name=MNR9 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3710 0 1 {name=l1023 lab=settle_x}
+C {lab_pin.sym} 1820 3770 0 1 {name=l1024 lab=VSS}
+C {lab_pin.sym} 1780 3740 0 0 {name=l1025 lab=settle_n}
+C {lab_pin.sym} 1820 3740 0 1 {name=l1026 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3740 0 0 {name=MPR10 L=0.25 W=1.68 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 3710 0 1 {name=l1027 lab=VDD}
+C {lab_pin.sym} 2120 3770 0 1 {name=l1028 lab=settle_on}
+C {lab_pin.sym} 2080 3740 0 0 {name=l1029 lab=settle_x}
+C {lab_pin.sym} 2120 3740 0 1 {name=l1030 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 3740 0 0 {name=MNR10 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 3710 0 1 {name=l1031 lab=settle_on}
+C {lab_pin.sym} 2420 3770 0 1 {name=l1032 lab=VSS}
+C {lab_pin.sym} 2380 3740 0 0 {name=l1033 lab=settle_x}
+C {lab_pin.sym} 2420 3740 0 1 {name=l1034 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 3740 0 0 {name=MPR11 L=0.25 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 3710 0 1 {name=l1035 lab=VDD}
+C {lab_pin.sym} 2720 3770 0 1 {name=l1036 lab=READY}
+C {lab_pin.sym} 2680 3740 0 0 {name=l1037 lab=settle_on}
+C {lab_pin.sym} 2720 3740 0 1 {name=l1038 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 3740 0 0 {name=MNR11 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 3710 0 1 {name=l1039 lab=READY}
+C {lab_pin.sym} 3020 3770 0 1 {name=l1040 lab=VSS}
+C {lab_pin.sym} 2980 3740 0 0 {name=l1041 lab=settle_on}
+C {lab_pin.sym} 3020 3740 0 1 {name=l1042 lab=VSS}
+T {drives the holds} 2640 3790 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 3740 0 0 {name=MPR12 L=0.25 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 3710 0 1 {name=l1043 lab=VDD}
+C {lab_pin.sym} 3320 3770 0 1 {name=l1044 lab=READYB}
+C {lab_pin.sym} 3280 3740 0 0 {name=l1045 lab=READY}
+C {lab_pin.sym} 3320 3740 0 1 {name=l1046 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 3740 0 0 {name=MNR12 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 3710 0 1 {name=l1047 lab=READYB}
+C {lab_pin.sym} 3620 3770 0 1 {name=l1048 lab=VSS}
+C {lab_pin.sym} 3580 3740 0 0 {name=l1049 lab=READY}
+C {lab_pin.sym} 3620 3740 0 1 {name=l1050 lab=VSS}

@@ -157,7 +157,7 @@ C {lab_pin.sym} -700 -580 0 0 {name=l62 lab=VREF}
 C {lab_pin.sym} -740 -550 0 1 {name=l63 lab=CKA2B}
 C {lab_pin.sym} -700 -550 0 0 {name=l64 lab=VDD}
 T {INPUT PAIRS} -500 -1100 0 0 0.3 0.3 {}
-T {2400 um2 each for 0.16 mV sigma per pair, 1 uA, weak inversion, gm 34 uS, L 2.5 um} -500 -1060 0 0 0.2 0.2 {}
+T {2400 um2 each for 0.16 mV sigma per pair, 1.4 uA for noise, weak inversion, gm 43 uS, L 2.5 um} -500 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -950 0 0 {name=M1 L=2.5 W=960 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -190,7 +190,7 @@ C {lab_pin.sym} 0 -980 0 0 {name=l77 lab=FOLD1}
 C {lab_pin.sym} 0 -920 0 0 {name=l78 lab=TAILB}
 C {lab_pin.sym} -40 -950 0 1 {name=l79 lab=GATEBN}
 C {lab_pin.sym} 0 -950 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -780 0 0 {name=MTA L=20 W=14 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -500 -780 0 0 {name=MTA L=20 W=19.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -198,7 +198,7 @@ C {lab_pin.sym} -480 -810 0 0 {name=l81 lab=TAILA}
 C {lab_pin.sym} -480 -750 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} -520 -780 0 1 {name=l83 lab=IBN1}
 C {lab_pin.sym} -480 -780 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -340 -780 0 0 {name=MTB L=20 W=14 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -340 -780 0 0 {name=MTB L=20 W=19.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -206,11 +206,11 @@ C {lab_pin.sym} -320 -810 0 0 {name=l85 lab=TAILB}
 C {lab_pin.sym} -320 -750 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} -360 -780 0 1 {name=l87 lab=IBN1}
 C {lab_pin.sym} -320 -780 0 0 {name=l88 lab=VSS}
-T {tails 2 uA, Vov 0.15 V, 280 um2 each for a 0.28% ratio sigma, since the gain is their ratio} -500 -700 0 0 0.2 0.2 {}
+T {tails 2.8 uA, Vov 0.15 V, 392 um2 each for a 0.24% ratio sigma, since the gain is their ratio} -500 -700 0 0 0.2 0.2 {}
 T {drain charge of the pairs makes a right half-plane zero near 2.7 MHz, the Type II lead covers it} -500 -675 0 0 0.2 0.2 {}
 T {PMOS SOURCES} 200 -1100 0 0 0.3 0.3 {}
-T {lvt, 3000 um2 each (3 x 80/12.5 in series), Vov 0.28 V, 4 uA, so the cascodes keep 0.1 V at 1.62 V and 105 C} 200 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -980 0 0 {name=MP1A L=12.5 W=80 nf=1 mult=1
+T {lvt, 3150 um2 each (3 x 84/12.5 in series), Vov 0.28 V, 4.8 uA: 2.8 uA for the pairs, 2 uA for the cascodes} 200 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -980 0 0 {name=MP1A L=12.5 W=84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 220 -950 0 0 {name=l89 lab=PSTACK1A}
 C {lab_pin.sym} 220 -1010 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 180 -980 0 1 {name=l91 lab=IBP1}
 C {lab_pin.sym} 220 -980 0 0 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -880 0 0 {name=MP1B L=12.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -880 0 0 {name=MP1B L=12.5 W=84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 220 -850 0 0 {name=l93 lab=PSTACK1B}
 C {lab_pin.sym} 220 -910 0 0 {name=l94 lab=PSTACK1A}
 C {lab_pin.sym} 180 -880 0 1 {name=l95 lab=IBP1}
 C {lab_pin.sym} 220 -880 0 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -780 0 0 {name=MP1C L=12.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -780 0 0 {name=MP1C L=12.5 W=84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 220 -750 0 0 {name=l97 lab=FOLD1}
 C {lab_pin.sym} 220 -810 0 0 {name=l98 lab=PSTACK1B}
 C {lab_pin.sym} 180 -780 0 1 {name=l99 lab=IBP1}
 C {lab_pin.sym} 220 -780 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -980 0 0 {name=MP2A L=12.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -980 0 0 {name=MP2A L=12.5 W=84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 420 -950 0 0 {name=l101 lab=PSTACK2A}
 C {lab_pin.sym} 420 -1010 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 380 -980 0 1 {name=l103 lab=IBP1}
 C {lab_pin.sym} 420 -980 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -880 0 0 {name=MP2B L=12.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -880 0 0 {name=MP2B L=12.5 W=84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 420 -850 0 0 {name=l105 lab=PSTACK2B}
 C {lab_pin.sym} 420 -910 0 0 {name=l106 lab=PSTACK2A}
 C {lab_pin.sym} 380 -880 0 1 {name=l107 lab=IBP1}
 C {lab_pin.sym} 420 -880 0 0 {name=l108 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -780 0 0 {name=MP2C L=12.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -780 0 0 {name=MP2C L=12.5 W=84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -436,7 +436,7 @@ C {lab_pin.sym} -1180 -180 0 0 {name=l193 lab=IBN1}
 C {lab_pin.sym} -1180 -120 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} -1220 -150 0 1 {name=l195 lab=IBN1}
 C {lab_pin.sym} -1180 -150 0 0 {name=l196 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -250 0 0 {name=MBPA L=12.5 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -250 0 0 {name=MBPA L=12.5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -444,7 +444,7 @@ C {lab_pin.sym} -980 -220 0 0 {name=l197 lab=PBIASA}
 C {lab_pin.sym} -980 -280 0 0 {name=l198 lab=VDD}
 C {lab_pin.sym} -1020 -250 0 1 {name=l199 lab=IBP1}
 C {lab_pin.sym} -980 -250 0 0 {name=l200 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -150 0 0 {name=MBPB L=12.5 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -150 0 0 {name=MBPB L=12.5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -452,7 +452,7 @@ C {lab_pin.sym} -980 -120 0 0 {name=l201 lab=PBIASB}
 C {lab_pin.sym} -980 -180 0 0 {name=l202 lab=PBIASA}
 C {lab_pin.sym} -1020 -150 0 1 {name=l203 lab=IBP1}
 C {lab_pin.sym} -980 -150 0 0 {name=l204 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -50 0 0 {name=MBPC L=12.5 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -50 0 0 {name=MBPC L=12.5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -460,7 +460,7 @@ C {lab_pin.sym} -980 -20 0 0 {name=l205 lab=IBP1}
 C {lab_pin.sym} -980 -80 0 0 {name=l206 lab=PBIASB}
 C {lab_pin.sym} -1020 -50 0 1 {name=l207 lab=IBP1}
 C {lab_pin.sym} -980 -50 0 0 {name=l208 lab=VDD}
-T {quarter of a source, same density} -1000 60 0 0 0.2 0.2 {}
+T {4 uA at the sources' density, so the gate line settles within the boost's settling delay} -1000 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -250 0 0 {name=MPC L=20 W=2.9 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -496,7 +496,7 @@ C {lab_pin.sym} -620 -100 0 1 {name=l223 lab=VCN}
 C {lab_pin.sym} -580 -100 0 0 {name=l224 lab=VSS}
 T {Vov 0.45 V leaves 0.35 V across the mirror} -600 -30 0 0 0.2 0.2 {}
 T {POWER-DOWN AND X1 HOLD} -1200 150 0 0 0.3 0.3 {}
-T {bias gates to their off rails, X1 held at the mirror gate level until READY} -1200 180 0 0 0.2 0.2 {}
+T {bias gates to their off rails, X1 held until READY} -1200 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 280 0 0 {name=MDN1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -542,6 +542,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 250 0 0 {name=l245 lab=X1}
-C {lab_pin.sym} -380 310 0 0 {name=l246 lab=MIRROR}
+C {lab_pin.sym} -380 310 0 0 {name=l246 lab=HOLD}
 C {lab_pin.sym} -420 280 0 1 {name=l247 lab=READYB}
 C {lab_pin.sym} -380 280 0 0 {name=l248 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -240 280 0 0 {name=RHOLD L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -240 250 0 0 {name=l900 lab=HOLD}
+C {lab_pin.sym} -240 310 0 0 {name=l901 lab=VSS}
+C {lab_pin.sym} -260 280 0 1 {name=l902 lab=VSS}
+T {112 kOhm: the cascode current that the triode NMOS side leaves holds X1 a little above VSS,} -400 350 0 0 0.2 0.2 {}
+T {where inputs of either sign start the wake-up alike} -400 375 0 0 0.2 0.2 {}

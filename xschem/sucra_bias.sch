@@ -367,6 +367,7 @@ C {lab_pin.sym} 320 2390 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 280 2360 0 0 {name=l160 lab=master}
 C {lab_pin.sym} 320 2360 0 1 {name=l161 lab=VSS}
 T {1:1 test copy} 240 2410 0 0 0.18 0.18 {}
+T {4 IB to the core's PMOS diode} 540 2410 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2360 0 0 {name=MNP1 L=16 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -391,7 +392,7 @@ C {lab_pin.sym} 1220 2330 0 1 {name=l170 lab=mirror_p}
 C {lab_pin.sym} 1220 2390 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 1180 2360 0 0 {name=l172 lab=master}
 C {lab_pin.sym} 1220 2360 0 1 {name=l173 lab=VSS}
-T {4 IB to the core's PMOS diode} 1140 2410 0 0 0.18 0.18 {}
+T {feeds the PMOS diode} 1140 2410 0 0 0.18 0.18 {}
 C {capa.sym} 1500 2360 0 0 {name=Cwire2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 2330 0 1 {name=l174 lab=master}
 C {lab_pin.sym} 1500 2390 0 1 {name=l175 lab=VSS}

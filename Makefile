@@ -13,7 +13,7 @@ CROSSINGS := sf,fs,ff_hot_low,ss_cold_high,ss_hot_low,ss_cold_passives_low,ff_ho
 SAMPLES ?= 10
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist sim trim corners mc crossings test layout lvs pex model datasheet sizing sizing-check layout-png
+.PHONY: all netlist sim trim corners mc crossings wakeup-curve test layout lvs pex model datasheet sizing sizing-check layout-png
 
 all: netlist
 
@@ -54,6 +54,16 @@ crossings: netlist
 	@mkdir -p build/runs
 	set -o pipefail; signoff sim signoff/crossings/sucra.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out build/runs/crossings | tee build/runs/crossings.log
+
+# WAKE-UP AGAINST INPUT
+# The datasheet's curve at tt and at ss, 1.62 V, 105 C, outside CI. A zero input has no 0.5% band.
+CURVE_INPUTS := -8m,-7m,-6m,-5m,-4m,-3m,-2m,-1m,1m,2m,3m,4m,5m,6m,7m,8m
+
+wakeup-curve: netlist layout
+	@mkdir -p build/runs
+	set -o pipefail; signoff sim signoff/crossings/sucra.toml wakeup --corner tt,ss_hot_low --at vin=$(CURVE_INPUTS) \
+	  --samples 0 -j $(JOBS) --out build/runs/wakeup_input | tee build/runs/wakeup_input.log
+	$(PYTHON) -m sucra.wakeup_curve
 
 # SIZING
 # The operating points come from the follower bench at every locked corner, through build/sizing.

@@ -225,6 +225,10 @@ def offset_long_gap(bench):
 def wakeup(bench, vin=None):
     compile_logic(bench.folder)
     bench.trim()
+
+    # `signoff sim ... --at vin=...` sweeps the input, as the datasheet's wake-up curve does.
+    if vin is None and os.environ.get("SIGNOFF_VIN"):
+        vin = _number(os.environ["SIGNOFF_VIN"])
     if vin is not None:
         bench.set(vin=f"{vin:g}")
     bench.run()

@@ -92,7 +92,7 @@ C {lab_pin.sym} -20 -570 0 0 {name=l33 lab=X2}
 C {lab_pin.sym} -20 -630 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} -60 -600 0 1 {name=l35 lab=LOAD2}
 C {lab_pin.sym} -20 -600 0 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 120 -520 0 0 {name=R2 L=263.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 120 -520 0 0 {name=R2 L=264.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 120 -550 0 0 {name=l37 lab=X2}
 C {lab_pin.sym} 120 -490 0 0 {name=l38 lab=LOAD2}
 C {lab_pin.sym} 100 -520 0 1 {name=l39 lab=VSS}
@@ -136,10 +136,10 @@ C {lab_pin.sym} 620 -420 0 0 {name=l55 lab=VSS}
 T {gmf, 10 uA at the REF2 level} 630 -360 0 0 0.2 0.2 {}
 T {TYPE II NETWORK} 400 -250 0 0 0.3 0.3 {}
 T {Rm1, Cm1, Cm2 from the sizing script} 400 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -120 0 0 {name=CM1 model=cap_mim_m3_1 W=49.8 L=49.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -120 0 0 {name=CM1 model=cap_mim_m3_1 W=49.3 L=49.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -150 0 0 {name=l56 lab=NETWORK}
 C {lab_pin.sym} 400 -90 0 0 {name=l57 lab=OUT}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -120 0 0 {name=RM1 L=66.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 -120 0 0 {name=RM1 L=67.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -150 0 0 {name=l58 lab=X1}
 C {lab_pin.sym} 600 -90 0 0 {name=l59 lab=NETWORK}
 C {lab_pin.sym} 580 -120 0 1 {name=l60 lab=VSS}

@@ -367,8 +367,8 @@ C {lab_pin.sym} 320 2390 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 280 2360 0 0 {name=l160 lab=master}
 C {lab_pin.sym} 320 2360 0 1 {name=l161 lab=VSS}
 T {1:1 test copy} 240 2410 0 0 0.18 0.18 {}
-T {4 IB to the core's PMOS diode} 540 2410 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2360 0 0 {name=MNP1 L=16 W=8 nf=1 mult=1
+T {4.8 uA to the core's PMOS diode, a copy of one source} 540 2410 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2360 0 0 {name=MNP1 L=16 W=8.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -407,7 +407,7 @@ C {lab_pin.sym} 20 2690 0 1 {name=l177 lab=VDD}
 C {lab_pin.sym} -20 2720 0 0 {name=l178 lab=mirror_p}
 C {lab_pin.sym} 20 2720 0 1 {name=l179 lab=VDD}
 T {PMOS diode, 1 uA} -60 2770 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2720 0 0 {name=MPN1 L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 2720 0 0 {name=MPN1 L=8 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

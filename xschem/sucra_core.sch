@@ -428,7 +428,7 @@ C {lab_pin.sym} 380 -260 0 1 {name=l191 lab=MIRROR}
 C {lab_pin.sym} 420 -260 0 0 {name=l192 lab=VSS}
 T {BIAS} -1200 -300 0 0 0.3 0.3 {}
 T {diodes on IBN1 and IBP1, cascode gates from 1 uA branches} -1200 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 -150 0 0 {name=MBN L=20 W=7 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -150 0 0 {name=MBN L=20 W=9.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -436,7 +436,7 @@ C {lab_pin.sym} -1180 -180 0 0 {name=l193 lab=IBN1}
 C {lab_pin.sym} -1180 -120 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} -1220 -150 0 1 {name=l195 lab=IBN1}
 C {lab_pin.sym} -1180 -150 0 0 {name=l196 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -250 0 0 {name=MBPA L=12.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -250 0 0 {name=MBPA L=12.5 W=84 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -444,7 +444,7 @@ C {lab_pin.sym} -980 -220 0 0 {name=l197 lab=PBIASA}
 C {lab_pin.sym} -980 -280 0 0 {name=l198 lab=VDD}
 C {lab_pin.sym} -1020 -250 0 1 {name=l199 lab=IBP1}
 C {lab_pin.sym} -980 -250 0 0 {name=l200 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -150 0 0 {name=MBPB L=12.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -150 0 0 {name=MBPB L=12.5 W=84 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -452,7 +452,7 @@ C {lab_pin.sym} -980 -120 0 0 {name=l201 lab=PBIASB}
 C {lab_pin.sym} -980 -180 0 0 {name=l202 lab=PBIASA}
 C {lab_pin.sym} -1020 -150 0 1 {name=l203 lab=IBP1}
 C {lab_pin.sym} -980 -150 0 0 {name=l204 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -50 0 0 {name=MBPC L=12.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -50 0 0 {name=MBPC L=12.5 W=84 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -460,7 +460,7 @@ C {lab_pin.sym} -980 -20 0 0 {name=l205 lab=IBP1}
 C {lab_pin.sym} -980 -80 0 0 {name=l206 lab=PBIASB}
 C {lab_pin.sym} -1020 -50 0 1 {name=l207 lab=IBP1}
 C {lab_pin.sym} -980 -50 0 0 {name=l208 lab=VDD}
-T {4 uA at the sources' density, so the gate line settles within the boost's settling delay} -1000 60 0 0 0.2 0.2 {}
+T {one source of 4 fingers, 4.8 uA, so the gate line settles within the settling delay after the boost} -1000 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -250 0 0 {name=MPC L=20 W=2.9 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -545,9 +545,9 @@ C {lab_pin.sym} -380 250 0 0 {name=l245 lab=X1}
 C {lab_pin.sym} -380 310 0 0 {name=l246 lab=HOLD}
 C {lab_pin.sym} -420 280 0 1 {name=l247 lab=READYB}
 C {lab_pin.sym} -380 280 0 0 {name=l248 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} -240 280 0 0 {name=RHOLD L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -240 280 0 0 {name=RHOLD L=190 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -240 250 0 0 {name=l900 lab=HOLD}
 C {lab_pin.sym} -240 310 0 0 {name=l901 lab=VSS}
 C {lab_pin.sym} -260 280 0 1 {name=l902 lab=VSS}
-T {112 kOhm: the cascode current that the triode NMOS side leaves holds X1 a little above VSS,} -400 350 0 0 0.2 0.2 {}
+T {194 kOhm: the cascode current that the triode NMOS side leaves holds X1 a little above VSS,} -400 350 0 0 0.2 0.2 {}
 T {where inputs of either sign start the wake-up alike} -400 375 0 0 0.2 0.2 {}

@@ -407,6 +407,7 @@ C {lab_pin.sym} 20 2690 0 1 {name=l177 lab=VDD}
 C {lab_pin.sym} -20 2720 0 0 {name=l178 lab=mirror_p}
 C {lab_pin.sym} 20 2720 0 1 {name=l179 lab=VDD}
 T {PMOS diode, 1 uA} -60 2770 0 0 0.18 0.18 {}
+T {1.4 uA to the core's tail diode} 240 2770 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2720 0 0 {name=MPN1 L=8 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,10 +1,10 @@
 # SIZES
 # W and L in um as in the schematic, then the split into units of equal fingers.
 set sizes {
-    XM1     nfet_01v8_lvt  960   2.5   4 5
-    XM2     nfet_01v8_lvt  960   2.5   4 5
-    XM3     nfet_01v8_lvt  960   2.5   4 5
-    XM4     nfet_01v8_lvt  960   2.5   4 5
+    XM1     nfet_01v8_lvt  960   2.5   4 6
+    XM2     nfet_01v8_lvt  960   2.5   4 6
+    XM3     nfet_01v8_lvt  960   2.5   4 6
+    XM4     nfet_01v8_lvt  960   2.5   4 6
     XMTA    nfet_01v8      14    20    4 1
     XMTB    nfet_01v8      14    20    4 1
     XMBN    nfet_01v8      7     20    2 1
@@ -78,6 +78,8 @@ set column_gap 1.0
 set chopper_pitch 1.4
 set tap_space 0.8
 set margin 0.3
+set edge_margin 0.5
+set rail_width 0.5
 
 # DRAWING
 proc um {value} { return [format %.3fum [expr {round($value / 0.005) * 0.005}]] }
@@ -97,6 +99,10 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # Metal1 to metal3 at a power trunk.
 proc stack {x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -105,9 +111,10 @@ proc stack {x y} {
     via2 $x $y
 }
 
-proc label_port {net x y layer} {
+# A pin is a labelled rectangle of metal that reaches the cell's boundary.
+proc pin {net layer x1 y1 x2 y2} {
     global ports
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect $layer $x1 $y1 $x2 $y2
     label $net c $layer
     port make [expr {[lsearch $ports $net] + 1}]
     if {$net in {VDD VSS}} {
@@ -212,9 +219,9 @@ proc unit {name index x edge dir a b gate} {
 
 # A dummy finger with every terminal on the tap, through one block of metal1.
 proc dummy {name x edge dir} {
-    global tap_y
+    global tap_y dummies
     lassign [geometry $name] model w l nf pitch
-    place ${name}_dummy[incr ::dummies] $model $w $l 1 $x [expr {$edge + $dir * $w / 2.0}] both
+    place ${name}_dummy[incr dummies($name)] $model $w $l 1 $x [expr {$edge + $dir * $w / 2.0}] both
     set half [expr {$pitch / 2.0 + 0.115}]
     rect m1 [expr {$x - $half}] $edge [expr {$x + $half}] $tap_y
 }
@@ -250,14 +257,13 @@ proc row_half {pattern columns} {
 }
 
 proc matched_row {pattern edge dir nets gates {columns 0} {beyond {}}} {
-    global unit_gap column_gap power tap_y
+    global unit_gap column_gap power tap_y placed
     set widths [row_widths $pattern]
     set centres [row_x $widths [expr {$columns ? $column_gap : $unit_gap}]]
     dummy [lindex $pattern 0] [lindex $centres 0] $edge $dir
     dummy [lindex $pattern 0] [lindex $centres end] $edge $dir
     foreach name $pattern x [lrange $centres 1 end-1] {
-        incr count($name)
-        unit $name $count($name) $x $edge $dir {*}[dict get $nets $name] [dict get $gates $name]
+        unit $name [incr placed($name)] $x $edge $dir {*}[dict get $nets $name] [dict get $gates $name]
     }
     if {$columns} {
         set far [expr {$edge + $dir * [lindex [geometry [lindex $pattern 0]] 1]}]
@@ -299,22 +305,32 @@ proc trunk {net x channels} {
         [expr {$x + $half}] [expr {[lindex $ys end] + $half}]
 }
 
-# Every track of a channel spans the whole channel.
+# A track ends at its last connection, so that a track that reaches only gates
+# carries no more metal than it needs. The nets of a matched group share one
+# length in every channel, the longest of the group's.
 proc draw_tracks {} {
-    global ty tx margin track_width
+    global ty tx margin track_width matched
     foreach key [array names ty] {
-        set channel [lindex [split $key ,] 0]
-        foreach x $tx($key) {
-            if {![info exists low($channel)] || $x < $low($channel)} { set low($channel) $x }
-            if {![info exists high($channel)] || $x > $high($channel)} { set high($channel) $x }
-        }
+        if {[llength $tx($key)] == 0} { error "track $key joins nothing" }
+        set xs [lsort -real $tx($key)]
+        set low($key) [lindex $xs 0]
+        set high($key) [lindex $xs end]
     }
     foreach key [array names ty] {
-        set channel [lindex [split $key ,] 0]
-        if {[llength $tx($key)] == 0} { error "track $key joins nothing" }
+        lassign [split $key ,] channel net
+        set left $low($key)
+        set right $high($key)
+        foreach group $matched {
+            if {$net ni $group} continue
+            foreach other $group {
+                if {![info exists low($channel,$other)]} continue
+                set left [expr {min($left, $low($channel,$other))}]
+                set right [expr {max($right, $high($channel,$other))}]
+            }
+        }
         set half [expr {$track_width / 2.0}]
-        rect m2 [expr {$low($channel) - $margin}] [expr {$ty($key) - $half}] \
-            [expr {$high($channel) + $margin}] [expr {$ty($key) + $half}]
+        rect m2 [expr {$left - $margin}] [expr {$ty($key) - $half}] \
+            [expr {$right + $margin}] [expr {$ty($key) + $half}]
     }
 }
 
@@ -326,7 +342,6 @@ cd build/layout
 snap internal
 cellname rename (UNNAMED) sucra_core
 load sucra_core
-set dummies 0
 
 # PATTERNS
 set pair_low {XM2 XM4 XM1 XM3 XM3 XM1 XM4 XM2}
@@ -339,9 +354,21 @@ set p_rows {
     XMP1C XMP2C XMP1C XMP2C XMBPC XMP2C XMP1C XMP2C XMP1C
 }
 
-# Power rails on metal1 at both sides join the tap rows.
-set rail_x [expr {max([row_half $pair_low 1], [row_half [lrange $p_rows 0 8] 1], [row_half $tail_low 0]) + 0.6}]
-set rail_width 0.5
+# Nets of a pair swapped by a chopper, or matched, drawn alike.
+set matched {
+    {FOLD1 FOLD2} {CASC1 CASC2} {NCASC1 NCASC2} {MDRAIN1 MDRAIN2} {X1 MIRROR}
+    {GATEAP GATEAN} {GATEBP GATEBN} {TAILA TAILB} {PBIASA PBIASB}
+    {NSTACK1A NSTACK2A} {NSTACK1B NSTACK2B} {NSTACK1C NSTACK2C}
+    {PSTACK1A PSTACK2A} {PSTACK1B PSTACK2B}
+    {CKO1 CKO2} {CKO1B CKO2B} {CKA1 CKA1B CKA2 CKA2B}
+}
+
+# Power rails on metal1 at both sides join the tap rows, with the input
+# choppers between the pairs and the rails.
+set pair_half [row_half $pair_low 1]
+set vdd_trunk [expr {$pair_half + 10.7}]
+set rail_x [expr {max([row_half [lrange $p_rows 0 8] 1] + 0.6, [row_half $tail_low 0] + 0.6,
+                      $vdd_trunk + 0.6 + $rail_width / 2.0)}]
 
 # MIRROR ROWS
 # Four levels of the NMOS mirror stacks, ABBA in each row, the rows sharing taps
@@ -412,8 +439,9 @@ set tallest 0.0
 foreach name {XMC3 XMSC XMH1 XMDN1 XMNV} {
     set tallest [expr {max($tallest, [lindex [geometry $name] 1])}]
 }
+# The static ENB and READYB lie between the clocks and the cascode bias VCN.
 set y [expr {$edge + $tallest + 0.275 + 0.625}]
-foreach net {VCN CKO1 CKO2 ENB READYB IBN1} {
+foreach net {CKO1 CKO2 ENB VCN READYB IBN1} {
     track NG $net $y
     set y [expr {$y + $track_pitch}]
 }
@@ -542,8 +570,9 @@ foreach name {XMC1 XMPV XMPC XMO1 XMDP1} {
     set tallest [expr {max($tallest, [lindex [geometry $name] 1])}]
 }
 set gc PG
+# The static EN lies between the clocks and the cascode bias VCP.
 set y [expr {$edge + $tallest + 0.32 + 0.625}]
-foreach net {VCP CKO1B CKO2B EN IBP1} {
+foreach net {CKO1B CKO2B EN VCP IBP1} {
     track PG $net $y
     set y [expr {$y + $track_pitch}]
 }
@@ -612,8 +641,6 @@ rect nwell [expr {-$p_half - 0.5}] $well_low [expr {$p_half + 0.5}] [expr {$vdd_
 # INPUT CHOPPERS
 # CHA beside the pairs on the left, CHB its mirror image on the right. Each is a
 # row of transmission gates' nfets above the clock channel and pfets below it.
-set vdd_trunk [expr {$pair_half + 10.7}]
-if {$vdd_trunk + 0.6 > $rail_x - $rail_width / 2.0} { error "the input choppers do not fit beside the pairs" }
 proc chopper {side names nets gates inputs outputs} {
     global mid chopper_pitch rail_x vdd_trunk sd gc power tap_y ty tap_space pair_half track_pitch
     set trunks [list [lindex $outputs 0] [expr {$side * ($pair_half + 1.0)}] \
@@ -694,7 +721,36 @@ foreach {net x channels} {
 } {
     trunk $net $x $channels
 }
+
+# DROPS TO THE EDGES
+# The CKO clocks, EN, ENB and READYB reach only gates inside the cell. Each takes
+# a jumper to metal4 beside its track, so that the line beyond it, and whatever
+# the macro joins to it below metal4, does not count in the gates' antenna ratio.
+# The CKA clocks run on metal4 from their channel to the south edge. Metal3 drops
+# at odd x pass between the trunks.
+set drops {
+    ENB    NG   -3    south m3 1    CKO1   NG   -1    south m3 1
+    CKO2   NG    1    south m3 1    READYB NG    3    south m3 1
+    EN     PG   -7    north m3 1    CKO1B  PG   -1    north m3 1
+    CKO2B  PG    1    north m3 1
+    CKA1   MID -19.2  south m4 0    CKA1B  MID -18.4  south m4 0
+    CKA2B  MID -17.6  south m4 0    CKA2   MID -16.8  south m4 0
+}
+foreach {net channel x edge layer jumper} $drops {
+    hit $channel $net $x
+}
 draw_tracks
+
+# LABELS
+# Internal nets are labelled on their first track, clear of its vias.
+foreach key [lsort [array names ty]] {
+    lassign [split $key ,] channel net
+    if {$net in $ports || [info exists labelled($net)]} continue
+    set labelled($net) 1
+    set x [expr {[lindex [lsort -real $tx($key)] 0] - 0.25}]
+    box [um $x] [um $ty($key)] [um $x] [um $ty($key)]
+    label $net c m2
+}
 
 # POWER
 # Metal1 rails join the tap rows of each well; a metal3 trunk on each side takes
@@ -710,19 +766,80 @@ foreach side {-1 1} {
 }
 
 # PORTS
-label_port VSS -$rail_x [expr {$vss_top / 2.0}] m1
-label_port VDD -$rail_x [expr {($vdd_low + $vdd_high) / 2.0}] m1
-foreach {net channel} {INP CH-1N INN CH-1N FB CH1N VREF CH1N} {
-    label_port $net [lindex $tx($channel,$net) end] $ty($channel,$net) m2
+# Pins lie on the boundary. The south edge takes the CKA and CKO clocks, ENB,
+# READYB and IBN1, the north edge EN, CKO1B, CKO2B and IBP1, and the west and
+# east edges the inputs and X1, away from the clocks.
+set west [expr {-$rail_x - $rail_width / 2.0 - $edge_margin}]
+set east [expr {-$west}]
+set south [expr {-0.145 - $edge_margin}]
+set north [expr {$vdd_high + 0.5 + $edge_margin}]
+
+# A line from a channel track to the north or south edge.
+proc drop {net channel x edge layer jumper} {
+    global ty north south
+    set y $ty($channel,$net)
+    set dir [expr {$edge eq "north" ? 1 : -1}]
+    set end [expr {$edge eq "north" ? $north : $south}]
+    via2 $x $y
+    set start $y
+    if {$jumper || $layer eq "m4"} {
+        set start [expr {$y + $dir * 0.6}]
+        rect m3 [expr {$x - 0.25}] [expr {$y - $dir * 0.25}] [expr {$x + 0.25}] [expr {$start + $dir * 0.25}]
+        via3 $x $start
+    }
+    if {$jumper} {
+        set hop $start
+        set start [expr {$hop + $dir * 2.4}]
+        rect m4 [expr {$x - 0.2}] [expr {$hop - $dir * 0.2}] [expr {$x + 0.2}] [expr {$start + $dir * 0.2}]
+        via3 $x $start
+    }
+    rect $layer [expr {$x - 0.2}] [expr {$start - $dir * 0.2}] [expr {$x + 0.2}] $end
+    pin $net $layer [expr {$x - 0.2}] [expr {$end - $dir * 0.6}] [expr {$x + 0.2}] $end
 }
-foreach {net channel} {X1 PS IBN1 NG IBP1 PG CKA1 MID CKA1B MID CKA2 MID CKA2B MID
-                       CKO1 NG CKO2 NG ENB NG READYB NG CKO1B PG CKO2B PG EN PG} {
-    label_port $net [lindex $tx($channel,$net) 0] $ty($channel,$net) m2
+
+# A metal4 line from a metal3 trunk to the west or east edge.
+proc side {net x y} {
+    global west east
+    set dir [expr {$x < 0 ? -1 : 1}]
+    set end [expr {$dir < 0 ? $west : $east}]
+    via3 $x $y
+    rect m4 [expr {$x - $dir * 0.2}] [expr {$y - 0.2}] $end [expr {$y + 0.2}]
+    set inner [expr {$end - $dir * 0.6}]
+    pin $net m4 $inner [expr {$y - 0.2}] $end [expr {$y + 0.2}]
 }
+
+foreach {net channel x edge layer jumper} $drops {
+    drop $net $channel $x $edge $layer $jumper
+}
+
+# Bias trunks run on to the edges.
+rect m3 -0.2 $south 0.2 $ty(NS,IBN1)
+pin IBN1 m3 -0.2 $south 0.2 [expr {$south + 0.6}]
+rect m3 -0.2 $ty(PAB,IBP1) 0.2 $north
+pin IBP1 m3 -0.2 [expr {$north - 0.6}] 0.2 $north
+
+# Supplies from the west rail's ends.
+stack -$rail_x 0
+rect m3 [expr {-$rail_x - 0.2}] $south [expr {-$rail_x + 0.2}] 0.2
+pin VSS m3 [expr {-$rail_x - 0.2}] $south [expr {-$rail_x + 0.2}] [expr {$south + 0.6}]
+stack -$rail_x $vdd_high
+rect m3 [expr {-$rail_x - 0.2}] [expr {$vdd_high - 0.2}] [expr {-$rail_x + 0.2}] $north
+pin VDD m3 [expr {-$rail_x - 0.2}] [expr {$north - 0.6}] [expr {-$rail_x + 0.2}] $north
+
+# Inputs from the choppers' input trunks.
+side INP [expr {-($vdd_trunk - 2.0)}] [expr {$mid + 1.0}]
+side INN [expr {-($vdd_trunk - 1.0)}] [expr {$mid - 1.0}]
+side FB [expr {$vdd_trunk - 2.0}] [expr {$mid + 1.0}]
+side VREF [expr {$vdd_trunk - 1.0}] [expr {$mid - 1.0}]
+
+# X1 on its lowest track to the west edge.
+set y $ty(PS,X1)
+rect m2 $west [expr {$y - 0.19}] [lindex [lsort -real $tx(PS,X1)] 0] [expr {$y + 0.19}]
+via2 [expr {$west + 0.3}] $y
+pin X1 m3 $west [expr {$y - 0.3}] [expr {$west + 0.6}] [expr {$y + 0.3}]
+
 # READY has no device in the core; its pin stands alone.
-set y $ty(NG,READYB)
-rect m2 [expr {-$mirror_half - 0.15}] [expr {$y - 0.15}] [expr {-$mirror_half + 0.15}] [expr {$y + 0.15}]
-label_port READY -$mirror_half $y m2
+pin READY m3 4.75 $south 5.25 [expr {$south + 0.6}]
 
 select top cell
 save sucra_core

@@ -5,6 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
 LEAVES := sucra_core sucra_amp23 sucra_bias sucra_clk sucra_divider
+DRAWN := sucra_core
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := trim startup follower noise offset offset_long_gap wakeup wakeup_ramp
@@ -13,7 +14,7 @@ CROSSINGS := sf,fs,ff_hot_low,ss_cold_high,ss_hot_low,ss_cold_passives_low,ff_ho
 SAMPLES ?= 10
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist sim trim corners mc crossings test layout lvs pex model datasheet sizing sizing-check layout-png
+.PHONY: all netlist sim trim corners mc crossings test layout lvs pex antenna model datasheet sizing sizing-check layout-png
 
 all: netlist
 
@@ -68,7 +69,8 @@ sizing-check: netlist
 # SIGN-OFF
 test: netlist layout
 	$(PYTHON) -m pytest -q
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; $(MAKE) --no-print-directory antenna || status=1; \
+	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; \
@@ -88,6 +90,13 @@ layout:
 # LVS with Netgen and the C-only extraction to build/extracted, in one signoff command.
 lvs pex: layout netlist
 	signoff extract signoff/sucra_core.toml
+
+# ANTENNA
+# Sign-off checks no antennas on analog blocks, so Magic's antennacheck runs on
+# the GDS that signoff extract writes for every drawn block.
+antenna: layout netlist
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml || exit 1; done
+	$(PYTHON) -m sucra.antenna $(DRAWN)
 
 layout-png: pex
 	klayout -zz -rd gds=build/extracted/sucra_core.gds -rd png=doc/sucra_core_layout.png -r layout/sucra_core_png.py

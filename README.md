@@ -59,13 +59,24 @@ The logic rows run once, at tt, in the same sign-off run.
 | worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.115 ns | flow (OpenROAD) |
 | routing DRC and antenna violations | 0 | 0 | flow (OpenROAD) |
 
-`signoff run` ends in SIGNOFF PASS for both `signoff/sucra.toml` and `signoff/sucra_core.toml`, with `signoff/pending` empty. Its four planted faults are caught: Cm2 returned to X2 fails the phase margin, Cm1 at twice its area fails the wake-up at ss_cold, a demodulator drain on the wrong folding node fails LVS, and VALID counted from the first synchroniser register fails the logic bench.
+`signoff run` ends in SIGNOFF PASS for both `signoff/sucra.toml` and `signoff/sucra_core.toml`. `signoff/pending` holds one row, a 'tool:' row that names `make antenna` in place of the antenna rules that sign-off does not run on analog blocks, and it leaves the verdict alone. Its four planted faults are caught: Cm2 returned to X2 fails the phase margin, Cm1 at twice its area fails the wake-up at ss_cold, a demodulator drain on the wrong folding node fails LVS, and VALID counted from the first synchroniser register fails the logic bench.
 
 The specification's crossings and a 30-sample mismatch run were run on the schematics outside CI, before the logic drove EN, and `doc/crossings.md` records them. Every row held there too, with noise at ss, 1.62 V and 105 C the tightest figure (79.2 nV/rtHz). One 500 us transient of the whole macro at tt takes about 14 s of CPU time.
 
 ## Layout
 
-The input stage sucra_core is drawn by `layout/sucra_core.tcl` with the kit's Magic device generators. The four input devices are split into four units each on two rows, ABBA along each row and mirrored between rows with both ports interleaved, and the tails sit in rows of their own above and below with the same centre. The PMOS source stacks and the NMOS mirror stacks are interleaved alike, and the choppers sit beside the pairs with the same wiring for both sides. `signoff run signoff/sucra_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and the follower's phase margin on the extracted core. Its area is 38,068 um2 and its wiring adds 4,268 fF (from that run).
+The input stage sucra_core is drawn by `layout/sucra_core.tcl` with the kit's Magic device generators, and the size table at the top of the script holds every size. The four input devices are split into four units of six fingers each on two rows, ABBA along each row and mirrored between rows with both ports interleaved, and the tails sit in rows of their own above and below with the same centre. The PMOS source stacks and the NMOS mirror stacks are interleaved alike, and the choppers sit beside the pairs with the same wiring for both sides. Every instance is named after its schematic device, and the internal nets are labelled. `signoff run signoff/sucra_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and the follower's phase margin on the extracted core (61.5 degrees at ss_cold, the worst corner). Its area is 40,403 um2 and its wiring adds 4,093 fF (from that run).
+
+Every port is a labelled pin on the cell's boundary, with the clocks on the south and north edges and the inputs and X1 on the west and east edges.
+
+| edge | pins on metal3 | pins on metal4 |
+|---|---|---|
+| west | X1 | INP, INN |
+| east | | FB, VREF |
+| south | VSS, ENB, CKO1, IBN1, CKO2, READYB, READY | CKA1, CKA1B, CKA2B, CKA2 |
+| north | VDD, EN, CKO1B, IBP1, CKO2B | |
+
+Tracks end at their last connection, and the two nets of a chopped or matched pair share one length. The pins that reach only gates (the clocks, EN, ENB and READYB) hop over metal4 beside their track, so that the wiring beyond the hop does not count in the gates' antenna ratio. Sign-off runs no antenna rules on analog blocks, so `make antenna` runs Magic's antennacheck on the GDS that `signoff extract` writes for every drawn block, and finds no violation on sucra_core. The static EN and ENB tracks lie between the chop clocks and the cascode bias lines VCP and VCN. The chop ripple without mismatch on the extracted core (own row ripple_edges, at most 5 mV) is 1.73 mV at tt, 1.35 mV at ss_cold and 2.55 mV at ff_hot, from `signoff sim signoff/sucra.toml offset --samples 0` at each corner, against 0.60 mV on the schematic at tt.
 
 ![Layout of sucra_core](doc/sucra_core_layout.png)
 
@@ -82,7 +93,7 @@ python3 -m pip install pytest numpy matplotlib && make sim
 make test
 ```
 
-`make test` runs pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It is what CI runs through `.ci/run`.
+`make test` runs pytest, then `make antenna`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It is what CI runs through `.ci/run`.
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -97,7 +108,8 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `make sizing`, `make sizing-check` | regenerate `sucra/operating_points.py` from the follower bench at each corner and print the solved network, or check that the committed table is current |
 | `make layout`, `make lvs`, `make pex` | draw sucra_core with `layout/sucra_core.tcl`, then LVS and the C-only extraction (`signoff extract`) |
 | `make layout-png` | the layout plot in `doc/sucra_core_layout.png` |
-| `make test` | pytest, `signoff run` on both configurations and the pending list |
+| `make antenna` | Magic's antennacheck on the GDS of every drawn block (DRAWN in the Makefile), failing on a violation or on a check that does not finish |
+| `make test` | pytest, `make antenna`, `signoff run` on both configurations and the pending list |
 | `make model` | the model bench at tt (block benches, transistor wake-up, Verilator model) and its plot of both wake-ups |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (run `make test` first) |
 

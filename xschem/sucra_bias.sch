@@ -649,7 +649,7 @@ T {same ramp current as READY's first ramp} -60 3790 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3740 0 0 {name=CRS model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 3710 0 1 {name=l1005 lab=settle_ramp}
 C {lab_pin.sym} 300 3770 0 1 {name=l1006 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3740 0 0 {name=MNRS L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 3740 0 0 {name=MNRS L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -740,7 +740,7 @@ C {lab_pin.sym} 3620 3710 0 1 {name=l1047 lab=READYB}
 C {lab_pin.sym} 3620 3770 0 1 {name=l1048 lab=VSS}
 C {lab_pin.sym} 3580 3740 0 0 {name=l1049 lab=READY}
 C {lab_pin.sym} 3620 3740 0 1 {name=l1050 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4040 0 0 {name=MPRK L=0.25 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 4040 0 0 {name=MPRK L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -748,4 +748,4 @@ C {lab_pin.sym} 20 4010 0 1 {name=l1100 lab=VDD}
 C {lab_pin.sym} 20 4070 0 1 {name=l1101 lab=settle_ramp}
 C {lab_pin.sym} -20 4040 0 0 {name=l1102 lab=READYB}
 C {lab_pin.sym} 20 4040 0 1 {name=l1103 lab=VDD}
-T {keeps the ramp full once READY is up, which also gives the operating point one state} -60 4090 0 0 0.18 0.18 {}
+T {weak keeper: holds the ramp full once READY is up, which gives the operating point one state, and loses to MNRS} -60 4090 0 0 0.18 0.18 {}

@@ -36,6 +36,7 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Race between the boost gate switches.** The pull-off switch closed while the pass switch was still on, shorting the master line for about 100 ns (a 6 to 17% dip). The pass switches now open on a sharpened early signal, and the pull-off closes two inverter stages after READY.
 - **Short boost devices.** At L = 1 um the boost ratio moved a lot with process and reached about 230 uA at ff_hot. The boost devices are L = 2 um with a smaller W/L.
 - **READY in a slow supply ramp.** READY comes from a ramp capacitor charged by a fraction of IB, so in a 1 ms supply ramp it integrates the small current that flows during the ramp and rises up to 190 us before VDD is final (at ss_cold). IBTEST still settles before VDD is final, so the start-up row holds, and the holds on X1 and X2 are released early. The wakeup_ramp bench shows that this costs nothing, because the amplifier is biased and tracks the ramping VREF and bridge. The output is within 0.5% 64 to 83 us after VDD becomes final at ss_cold, tt and ff_hot, so READY was left as it is.
+- **Settling ramp without a defined final state.** The ramp that delays READY after the boost floats at the top once charged, and the closed loop's DC sweep at ss_cold fell into a transient operating point there. A keeper on READYB now holds the ramp full. At first the keeper was stronger than the ramp's pull-down, and at ff, 1.62 V, 105 C the operating point held READY high through power-down with 34.8 uA of contention. The keeper is now a weak 0.42/4 um device and the pull-down 1/0.15 um, so power-down has one state (21.6 nA there).
 
 ## Clock
 

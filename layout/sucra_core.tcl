@@ -5,18 +5,18 @@ set sizes {
     XM2     nfet_01v8_lvt  960   2.5   4 6
     XM3     nfet_01v8_lvt  960   2.5   4 6
     XM4     nfet_01v8_lvt  960   2.5   4 6
-    XMTA    nfet_01v8      14    20    4 1
-    XMTB    nfet_01v8      14    20    4 1
-    XMBN    nfet_01v8      7     20    2 1
-    XMP1A   pfet_01v8_lvt  80    12.5  4 1
-    XMP1B   pfet_01v8_lvt  80    12.5  4 1
-    XMP1C   pfet_01v8_lvt  80    12.5  4 1
-    XMP2A   pfet_01v8_lvt  80    12.5  4 1
-    XMP2B   pfet_01v8_lvt  80    12.5  4 1
-    XMP2C   pfet_01v8_lvt  80    12.5  4 1
-    XMBPA   pfet_01v8_lvt  20    12.5  1 1
-    XMBPB   pfet_01v8_lvt  20    12.5  1 1
-    XMBPC   pfet_01v8_lvt  20    12.5  1 1
+    XMTA    nfet_01v8      19.6  20    4 1
+    XMTB    nfet_01v8      19.6  20    4 1
+    XMBN    nfet_01v8      9.8   20    2 1
+    XMP1A   pfet_01v8_lvt  84    12.5  4 1
+    XMP1B   pfet_01v8_lvt  84    12.5  4 1
+    XMP1C   pfet_01v8_lvt  84    12.5  4 1
+    XMP2A   pfet_01v8_lvt  84    12.5  4 1
+    XMP2B   pfet_01v8_lvt  84    12.5  4 1
+    XMP2C   pfet_01v8_lvt  84    12.5  4 1
+    XMBPA   pfet_01v8_lvt  84    12.5  1 4
+    XMBPB   pfet_01v8_lvt  84    12.5  1 4
+    XMBPC   pfet_01v8_lvt  84    12.5  1 4
     XMN1A   nfet_01v8      12.5  20    2 1
     XMN1B   nfet_01v8      12.5  20    2 1
     XMN1C   nfet_01v8      12.5  20    2 1
@@ -63,6 +63,7 @@ set sizes {
     XMDP1   pfet_01v8      0.42  0.15  1 1
     XMDP2   pfet_01v8      0.42  0.15  1 1
     XMHOLD  nfet_01v8      0.42  0.15  1 1
+    RHOLD   res_high_po_0p35  0.35  190  10 1
 }
 foreach {name model width length units fingers} $sizes {
     set size($name) [list $model $width $length $units $fingers]
@@ -433,6 +434,8 @@ foreach net $nmos_sd {
     track NS $net $y
     set y [expr {$y + $track_pitch}]
 }
+# HOLD runs right of the centre only, on the line of IBN1's track, which ends there.
+track NS HOLD $ty(NS,IBN1)
 set edge [expr {$y - $track_pitch + 0.5}]
 set gc NG
 set tallest 0.0
@@ -466,13 +469,47 @@ foreach name {XMDN1 XMDN2} drain {IBN1 VCN} {
 set x [expr {$x - [cell_width XMSC] / 2.0}]
 unit XMSC 1 $x $edge 1 VSS VCP IBN1
 set x [expr {$offset + [cell_width XMC4] / 2.0 + 1.0}]
-foreach name {XMDN3 XMHOLD} nets {{VSS MIRROR} {X1 MIRROR}} gate {ENB READYB} {
+foreach name {XMDN3 XMHOLD} nets {{VSS MIRROR} {X1 HOLD}} gate {ENB READYB} {
     set x [expr {$x + [cell_width $name] / 2.0}]
     unit $name 1 $x $edge 1 {*}$nets $gate
     set x [expr {$x + [cell_width $name] / 2.0 + 1.0}]
 }
 set x [expr {$x + [cell_width XMNV] / 2.0}]
 unit XMNV 1 $x $edge 1 VSS VCN VCN
+
+# HOLD RESISTOR
+# Segments of the kit's generator in series, turned to lie along x right of the
+# mirror rows, where no matched or clock track passes. LVS adds series segments
+# into one resistor. The generator spaces the segments 0.48 um apart, and each
+# end's contact head reaches 2.1 um beyond the body with its metal1 centred 1 um out.
+lassign $size(RHOLD) model width length segments
+set segment [expr {double($length) / $segments}]
+set resistor_pitch [expr {$width + 0.48}]
+set resistor [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+    w $width l $segment nx $segments guard 0]
+set resistor_x [expr {$mirror_half + 2.0 + $segment / 2.0 + 2.1}]
+set resistor_y [expr {$mc_tap / 2.0}]
+select cell [getcell $resistor 90 child 0 0 parent [um $resistor_x] [um $resistor_y]]
+identify RHOLD
+select clear
+
+# Heads joined in turn at the right and left ends, from the bottom segment up.
+set head [expr {$segment / 2.0 + 1.0}]
+set bottom [expr {$resistor_y - ($segments - 1) * $resistor_pitch / 2.0}]
+for {set k 0} {$k < $segments - 1} {incr k} {
+    set x [expr {$resistor_x + ($k % 2 ? -$head : $head)}]
+    set y [expr {$bottom + $k * $resistor_pitch}]
+    rect m1 [expr {$x - 0.125}] [expr {$y - 0.125}] [expr {$x + 0.125}] [expr {$y + $resistor_pitch + 0.125}]
+}
+
+# VSS end down to the tap, HOLD end up to its track.
+set x [expr {$resistor_x - $head}]
+rect m1 [expr {$x - 0.125}] 0.0 [expr {$x + 0.125}] $bottom
+set free [expr {$resistor_x + ($segments % 2 ? $head : -$head)}]
+set top [expr {$bottom + ($segments - 1) * $resistor_pitch}]
+via1 $free $top
+rect m2 [expr {$free - 0.19}] [expr {$top - 0.19}] [expr {$free + 0.19}] $ty(NS,HOLD)
+hit NS HOLD $free
 
 # TAIL ROWS
 # One row below and one above the pairs, ABBA with the bias diode in the middle,
@@ -637,6 +674,18 @@ lappend vdd_taps $tap_y
 foreach y_tap $vdd_taps { tap $y_tap -$p_half $p_half n }
 set vdd_high $tap_y
 rect nwell [expr {-$p_half - 0.5}] $well_low [expr {$p_half + 0.5}] [expr {$vdd_high + 0.5}]
+
+# Taps across the bias diodes' gate sides
+# The middle of a diode's four long fingers stands too far from the row's taps
+# and columns for latch-up. An n-tap on local interconnect crosses each gate
+# channel under the stubs, and the columns beside the diodes run the full height.
+set x [expr {([cell_width XMBPA] + $column_gap) / 2.0}]
+foreach side {-1 1} { column [expr {$side * $x}] $ty(PG,IBP1) $vdd_high n }
+foreach y [list $ty(PG,IBP1) $ty(PAB,IBP1)] {
+    rect nsd [expr {-$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect nsc [expr {-$x + 0.3}] [expr {$y - 0.085}] [expr {$x - 0.3}] [expr {$y + 0.085}]
+    rect li [expr {-$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
 
 # INPUT CHOPPERS
 # CHA beside the pairs on the left, CHB its mirror image on the right. Each is a

@@ -65,7 +65,7 @@ The specification's crossings and a 30-sample mismatch run were run on the schem
 
 ## Layout
 
-The input stage sucra_core is drawn by `layout/sucra_core.tcl` with the kit's Magic device generators, and the size table at the top of the script holds every size. The four input devices are split into four units of six fingers each on two rows, ABBA along each row and mirrored between rows with both ports interleaved, and the tails sit in rows of their own above and below with the same centre. The PMOS source stacks and the NMOS mirror stacks are interleaved alike, and the choppers sit beside the pairs with the same wiring for both sides. Every instance is named after its schematic device, and the internal nets are labelled. `signoff run signoff/sucra_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and the follower's phase margin on the extracted core (61.5 degrees at ss_cold, the worst corner). Its area is 40,403 um2 and its wiring adds 4,093 fF (from that run).
+The input stage sucra_core is drawn by `layout/sucra_core.tcl` with the kit's Magic device generators, and the size table at the top of the script holds every size. The four input devices are split into four units of six fingers each on two rows, ABBA along each row and mirrored between rows with both ports interleaved, and the tails sit in rows of their own above and below with the same centre. The PMOS source stacks and the NMOS mirror stacks are interleaved alike, and the choppers sit beside the pairs with the same wiring for both sides. Each PMOS bias diode is one unit of four fingers in the middle of its row, with an n-tap across its gate side. The hold resistor RHOLD is ten segments of 19 um from the kit's generator, joined in series right of the mirror rows, away from the matched and clock tracks. Every instance is named after its schematic device, and the internal nets are labelled. `signoff run signoff/sucra_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and the follower's phase margin on the extracted core (66.6 degrees at ss_cold, the worst corner). Its area is 45,883 um2 and its wiring adds 4,677 fF (from that run).
 
 Every port is a labelled pin on the cell's boundary, with the clocks on the south and north edges and the inputs and X1 on the west and east edges.
 
@@ -76,7 +76,7 @@ Every port is a labelled pin on the cell's boundary, with the clocks on the sout
 | south | VSS, ENB, CKO1, IBN1, CKO2, READYB, READY | CKA1, CKA1B, CKA2B, CKA2 |
 | north | VDD, EN, CKO1B, IBP1, CKO2B | |
 
-Tracks end at their last connection, and the two nets of a chopped or matched pair share one length. The pins that reach only gates (the clocks, EN, ENB and READYB) hop over metal4 beside their track, so that the wiring beyond the hop does not count in the gates' antenna ratio. Sign-off runs no antenna rules on analog blocks, so `make antenna` runs Magic's antennacheck on the GDS that `signoff extract` writes for every drawn block, and finds no violation on sucra_core. The static EN and ENB tracks lie between the chop clocks and the cascode bias lines VCP and VCN. The chop ripple without mismatch on the extracted core (own row ripple_edges, at most 5 mV) is 1.73 mV at tt, 1.35 mV at ss_cold and 2.55 mV at ff_hot, from `signoff sim signoff/sucra.toml offset --samples 0` at each corner, against 0.60 mV on the schematic at tt.
+Tracks end at their last connection, and the two nets of a chopped or matched pair share one length. The pins that reach only gates (the clocks, EN, ENB and READYB) hop over metal4 beside their track, so that the wiring beyond the hop does not count in the gates' antenna ratio. Sign-off runs no antenna rules on analog blocks, so `make antenna` runs Magic's antennacheck on the GDS that `signoff extract` writes for every drawn block, and finds no violation on sucra_core. The static EN and ENB tracks lie between the chop clocks and the cascode bias lines VCP and VCN. The chop ripple without mismatch on the extracted core (own row ripple_edges, at most 5 mV) is 1.54 mV at tt, 1.18 mV at ss_cold and 2.27 mV at ff_hot, from `signoff sim signoff/sucra.toml offset --samples 0` at each corner, against 0.60 mV on the schematic at tt.
 
 ![Layout of sucra_core](doc/sucra_core_layout.png)
 

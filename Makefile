@@ -8,7 +8,7 @@ LEAVES := sucra_core sucra_amp23 sucra_bias sucra_clk sucra_divider
 DRAWN := sucra_core
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BENCHES := trim startup follower noise offset offset_long_gap wakeup wakeup_ramp
+BENCHES := trim startup follower noise offset offset_long_gap wakeup wakeup_negative wakeup_ramp
 SIM_CORNERS := ss_cold tt ff_hot
 CROSSINGS := sf,fs,ff_hot_low,ss_cold_high,ss_hot_low,ss_cold_passives_low,ff_hot_passives_high
 SAMPLES ?= 10

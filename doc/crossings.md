@@ -4,7 +4,7 @@ Sign-off holds every row at ss_cold, tt and ff_hot. The specification's ranges a
 
 ## Crossings
 
-`make crossings` ran on 2026-12-21 on the schematics, before sucra_core was drawn, and logged to `build/runs/crossings.log`. Each bench plays the tester's trim at 27 C and 1.8 V at the crossing's process first. Every row that these benches print was met at every crossing. Rows held at tt alone print as missed at a crossing, and judge nothing there.
+`make crossings` ran on 2026-12-22 on the extracted core (Magic's C-only extraction of sucra_core, the other leaves as schematics), after the first stage was raised for noise and the holds were moved, and logged to `build/runs/crossings.log`. Each bench plays the tester's trim at 27 C and 1.8 V at the crossing's process first. Every row that these benches print was met at every crossing. Rows held at tt alone print as missed at a crossing, and judge nothing there.
 
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
@@ -16,21 +16,21 @@ Sign-off holds every row at ss_cold, tt and ff_hot. The specification's ranges a
 | ss_cold_passives_low | ss | 1.62 V | -40 C | low |
 | ff_hot_passives_high | ff | 1.98 V | 105 C | high |
 
-| crossing | phase margin (deg) | noise (nV/rtHz) | offset (uV) | wake-up (us) | gain | power (uW) | power-down (nA) | wake-up after ramp (us) | start-up (us) |
-|---|---|---|---|---|---|---|---|---|---|
-| sf | 70.6 | 66.8 | 1.8 | 93.4 | 99.99 | 147 | 2.9 | 66.3 | 1.9 |
-| fs | 65.6 | 65.4 | 0.8 | 113.6 | 100.00 | 159 | 3.1 | 65.9 | 1.7 |
-| ff_hot_low | 66.1 | 76.6 | 13.1 | 123.6 | 99.68 | 153 | 17.0 | 58.0 | 1.8 |
-| ss_cold_high | 67.9 | 56.8 | 0.3 | 75.9 | 100.03 | 152 | 2.2 | 71.2 | 1.9 |
-| ss_hot_low | 68.0 | 79.2 | 6.7 | 159.7 | 99.87 | 157 | 6.2 | 68.3 | 2.1 |
-| ss_cold_passives_low | 58.6 | 59.5 | 1.7 | 109.3 | 99.96 | 117 | 1.8 | 61.9 | 3.0 |
-| ff_hot_passives_high | 63.6 | 75.3 | 1.5 | 134.9 | 100.01 | 193 | 17.6 | 73.0 | 1.2 |
+| crossing | phase margin (deg) | noise (nV/rtHz) | offset (uV) | ripple (mV) | wake-up +5 mV (us) | wake-up -5 mV (us) | VALID margin (us) | gain | power (uW) | power-down (nA) | wake-up after ramp (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf | 74.7 | 54.8 | 0.2 | 1.6 | 129.7 | 125.2 | 70.3 | 100.02 | 157 | 1.2 | 65.2 |
+| fs | 69.8 | 54.7 | 1.6 | 1.4 | 126.2 | 132.3 | 67.7 | 99.97 | 170 | 1.5 | 66.0 |
+| ff_hot_low | 69.0 | 62.6 | 5.6 | 1.3 | 110.0 | 124.0 | 76.0 | 99.83 | 162 | 21.8 | 54.7 |
+| ss_cold_high | 72.5 | 47.9 | 1.1 | 1.8 | 145.7 | 136.8 | 54.3 | 100.00 | 163 | 0.8 | 72.3 |
+| ss_hot_low | 71.8 | 64.8 | 7.5 | 1.2 | 135.8 | 152.5 | 47.5 | 99.85 | 168 | 5.3 | 66.9 |
+| ss_cold_passives_low | 60.7 | 50.5 | 3.3 | 1.2 | 124.2 | 125.8 | 74.2 | 99.92 | 125 | 0.5 | 61.5 |
+| ff_hot_passives_high | 67.4 | 61.5 | 1.5 | 1.7 | 137.0 | 134.1 | 63.0 | 100.07 | 205 | 23.7 | 70.9 |
 
-The offset with a 1 us clock gap stayed within 0.1 uV of the offset above at every crossing, the trim error was at most 2.4%, and the chop ripple without mismatch was under 1 mV.
+The ripple is the one without mismatch, so it is the chopping edges alone. The VALID margin is the smaller of the two signs. The offset with a 1 us clock gap was at most 14.1 uV, and the trim error at most 2.4%. The noise row `noise_hot_slow` runs every crossing at 1.62 V and 105 C as well, and gave 62.6 to 64.8 nV/rtHz there.
 
-The tightest figure is the noise at ss, 1.62 V and 105 C, 79.2 against 80 nV/rtHz. Its .noise at 20 kHz puts 65% of the power in the thermal noise of the four input devices and 16% in the PMOS sources, with flicker noise under 1 nV/rtHz per device. Only more current in the input pairs would lower it.
+The noisiest crossing is still ss at 1.62 V and 105 C, now 64.8 against 80 nV/rtHz, where the first drawn core gave 79.9. The first stage runs at 1.4 times its old current, and the compensation capacitors grew with it, so GBW and the wake-up held. The slowest wake-up is -5 mV at that crossing, 152.5 us.
 
-Before the mends of the gain and the headroom, ff at 1.62 V and 105 C gave a gain of 98.77 and a mismatch offset of up to 135.8 uV, which is why that crossing has two rows of its own in sign-off (`gain_hot_low` and `offset_mc_hot_low`).
+The start-up column is left out here, since the startup bench was rebuilt on the real bias current after this run; its figures at the sign-off corners are in the README.
 
 ## Long mismatch run
 

@@ -7,12 +7,14 @@ Ainputs [CK1 reset_src request_src 0] [ck1_digital reset_digital request_digital
 * Ports go in the module's order, a vector's highest bit first. Icarus sets every input to 0 before
 * time zero and misses the reset edge, so the registers take their reset values at the first CK1
 * edge, 5 ns in. Until then d_cosim holds its outputs at 0.
-* The wakeup recipe compiles rtl/sucra_ctrl.sv into the bench's folder, $SIGNOFF_DIR, at each run.
+* The wakeup recipe compiles rtl/sucra_ctrl.sv into the bench's folder at each run and runs ngspice
+* there. ngspice lowercases the whole model card, strings too, so the program is named relative to
+* that folder and in lowercase.
 * With d_cosim's default output delay of 1 ns, Icarus ran ahead of ngspice at the EN edge at tt and
 * 1.62 V (a time reversal in the Icarus shim), which 10 ns avoids.
 Alogic [ck1_digital reset_digital request_digital low_digital low_digital low_digital low_digital low_digital]
 + [en_digital trim3_digital trim2_digital trim1_digital trim0_digital valid_digital] sucra_ctrl
-.model sucra_ctrl d_cosim simulation="ivlng" delay=10n sim_args=["$SIGNOFF_DIR/sucra_ctrl.vvp"]
+.model sucra_ctrl d_cosim simulation="ivlng" delay=10n sim_args=["sucra_ctrl.vvp"]
 
 * EN TO THE EN BUFFER, VALID TO A NODE OF ITS OWN
 Aoutputs [en_digital valid_digital] [en_src VALID] output_bridge

@@ -1,3 +1,4 @@
+import contextlib
 import math
 import os
 import re
@@ -31,6 +32,7 @@ EDGE_DELAY = 1e-6
 # sucra_ctrl, and the deck that runs it under Icarus between the buffered CK1 and the EN buffer.
 LOGIC = ROOT / "rtl" / "sucra_ctrl.sv"
 LOGIC_DECK = ROOT / "benches" / "sucra_ctrl.spice"
+LOGIC_PROGRAM = "sucra_ctrl.vvp"
 TESTER_EN = "Ven en_src 0 {vdd}"
 
 LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider")
@@ -39,10 +41,10 @@ LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider
 class Bench:
     def __init__(self, name, deck, session=None):
         self.name = name
-        self.deck = ROOT / "benches" / f"{deck}.sp"
+        self.deck = deck if isinstance(deck, Path) else ROOT / "benches" / f"{deck}.sp"
         if not self.deck.exists():
             raise SimulationError(f"no deck {self.deck}")
-        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench" / name))
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench" / name)).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(_environment("SIGNOFF_VDD"))
         self.text = self.deck.read_text()
@@ -64,13 +66,10 @@ class Bench:
     def _compose(self, name, body):
         netlist = _environment("SIGNOFF_NETLIST")
         lines = [self.text.splitlines()[0],
-                 f".include {_environment('SIGNOFF_HEADER')}",
-                 f".include {netlist}"]
+                 f".include {Path(_environment('SIGNOFF_HEADER')).resolve()}",
+                 f".include {Path(netlist).resolve()}"]
         lines += [f".include {path}" for path in _schematic_leaves(netlist)]
         lines += _inline(body)
-
-        # A deck names what its recipe writes, such as the compiled logic, by $SIGNOFF_DIR.
-        lines = [line.replace("$SIGNOFF_DIR", str(self.folder.resolve())) for line in lines]
         path = self.folder / f"{name}.run.sp"
         path.write_text("\n".join(line for line in lines if line.strip().lower() != ".end") + "\n.end\n")
         return path
@@ -80,8 +79,10 @@ class Bench:
             self.session.command(f"alterparam {name}={value}")
         self.session.command("reset")
 
+    # Every analysis runs in the bench's folder, where d_cosim finds the compiled logic by a relative name.
     def run(self, analysis="run"):
-        self.session.command(analysis)
+        with contextlib.chdir(self.folder):
+            self.session.command(analysis)
 
     # TRIM
     def trim(self, sweep=False):
@@ -222,9 +223,13 @@ def offset_long_gap(bench):
     offset(bench, gap=LONG_GAP)
 
 
-def wakeup(bench):
-    compile_logic(bench.folder)
+def wakeup(bench, vin=None):
+    prepare_logic(bench)
     bench.trim()
+    if vin is None:
+        vin = measure_param(bench, "vin")
+    else:
+        bench.set(vin=f"{vin:g}")
     bench.run()
     t = bench.time()
     s = bench.voltage("out") - bench.voltage("vref")
@@ -244,7 +249,6 @@ def wakeup(bench):
             f"EN rises at {t_enable * 1e6:.4g} us, before {POWER_DOWN * 1e6:g} us of power-down")
 
     # FIGURES
-    vin = float(measure_param(bench, "vin"))
     final = measure.window_mean(t, s, t_enable + 300e-6, t_enable + 400e-6)
     supply_current = -bench.current("vsupply")
     reference_current = -bench.current("vref_src")
@@ -264,6 +268,33 @@ def wakeup(bench):
     return record
 
 
+def prepare_logic(bench):
+    """Compile sucra_ctrl into the bench's folder and show that Icarus loads it by the name d_cosim passes."""
+    program = compile_logic(bench.folder)
+
+    # ngspice lowercases the whole model card, so d_cosim passes the name in lowercase.
+    names = re.findall(r'sim_args\s*=\s*\[\s*"([^"]*)"', bench.path.read_text(), re.IGNORECASE)
+    if len(names) != 1:
+        raise SimulationError(f"{bench.path.name} names {len(names)} programs for d_cosim, not one")
+    name = names[0].lower()
+    if (bench.folder / name).resolve() != program.resolve():
+        raise SimulationError(f"d_cosim would open '{name}' from {bench.folder}, not the compiled {program.name}")
+
+    # LOAD CHECK
+    # When Icarus cannot load its program, the Icarus shim of ngspice leaves its thread signalling and
+    # waiting without the lock that d_cosim waits under. A signal can then be lost, and both threads
+    # sleep for ever (3 of 144 runs). The program is therefore loaded here on its own, by the same name
+    # from the same folder, before any run.
+    loader = shutil.which("vvp")
+    if loader is None:
+        raise SimulationError("vvp not found, and the wakeup bench runs sucra_ctrl under Icarus")
+    result = subprocess.run([loader, "-n", name], cwd=bench.folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"Icarus cannot load '{name}' in {bench.folder}: "
+                              f"{(result.stdout + result.stderr).strip()}")
+    return program
+
+
 def compile_logic(folder):
     compiler = shutil.which("iverilog")
     if compiler is None:
@@ -272,7 +303,7 @@ def compile_logic(folder):
         raise SimulationError(f"no RTL {LOGIC}")
 
     # A stale program must not outlive a failed compile.
-    program = Path(folder) / "sucra_ctrl.vvp"
+    program = Path(folder) / LOGIC_PROGRAM
     program.unlink(missing_ok=True)
     result = subprocess.run([compiler, "-g2012", "-s", "sucra_ctrl", "-o", str(program), str(LOGIC)],
                             capture_output=True, text=True)

@@ -130,7 +130,7 @@ def test_tester_rejects_part_out_of_range(core, code):
     assert calls == [8]
 
 
-def test_trim_bench_exits_non_zero_on_reject(monkeypatch, capsys):
+def test_trim_bench_exits_non_zero_on_reject(monkeypatch, capsys, tmp_path):
     class Session:
         def command(self, text):
             pass
@@ -147,6 +147,7 @@ def test_trim_bench_exits_non_zero_on_reject(monkeypatch, capsys):
             self.figures = {}
             self.session = Session()
             self.tester_path = None
+            self.folder = tmp_path
 
     monkeypatch.setattr(bench, "Bench", BiasOff)
     assert bench.main(["bench", "trim"]) == 1

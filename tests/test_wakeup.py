@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -22,6 +26,8 @@ class WakeBench:
         self.vdd = VDD
         self.folder = folder
         self.deck = bench.ROOT / "benches" / "wakeup.sp"
+        self.path = folder / "wakeup.run.sp"
+        self.path.write_text(bench.LOGIC_DECK.read_text())
         self.defaults = {"vin": "5m", "chop": "1", "hold_phase": "1"}
         self.figures = {}
         self.trimmed = False
@@ -144,6 +150,96 @@ def test_garbled_rtl_fails_and_leaves_no_program(tmp_path, monkeypatch):
     with pytest.raises(SimulationError, match="iverilog failed"):
         bench.compile_logic(tmp_path)
     assert not stale.exists()
+
+
+# LOGIC IN A RUN FOLDER WITH CAPITALS
+
+class LogicDeck:
+    """A run folder and its composed deck, as prepare_logic sees them."""
+
+    def __init__(self, folder, model_line=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.folder = folder
+        self.path = folder / "wakeup.run.sp"
+        text = bench.LOGIC_DECK.read_text()
+        if model_line is not None:
+            text = "\n".join(model_line if line.startswith(".model sucra_ctrl ") else line
+                             for line in text.splitlines())
+        self.path.write_text(text)
+
+
+def test_deck_names_the_program_in_lowercase_and_relative():
+    models = [line for line in bench.LOGIC_DECK.read_text().splitlines() if "d_cosim" in line and line.startswith(".model")]
+    assert len(models) == 1
+    assert 'sim_args=["sucra_ctrl.vvp"]' in models[0]
+
+
+def test_logic_loads_in_a_folder_with_capitals(tmp_path):
+    deck = LogicDeck(tmp_path / "Runs" / "WakeUp")
+    assert bench.prepare_logic(deck) == deck.folder / "sucra_ctrl.vvp"
+
+
+def test_absolute_name_that_ngspice_lowercases_fails(tmp_path):
+    folder = tmp_path / "RunFolder"
+    line = f'.model sucra_ctrl d_cosim simulation="ivlng" sim_args=["{folder}/sucra_ctrl.vvp"]'
+    with pytest.raises(SimulationError, match="d_cosim would open .*runfolder"):
+        bench.prepare_logic(LogicDeck(folder, line))
+
+
+def test_deck_without_a_program_fails(tmp_path):
+    line = '.model sucra_ctrl d_cosim simulation="ivlng"'
+    with pytest.raises(SimulationError, match="names 0 programs"):
+        bench.prepare_logic(LogicDeck(tmp_path, line))
+
+
+def test_program_that_icarus_cannot_load_fails_before_the_run(tmp_path, monkeypatch):
+    def garbled(folder):
+        program = folder / "sucra_ctrl.vvp"
+        program.write_text("not a program\n")
+        return program
+
+    monkeypatch.setattr(bench, "compile_logic", garbled)
+    with pytest.raises(SimulationError, match="Icarus cannot load 'sucra_ctrl.vvp'"):
+        bench.prepare_logic(LogicDeck(tmp_path / "RunFolder"))
+
+
+def test_missing_vvp_fails(tmp_path, monkeypatch):
+    which = bench.shutil.which
+    monkeypatch.setattr(bench.shutil, "which", lambda name: None if name == "vvp" else which(name))
+    with pytest.raises(SimulationError, match="vvp not found"):
+        bench.prepare_logic(LogicDeck(tmp_path))
+
+
+# The logic runs under ngspice in a child process, because Icarus starts once in a process. The
+# time-out only turns a hang into a failure.
+ALONE = """
+import sys
+from pathlib import Path
+from sucra import bench, measure
+run = bench.Bench("logic_alone", Path(sys.argv[1]))
+bench.prepare_logic(run)
+run.run()
+t = run.time()
+print(measure.rising_edge(t, run.voltage("en_src"), 0.9), measure.rising_edge(t, run.voltage("valid"), 0.9))
+"""
+
+
+def test_logic_runs_under_ngspice_in_a_folder_with_capitals(tmp_path):
+    folder = tmp_path / "Runs" / "WakeUp"
+    folder.mkdir(parents=True)
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_HEADER=str(empty),
+                       SIGNOFF_NETLIST=str(empty), PYTHONPATH=str(bench.ROOT))
+    environment.pop("SUCRA_SCHEMATIC_LEAVES", None)
+    result = subprocess.run([sys.executable, "-c", ALONE, str(bench.ROOT / "tests" / "cases" / "sucra_ctrl_alone.sp")],
+                            cwd=bench.ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    t_enable, t_valid = (float(word) for word in result.stdout.split())
+
+    # EN_REQ rises at 33.7 us, so EN follows at the CK1 edge at 100 us and VALID four edges later.
+    assert t_enable == pytest.approx(100e-6, abs=0.1e-6)
+    assert t_valid == pytest.approx(300e-6, abs=0.1e-6)
 
 
 # TESTER'S COPY OF THE DECK

@@ -134,7 +134,7 @@ sucra_ctrl (`rtl/sucra_ctrl.sv`) is clocked by CK1, whose rising edge starts a c
 | TRIM[3:0] | output | trim code, 8 after reset |
 | VALID | output | high from the fourth CK1 edge after EN rose until EN falls |
 
-The wakeup bench runs sucra_ctrl inside ngspice under Icarus (d_cosim, compiled into the bench's folder at each run). The logic takes the buffered CK1 that the macro sees, and its EN drives the macro's EN pin through the kit's buffer on the bench supply. The macro's TRIM pins stay on the tester's static code, and the logic's TRIM output is left open.
+The wakeup bench runs sucra_ctrl inside ngspice under Icarus (d_cosim, compiled into the bench's folder at each run). ngspice lowercases the whole model card, so each analysis runs with the bench's folder as its working folder and d_cosim names the program there in lowercase, which works in a checkout or run folder whose path has capitals. Before the run the bench loads that program with vvp by the same name, and stops with an error if Icarus cannot load it, because d_cosim can then wait for ever (`doc/failures.md`). The logic takes the buffered CK1 that the macro sees, and its EN drives the macro's EN pin through the kit's buffer on the bench supply. The macro's TRIM pins stay on the tester's static code, and the logic's TRIM output is left open.
 
 | signal | time | effect |
 |---|---|---|

@@ -4,7 +4,7 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param gap=150n period=50u tester=0 trim0=0 trim1=0 trim2=0 trim3=1 vref_ramp=0
+.param gap=150n period=50u tester=0 trim0=0 trim1=0 trim2=0 trim3=1 supply_ramp=0
 .param step0=0 step1=0 step2=0 step1_at=1 step2_at=2
 .param arm_offset={vin * 1k / vdd}
 .param ck1_level={hold_phase == 1 ? vdd : 0}
@@ -20,8 +20,8 @@ Vsignal inp_bridge INP dc 0 ac 1 pwl(0 {-step0} {step1_at} {-step0} {step1_at + 
 + {step2_at} {-step1} {step2_at + 10n} {-step2})
 
 * VREF FROM VDD/2 THROUGH 100 OHM
-* A deck that ramps its supplies sets vref_ramp to the same ramp time, so VREF ramps with them.
-Vref_src vref_src 0 pwl(0 {vref_ramp > 0 ? 0 : vdd / 2} {max(vref_ramp, 10n)} {vdd / 2})
+* A deck that ramps its supplies sets supply_ramp to the same ramp time, so VREF and the tester ramp with them.
+Vref_src vref_src 0 pwl(0 {supply_ramp > 0 ? 0 : vdd / 2} {max(supply_ramp, 10n)} {vdd / 2})
 Rref vref_src VREF 100
 
 * CHOP CLOCK AND EN THROUGH KIT BUFFERS
@@ -38,9 +38,9 @@ Vtrim2 TRIM2 0 {trim2 * vdd}
 Vtrim3 TRIM3 0 {trim3 * vdd}
 
 * TESTER ON IBTEST
-* Outside trim the tester is parked behind 1 TOhm, so the pin is as good as open.
+* Where a deck leaves the tester off, it is parked behind 1 TOhm, so the pin is as good as open.
 Rtester IBTEST tester_node {tester ? 1 : 1e12}
-Vtester tester_node 0 {vdd / 2}
+Vtester tester_node 0 pwl(0 {supply_ramp > 0 ? 0 : vdd / 2} {max(supply_ramp, 10n)} {vdd / 2})
 
 * LOAD
 Cload OUT 0 50p

@@ -8,7 +8,7 @@ sucra wake-up after a supply ramp with EN high
 
 * SUPPLIES AND VREF RAMP TOGETHER
 * The trim runs at ramp = 0, and the recipe then sets a ramp of whole chop periods.
-.param vref_ramp={ramp}
+.param supply_ramp={ramp}
 Vsupply vdd_pin 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 10n)} {vdd})
 Vbench vbench 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 10n)} {vdd})
 

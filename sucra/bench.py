@@ -355,21 +355,65 @@ def trim_bench(bench):
     bench.trim(sweep=True)
 
 
+# START-UP
+# EN rises 10 us into the EN case, whose run is long enough to give the settled current.
+START_EN = 10e-6
+START_LONG = 300e-6
+START_SETTLED = (200e-6, 300e-6)
+START_TOLERANCE = 0.05
+
+# The bias is PTAT, so at -40 and 105 C it settles about 20% away from the trimmed reading at 27 C.
+# A current further off than this means a bias that did not start or settled in a wrong state.
+START_SPREAD = 0.30
+
+# Supply ramps, and the record that follows VDD reaching its final value.
+START_RAMPS = (("ramp", 20e-6), ("slow_ramp", SUPPLY_RAMP))
+START_AFTER_RAMP = 60e-6
+
+
+def bias_reference(bench, trimmed):
+    """IBTEST in a long EN-high run, with the tester holding the pin at VDD/2, and its settled value."""
+    bench.set(tester=1, en0=0, ramp=0, t_en=f"{START_EN:g}", t_stop=f"{START_EN + START_LONG:g}")
+    bench.run()
+    t = bench.time()
+    current = -bench.current("vtester")
+    start, stop = (START_EN + edge for edge in START_SETTLED)
+    try:
+        reference = measure.settled_level(t, current, start, stop, trimmed, spread=START_SPREAD)
+    except measure.MeasureError as error:
+        raise SimulationError(f"IBTEST {START_LONG * 1e6:g} us after EN against the trimmed "
+                              f"{trimmed * 1e6:.4g} uA: {error}, so the bias did not start or settled "
+                              "in a wrong state") from None
+    return t, current, reference
+
+
 def startup(bench):
-    bench.trim()
-    cases = (("en", dict(en0=0, ramp=0, t_en="10u", t_stop="60u"), 10e-6),
-             ("ramp", dict(en0=bench.vdd, ramp="20u", t_stop="80u"), 20e-6),
-             ("slow_ramp", dict(en0=bench.vdd, ramp="1m", t_stop="1.06m"), 1e-3))
-    times = []
-    for name, params, reference in cases:
-        bench.set(**params)
+    result = bench.trim()
+    t, current, reference = bias_reference(bench, result.i_trim)
+    times = {"en": measure.settle_time(t, current, START_EN, reference, tol=START_TOLERANCE)}
+    records = {"t_en": t, "i_en": current}
+
+    # Each ramp is timed from VDD reaching its final value.
+    for name, ramp in START_RAMPS:
+        bench.set(tester=1, en0=bench.vdd, ramp=f"{ramp:g}", t_stop=f"{ramp + START_AFTER_RAMP:g}")
         bench.run()
         t = bench.time()
+        _check_ramp(t, bench.voltage("vdd_pin"), ramp, bench.vdd)
         current = -bench.current("vtester")
-        value = measure.settle_time(t, current, reference, tol=0.05) * 1e6
-        bench.figures[f"t_start_{name}_us"] = value
-        times.append(value)
-    bench.figures["t_start_us"] = measure.worst(times, "max")
+        times[name] = measure.settle_time(t, current, ramp, reference, tol=START_TOLERANCE)
+        records.update({f"t_{name}": t, f"i_{name}": current, f"i_vref_{name}": -bench.current("vref_src")})
+
+    bench.figures["i_settled_ua"] = reference * 1e6
+    for name, value in times.items():
+        bench.figures[f"t_start_{name}_us"] = value * 1e6
+    bench.figures["t_start_us"] = measure.worst(list(times.values()), "max") * 1e6
+    np.savez(bench.folder / "startup.npz", reference=reference, **records)
+
+
+def _check_ramp(t, supply, t_final, vdd):
+    if (abs(np.interp(t_final, t, supply) - vdd) > 1e-3 * vdd
+            or np.interp(0.5 * t_final, t, supply) > 0.6 * vdd):
+        raise SimulationError(f"the supply does not ramp to {vdd:g} V at {t_final:g} s")
 
 
 def wakeup_ramp(bench):
@@ -382,9 +426,7 @@ def wakeup_ramp(bench):
 
     # Wake-up counts from the end of the ramp, where the supply becomes final.
     t_final = SUPPLY_RAMP
-    if (abs(np.interp(t_final, t, supply) - bench.vdd) > 1e-3 * bench.vdd
-            or np.interp(0.5 * t_final, t, supply) > 0.6 * bench.vdd):
-        raise SimulationError(f"the supply does not ramp to {bench.vdd:g} V at {t_final:g} s")
+    _check_ramp(t, supply, t_final, bench.vdd)
     bench.figures["t_wake_ramp_us"] = measure.wake_time(t, s, t_final, period=PERIOD) * 1e6
 
     # A stuck output settles at once, so the gain goes with the wake-up time.
@@ -483,15 +525,12 @@ def block_parameters(bench):
 
     # START-UP AND RECOVERY
     startup_bench = Bench("model_startup", "startup", session=bench.session)
-    startup_bench.trim()
-    t_enable = 10e-6
-    startup_bench.set(en0=0, ramp=0, t_en=f"{t_enable:g}", t_stop="160u")
-    startup_bench.run()
-    t = startup_bench.time()
+    result = startup_bench.trim()
+    t, current, reference = bias_reference(startup_bench, result.i_trim)
     s = startup_bench.voltage("out") - startup_bench.voltage("vref")
-    values["tau_bias"] = parameters.bias_time_constant(t, -startup_bench.current("vtester"), t_enable)
-    t_ready = parameters.crossing(t, startup_bench.voltage("xsucra.xamp.ready"), startup_bench.vdd / 2, t_enable)
-    values["t_ready"] = t_ready - t_enable
+    values["tau_bias"] = parameters.bias_time_constant(t, current, START_EN, reference)
+    t_ready = parameters.crossing(t, startup_bench.voltage("xsucra.xamp.ready"), startup_bench.vdd / 2, START_EN)
+    values["t_ready"] = t_ready - START_EN
     taken = parameters.recovery(t, s, t_ready, 1.0 / (2.0 * np.pi * values["f_slow"]))
     values["t_recover"] = taken["t_leave"] - t_ready
     values["y_recover"] = taken["y_recover"]

@@ -187,14 +187,13 @@ def wake_time(t, s, t_enable, period=50e-6, tol=0.005, window=(300e-6, 400e-6)):
     return float(settled - t_enable)
 
 
-def settle_time(t, x, t_ref, tol=0.05, final=None):
+# The final value is given, because a record's own end shows only where the record stopped.
+def settle_time(t, x, t_ref, final, tol=0.05):
     t, x = _series("t", t, x=x)
     t_ref = _number("t_ref", t_ref)
     tol = _positive("tol", tol)
     if not t[0] <= t_ref < t[-1]:
         raise MeasureError(f"t_ref {t_ref:g} lies outside the record {t[0]:g} to {t[-1]:g}")
-    if final is None:
-        final = window_mean(t, x, t[-1] - 0.02 * (t[-1] - t[0]), t[-1])
     final = _number("final", final)
     if final == 0.0:
         raise MeasureError("final value is zero, so a relative tolerance has no meaning")
@@ -207,6 +206,26 @@ def settle_time(t, x, t_ref, tol=0.05, final=None):
     if settled is None:
         raise MeasureError(f"signal never settles within {100 * tol:g}% of the final value {final:g}")
     return float(settled - t_ref)
+
+
+def settled_level(t, x, start, stop, expected, spread=0.30, drift=0.005):
+    """Mean over a late window of a signal that must have settled near an expected value."""
+    t, x = _series("t", t, x=x)
+    expected = _positive("expected", expected)
+    spread = _positive("spread", spread)
+    drift = _positive("drift", drift)
+    start, stop = _window(t, start, stop)
+    level = window_mean(t, x, start, stop)
+    if abs(level - expected) > spread * expected:
+        raise MeasureError(f"the settled level {level:.4g} is not within {100 * spread:g}% of {expected:.4g}")
+
+    # Both halves of the window agree, or the signal is still moving.
+    middle = 0.5 * (start + stop)
+    first = window_mean(t, x, start, middle)
+    second = window_mean(t, x, middle, stop)
+    if abs(second - first) > drift * abs(level):
+        raise MeasureError(f"the level moves from {first:.4g} to {second:.4g} within the window {start:g} to {stop:g}")
+    return level
 
 
 # EDGES

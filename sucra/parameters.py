@@ -142,9 +142,9 @@ def crossing(t, x, level, after):
     return float(t[k] + (level - x[k]) / (x[k + 1] - x[k]) * (t[k + 1] - t[k]))
 
 
-def bias_time_constant(t, current, t_enable):
-    """Start-up time constant, from the time to reach 95% of the final current."""
-    return settle_time(t, current, t_enable, tol=0.05) / math.log(20.0)
+def bias_time_constant(t, current, t_enable, final):
+    """Start-up time constant, from the time to come within 5% of the settled current."""
+    return settle_time(t, current, t_enable, final, tol=0.05) / math.log(20.0)
 
 
 def recovery(t, s, t_ready, tau_slow, margin=0.05, span=(25e-6, 75e-6)):

@@ -170,8 +170,8 @@ def test_settle_time_of_first_order_step(final):
     tau = 1e-6
     t = np.linspace(0.0, 25e-6, 5001)
     x = first_order(t, 5e-6, final, tau)
-    assert measure.settle_time(t, x, 5e-6) == pytest.approx(tau * math.log(20.0), abs=0.01 * tau)
-    assert measure.settle_time(t, x, 5e-6, tol=0.01) == pytest.approx(tau * math.log(100.0), abs=0.01 * tau)
+    assert measure.settle_time(t, x, 5e-6, final) == pytest.approx(tau * math.log(20.0), abs=0.01 * tau)
+    assert measure.settle_time(t, x, 5e-6, final, tol=0.01) == pytest.approx(tau * math.log(100.0), abs=0.01 * tau)
 
 
 def test_settle_time_with_given_final():
@@ -185,7 +185,7 @@ def test_settle_time_takes_the_last_entry():
     t = np.linspace(0.0, 10.0, 10001)
     x = np.ones_like(t)
     x[(t > 4.0) & (t < 6.0)] = 1.2
-    assert measure.settle_time(t, x, 1.0) == pytest.approx(5.0, abs=2e-3)
+    assert measure.settle_time(t, x, 1.0, 1.0) == pytest.approx(5.0, abs=2e-3)
 
 
 def test_settle_time_rejects_unsettled_signal():
@@ -203,8 +203,50 @@ def test_settle_time_rejects_zero_final():
 def test_settle_time_rejects_reference_outside_record():
     t = np.linspace(0.0, 1.0, 101)
     with pytest.raises(MeasureError, match="outside"):
-        measure.settle_time(t, t + 1.0, 1.5)
+        measure.settle_time(t, t + 1.0, 1.5, 2.0)
 
+
+
+def test_settle_time_does_not_take_the_record_end_as_final():
+    tau = 1e-6
+    t = np.linspace(0.0, 2e-6, 2001)
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.settle_time(t, first_order(t, 0.0, 1.0, tau), 0.0, 1.0)
+
+
+# SETTLED LEVEL
+
+@pytest.mark.parametrize("level", [0.78e-6, 1.0e-6, 1.22e-6])
+def test_settled_level_is_the_window_mean(level):
+    t = uneven_time(300e-6, 3001)
+    x = first_order(t, 10e-6, level, 1e-6)
+    assert measure.settled_level(t, x, 200e-6, 300e-6, 1e-6) == pytest.approx(level, rel=1e-9)
+
+
+@pytest.mark.parametrize("level", [0.69e-6, 1.31e-6, 1e-12, 0.0, -1e-6])
+def test_settled_level_far_from_expected_fails(level):
+    t = np.linspace(0.0, 300e-6, 3001)
+    with pytest.raises(MeasureError, match="not within 30%"):
+        measure.settled_level(t, np.full_like(t, level), 200e-6, 300e-6, 1e-6)
+
+
+def test_settled_level_that_still_moves_fails():
+    t = np.linspace(0.0, 300e-6, 3001)
+    x = 1e-6 * (1.0 + 0.05 * t / 300e-6)
+    with pytest.raises(MeasureError, match="moves"):
+        measure.settled_level(t, x, 200e-6, 300e-6, 1e-6)
+
+
+@pytest.mark.parametrize("signal, start, stop, expected, match", [
+    (None, 200e-6, 300e-6, 1e-6, "missing"),
+    ([1e-6, math.nan, 1e-6], 200e-6, 300e-6, 1e-6, "NaN"),
+    ([1e-6] * 3, 200e-6, 400e-6, 1e-6, "outside"),
+    ([1e-6] * 3, 200e-6, 300e-6, 0.0, "positive"),
+    ([1e-6] * 3, 200e-6, 300e-6, "1 uA", "not a number"),
+])
+def test_settled_level_rejects_garbled_input(signal, start, stop, expected, match):
+    with pytest.raises(MeasureError, match=match):
+        measure.settled_level([0.0, 150e-6, 300e-6], signal, start, stop, expected)
 
 # EDGES
 

@@ -140,7 +140,7 @@ def test_crossing_fails_when_the_signal_never_rises():
 def test_bias_time_constant_of_an_exponential_rise():
     t = np.linspace(0.0, 60e-6, 30001)
     current = np.where(t < 10e-6, 0.0, 1e-6 * (1 - np.exp(-(t - 10e-6) / 0.6e-6)))
-    assert parameters.bias_time_constant(t, current, 10e-6) == pytest.approx(0.6e-6, rel=0.01)
+    assert parameters.bias_time_constant(t, current, 10e-6, 1e-6) == pytest.approx(0.6e-6, rel=0.01)
 
 
 @pytest.mark.parametrize("state, final", [(0.3, 0.0), (0.3, 0.5), (-0.2, 0.4)])

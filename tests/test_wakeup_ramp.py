@@ -82,11 +82,12 @@ def test_ramp_is_whole_chop_periods():
     assert periods == pytest.approx(round(periods), abs=1e-9)
 
 
-def test_deck_ramps_vref_with_the_supplies():
-    text = (bench.ROOT / "benches" / "wakeup_ramp.sp").read_text()
-    assert re.search(r"^\.param vref_ramp=\{ramp\}", text, re.MULTILINE)
+@pytest.mark.parametrize("deck", ["wakeup_ramp", "startup"])
+def test_deck_ramps_vref_with_the_supplies(deck):
+    text = (bench.ROOT / "benches" / f"{deck}.sp").read_text()
+    assert re.search(r"^\.param supply_ramp=\{ramp\}", text, re.MULTILINE)
     assert bench._deck_params(text)["ramp"] == "0"
-    assert "wakeup_ramp" in bench.RECIPES
+    assert deck in bench.RECIPES
 
 
 # SUPPLIES THAT DID NOT RAMP

@@ -24,7 +24,7 @@ The input stage is a chopped differential difference amplifier. The bridge drive
 
 ## Results
 
-Every transistor figure below comes from the extracted layout of sucra_core (Magic's C-only extraction) with the other four leaves as schematics (xschem netlists with junction areas and estimated wire loads). All figures are from one `signoff run signoff/sucra.toml`, as `make test` runs it, the same run from which `make datasheet` wrote `doc/datasheet.md`. Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs.
+Every transistor figure below comes from the extracted layout of sucra_core (Magic's C-only extraction) with the other four leaves as schematics (xschem netlists with junction areas and estimated wire loads). All figures are from one `signoff run signoff/sucra.toml`, as `make test` runs it, the same run from which `make datasheet` wrote `doc/datasheet.md`. Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs. The bias start-up and model rows come from a later `signoff sim signoff/sucra.toml startup psrr model --corner ss_cold,tt,ff_hot --samples 0`, after the startup bench was corrected, on the same netlists.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -42,12 +42,14 @@ Every transistor figure below comes from the extracted layout of sucra_core (Mag
 | residual offset at 1.62 V, mismatch run | at most 150 uV at ff_hot | | | 56.2 uV worst | offset |
 | input noise at 20 kHz | at most 80 nV/rtHz | 66.5 | 61.0 | 74.2 | noise |
 | bias current after trim | within 6% | 0.21% (code 8) | 1.14% (code 11) | 2.44% (code 5) | trim |
-| bias start-up | at most 20 us | 1.8 us | 3.2 us | 1.3 us | startup |
+| bias start-up | at most 20 us | 2.64 us | 4.38 us | 1.99 us | startup |
 | wake-up after a 1 ms supply ramp, from VDD final | at most 200 us | 66.6 us | 78.4 us | 61.8 us | wakeup_ramp |
 | enabled power | at most 300 uW at tt | 153 uW | 114 uW | 199 uW | wakeup |
 | power-down current (stretch) | at most 200 nA at ff_hot | 1.0 nA | 0.4 nA | 23.2 nA | wakeup |
-| model wake-up against transistors | within 15% | 6.9% (111.8 against 104.6 us) | 5.9% (129.7 against 122.4 us) | 6.6% (101.5 against 108.6 us) | model |
+| model wake-up against transistors | within 15% | 6.8% (111.7 against 104.6 us) | 5.1% (128.7 against 122.4 us) | 6.9% (101.1 against 108.6 us) | model |
 | THD from the model (stretch) | at most -60 dBc | -98.7 dBc | -91.7 dBc | -105.2 dBc | model |
+
+The startup bench holds IBTEST at VDD/2 through the tester in every case. Each case is timed, from the EN edge or from VDD reaching its final value, to within 5% of the current 200 to 300 us after EN in a long EN-high run at the same corner and supply. That current must lie within 30% of the tester's trimmed reading at 27 C, so a bias that never starts or settles in a wrong state fails the bench. The bias is PTAT, and the current settles 22.1% under the trimmed reading at ss_cold and 22.5% over it at ff_hot. In the 20 us and 1 ms supply ramps VREF and the tester ramp with VDD, and IBTEST is already within 5% when VDD becomes final, except at ss_cold after the 20 us ramp (0.62 us).
 
 The logic rows run once, at tt, in the same sign-off run.
 

@@ -57,5 +57,6 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Icarus starts once in a process.** d_cosim starts the Icarus library at every analysis, and it runs only once per process, so the tester's operating points used it up before the wake-up. The wakeup bench now plays the tester on a copy of its deck with EN tied high in place of the logic, then loads the full deck. A new circuit in the same session draws the same mismatch sample.
 - **Time-step tolerance with code models.** ngspice tightens trtol from 7 to 1 in a circuit with code models, which doubled the wake-up transient and moved the tt wake-up from 104.5 to 103.3 us. The bench sets xtrtol to 7, the value of every other bench.
 - **Time reversal in d_cosim.** With d_cosim's default output delay of 1 ns the run at tt and 1.62 V stopped with "time reversal" from the Icarus library. A delay of 10 ns was clean in all 36 runs of the wakeup bench at ss_cold, tt and ff_hot (nominal, 1.62 V and 10 mismatch samples at each). We did not find the cause.
+- **Start-up timed on a parked tester.** The startup bench read IBTEST with the tester parked behind 1 TOhm after the trim, so it timed a leakage of about 1 pA and not the bias. The ramp cases took their final value from the record's own last 2%, so they printed 0 us at every corner, and a bias that never started would have passed. VREF stayed at VDD/2 while VDD ramped from zero, and 130 uA flowed from VREF into the macro below 0.3 V. The tester now holds IBTEST at VDD/2 in every case, every case is timed to the current 200 to 300 us after EN in a long EN-high run at the same corner and supply, and that current must lie within 30% of the tester's trimmed reading. VREF and the tester ramp with VDD. On the extracted core at tt the EN case now takes 2.64 us (1.82 us before), and the model's tau_bias became 0.882 us (0.61 us before).
 - **Icarus program named by an absolute path.** ngspice lowercases the whole model card, strings too, so d_cosim asked Icarus for the program under a lowercased path. A run folder with a capital letter in its path stopped with 'mismatched XSPICE/co-simulator input counts: 8/0'. The deck now names the program relative to the run folder and in lowercase, and each analysis runs with that folder as the working folder.
 - **A co-simulator that does not start can sleep for ever.** When Icarus cannot load its program, the Icarus shim of ngspice keeps its thread signalling and waiting without the lock that d_cosim waits under, so a signal can be lost. With the program out of reach, 3 of 144 runs of sucra_ctrl alone under ngspice slept, and gdb showed both threads waiting in pthread_cond_wait. The wakeup bench now loads the program with vvp, by the name that d_cosim will use and from the same folder, before any run, and stops with an error when that fails.

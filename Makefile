@@ -7,13 +7,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 LEAVES := sucra_core sucra_amp23 sucra_bias sucra_clk sucra_divider
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BENCHES := trim startup follower noise offset offset_long_gap wakeup wakeup_ramp
+BENCHES := trim startup follower noise offset offset_long_gap wakeup wakeup_ramp psrr
 SIM_CORNERS := ss_cold tt ff_hot
 CROSSINGS := sf,fs,ff_hot_low,ss_cold_high,ss_hot_low,ss_cold_passives_low,ff_hot_passives_high
 SAMPLES ?= 10
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist sim trim corners mc crossings test layout lvs pex model datasheet sizing sizing-check layout-png
+.PHONY: all netlist sim trim corners mc crossings test layout lvs pex model datasheet sizing sizing-check layout-png \
+  psrr-tone
 
 all: netlist
 
@@ -54,6 +55,14 @@ crossings: netlist
 	@mkdir -p build/runs
 	set -o pipefail; signoff sim signoff/crossings/sucra.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out build/runs/crossings | tee build/runs/crossings.log
+
+# SUPPLY TONE
+# Two 10 ms transients at tt with the choppers running, outside CI, recorded in doc/psrr_tone.md.
+psrr-tone: netlist layout
+	@mkdir -p build/runs
+	set -o pipefail; signoff sim signoff/sucra.toml psrr_tone_1k psrr_tone_20k1 --corner tt --samples 0 -j 2 \
+	  --out build/runs/psrr_tone | tee build/runs/psrr_tone.log
+	$(PYTHON) -m sucra.psrr build/runs/psrr_tone doc/psrr_tone.md
 
 # SIZING
 # The operating points come from the follower bench at every locked corner, through build/sizing.

@@ -5,6 +5,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param gap=150n period=50u tester=0 trim0=0 trim1=0 trim2=0 trim3=1 supply_ramp=0
+.param ac_signal=1 ac_vref=0 ac_common=0
 .param step0=0 step1=0 step2=0 step1_at=1 step2_at=2
 .param arm_offset={vin * 1k / vdd}
 .param ck1_level={hold_phase == 1 ? vdd : 0}
@@ -15,13 +16,18 @@ Rbridge1 vbench inp_bridge {1k - arm_offset}
 Rbridge2 inp_bridge 0 {1k + arm_offset}
 Rbridge3 vbench INN {1k + arm_offset}
 Rbridge4 INN 0 {1k - arm_offset}
+* Equal AC currents into both outputs move their common mode alone, ac_common volts across the
+* 500 Ohm of each. A voltage source at the bridge's foot would do the same, but its branch moved the
+* time steps of every transient and the wake-up at ss_cold by 0.9 us.
+Icommon_p 0 inp_bridge dc 0 ac {ac_common / 500}
+Icommon_n 0 INN dc 0 ac {ac_common / 500}
 * Steps of the differential input, added to the bridge's, for the large-step bench.
-Vsignal inp_bridge INP dc 0 ac 1 pwl(0 {-step0} {step1_at} {-step0} {step1_at + 10n} {-step1}
+Vsignal inp_bridge INP dc 0 ac {ac_signal} pwl(0 {-step0} {step1_at} {-step0} {step1_at + 10n} {-step1}
 + {step2_at} {-step1} {step2_at + 10n} {-step2})
 
 * VREF FROM VDD/2 THROUGH 100 OHM
 * A deck that ramps its supplies sets supply_ramp to the same ramp time, so VREF and the tester ramp with them.
-Vref_src vref_src 0 pwl(0 {supply_ramp > 0 ? 0 : vdd / 2} {max(supply_ramp, 10n)} {vdd / 2})
+Vref_src vref_src 0 ac {ac_vref} pwl(0 {supply_ramp > 0 ? 0 : vdd / 2} {max(supply_ramp, 10n)} {vdd / 2})
 Rref vref_src VREF 100
 
 * CHOP CLOCK AND EN THROUGH KIT BUFFERS

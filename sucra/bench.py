@@ -1,4 +1,5 @@
 import contextlib
+import functools
 import math
 import os
 import re
@@ -439,6 +440,79 @@ def wakeup_ramp(bench):
              t_final=t_final)
 
 
+# SUPPLY AND COMMON-MODE REJECTION
+# Figures are input-referred: the disturbance over the output divided by the nominal gain.
+NOMINAL_GAIN = 100.0
+REJECTION_AT = (("1k", 1e3), ("20k", 20e3))
+
+# Each case moves its sources by 1 V of AC, and in the ratiometric case VREF by half, as VDD/2 does.
+# The common-mode case is referred to the common mode that reaches INP and INN.
+DISTURBANCES = {
+    "psrr_vdd": dict(ac_vdd=1, ac_bench=0, ac_vref=0, ac_common=0),
+    "psrr_ratiometric": dict(ac_vdd=1, ac_bench=1, ac_vref=0.5, ac_common=0),
+    "cmrr": dict(ac_vdd=0, ac_bench=0, ac_vref=0, ac_common=1),
+}
+
+
+def psrr(bench):
+    bench.trim()
+    record = {}
+    for case, sources in DISTURBANCES.items():
+        rejections = {label: [] for label, _ in REJECTION_AT}
+        for phase in (1, 2):
+            bench.set(hold_phase=phase, **sources)
+            bench.run()
+            frequency = np.real(bench.session.vector("frequency"))
+            output = bench.voltage("out") - bench.voltage("vref")
+            if case == "cmrr":
+                disturbance = 0.5 * (bench.voltage("inp") + bench.voltage("inn"))
+            else:
+                disturbance = bench.voltage("vdd_pin")
+            for label, at in REJECTION_AT:
+                rejections[label].append(measure.rejection_db(frequency, output, disturbance, at, NOMINAL_GAIN))
+            record[f"{case}_phase{phase}"] = output / disturbance
+        record["frequency"] = frequency
+
+        # The worse phase of the held choppers.
+        for label, values in rejections.items():
+            bench.figures[f"{case}_{label}_db"] = measure.worst(values, "min")
+    np.savez(bench.folder / "psrr.npz", **record)
+
+
+# SUPPLY TONE
+# A 10 mV tone on VDD alone with the choppers running, read over 10 ms that start after the wake-up.
+TONE_AMPLITUDE = 10e-3
+TONE_WINDOW = (0.5e-3, 10.5e-3)
+CHOP_FREQUENCY = 1.0 / PERIOD
+
+
+def psrr_tone(bench, frequency):
+    bench.trim()
+    bench.set(tone=f"{frequency:g}", tone_amplitude=f"{TONE_AMPLITUDE:g}", t_stop=f"{TONE_WINDOW[1]:g}")
+    bench.run()
+    t = bench.time()
+    s = bench.voltage("out") - bench.voltage("vref")
+
+    # The tone must reach the pin, or a missing tone would read as perfect rejection.
+    supply, = measure.tone_amplitudes(t, bench.voltage("vdd_pin"), [frequency], *TONE_WINDOW, period=None)
+    if abs(supply - TONE_AMPLITUDE) > 0.02 * TONE_AMPLITUDE:
+        raise SimulationError(f"the supply carries {supply * 1e3:.4g} mV at {frequency:g} Hz, "
+                              f"not {TONE_AMPLITUDE * 1e3:g} mV")
+
+    # The beat is the tone mixed down by the chop clock, 100 Hz for a tone at 20.1 kHz.
+    beat = abs(frequency - CHOP_FREQUENCY)
+    at_tone, at_beat = measure.tone_amplitudes(t, s, [frequency, beat], *TONE_WINDOW, period=PERIOD)
+    bench.figures["tone_hz"] = frequency
+    bench.figures["beat_hz"] = beat
+    bench.figures["out_tone_uv"] = at_tone * 1e6
+    bench.figures["out_beat_uv"] = at_beat * 1e6
+    bench.figures["rejection_tone_db"] = measure.rejection_ratio_db(TONE_AMPLITUDE, at_tone, NOMINAL_GAIN)
+    bench.figures["rejection_beat_db"] = measure.rejection_ratio_db(TONE_AMPLITUDE, at_beat, NOMINAL_GAIN)
+    tg, average = measure.period_average(t, s, period=PERIOD)
+    np.savez(bench.folder / "psrr_tone.npz", t=t, s=s, tg=tg, average=average, **{
+        name: value for name, value in bench.figures.items()})
+
+
 # MODEL
 # Output span of the static curve's fit, and the model's sine for THD.
 CURVE_SPAN = 0.6
@@ -603,7 +677,9 @@ def _number(text):
 RECIPES = {"offset": ("offset", offset), "offset_long_gap": ("offset", offset_long_gap),
            "wakeup": ("wakeup", wakeup), "follower": ("follower", follower),
            "noise": ("noise", noise), "trim": ("trim", trim_bench), "startup": ("startup", startup),
-           "wakeup_ramp": ("wakeup_ramp", wakeup_ramp),
+           "wakeup_ramp": ("wakeup_ramp", wakeup_ramp), "psrr": ("psrr", psrr),
+           "psrr_tone_1k": ("psrr_tone", functools.partial(psrr_tone, frequency=1e3)),
+           "psrr_tone_20k1": ("psrr_tone", functools.partial(psrr_tone, frequency=20.1e3)),
            "model": ("closed_loop", model), "logic": ("closed_loop", logic_benches)}
 
 

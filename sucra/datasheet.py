@@ -13,11 +13,22 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from sucra import measure, model as behaviour, plot
+from sucra import measure, model as behaviour, plot, psrr
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sucra.toml"
 CORNERS = ("ss_cold", "tt", "ff_hot")
+TONE_RECORD = ROOT / "doc" / "psrr_tone.md"
+
+# Own rows of the psrr bench, and the disturbance each names.
+REJECTION_ROWS = (
+    ("psrr_vdd_1k", "VDD alone", "1 kHz"), ("psrr_vdd_20k", "VDD alone", "20 kHz"),
+    ("psrr_ratiometric_1k", "VDD, bridge supply and VREF", "1 kHz"),
+    ("psrr_ratiometric_20k", "VDD, bridge supply and VREF", "20 kHz"),
+    ("cmrr_1k", "input common mode", "1 kHz"), ("cmrr_20k", "input common mode", "20 kHz"),
+)
+REJECTION_CASES = (("psrr_vdd", "VDD alone"), ("psrr_ratiometric", "VDD, bridge supply and VREF"),
+                   ("cmrr", "input common mode"))
 UNDRAWN = ("sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider")
 
 # Diffusion length beside each finger, as in the schematics' ad and as.
@@ -229,6 +240,20 @@ def plot_trim(spec, picture):
     _save(figure, picture)
 
 
+def plot_rejection(spec, picture):
+    data = _load(spec, "psrr/tt/psrr.npz")
+    figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=90)
+    for case, label in REJECTION_CASES:
+        worse = np.maximum(np.abs(data[f"{case}_phase1"]), np.abs(data[f"{case}_phase2"]))
+        axis.semilogx(data["frequency"], 20.0 * np.log10(100.0 / worse), label=label)
+    axis.axvline(20e3, color="k", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred rejection (dB)")
+    axis.set_title("Rejection at tt, choppers held, worse phase")
+    axis.legend()
+    _save(figure, picture)
+
+
 def _save(figure, picture):
     figure.tight_layout()
     figure.savefig(picture)
@@ -260,6 +285,34 @@ def _status(text):
     return text.replace(" on the schematic", "")
 
 
+def rejection_lines(values, extracted, record):
+    lines = ["", "## Supply and common-mode rejection", "",
+             "The psrr bench moves one set of sources by 1 V of AC with the choppers held in each phase and "
+             "gives the worse phase, referred to the input as the disturbance over the output divided by the "
+             "gain of 100. The ratiometric case moves VDD, the bridge supply and VREF together, and the "
+             "common-mode case moves both bridge outputs alike. The specification sets no rejection, so these "
+             f"figures are own rows ({source('psrr.psrr_vdd_1k_db', extracted)}).", "",
+             "| disturbance | at | ss_cold | tt | ff_hot |", "|---|---|---|---|---|"]
+    for name, disturbance, at in REJECTION_ROWS:
+        cells = corner_values(values, name)
+        if not any(cells):
+            raise DatasheetError(f"values.csv holds no figure of the row {name}")
+        lines.append(f"| {disturbance} | {at} | " + " | ".join(f"{cell} dB" if cell else "" for cell in cells) + " |")
+    lines += ["", "![Rejection against frequency](datasheet_psrr.png)", ""]
+
+    # The tone transient is a recorded make target outside CI.
+    if record is None:
+        lines.append("The transient with a tone on VDD and the choppers running has not been recorded "
+                     "(`make psrr-tone` writes doc/psrr_tone.md).")
+    else:
+        note, table = record
+        written = note.replace("This file is written", "That file is written").replace(
+            " Edit the generator, not this file.", "")
+        lines += ["With the choppers running, a 10 mV tone on VDD alone gives these period-averaged figures "
+                  f"at tt, from doc/psrr_tone.md. {written}", ""] + table
+    return lines
+
+
 def write(run, core_report, output, pictures):
     spec = run / "spec"
     rows = read_rows(CONFIG)
@@ -270,7 +323,8 @@ def write(run, core_report, output, pictures):
     leaves = {leaf: device_area(ROOT / "build" / "xschem" / f"{leaf}.spice") for leaf in UNDRAWN}
     params = {corner: (spec / "model" / corner / "model.params") for corner in CORNERS}
 
-    plots = {"wakeup": plot_wakeup, "loop": plot_loop, "noise": plot_noise, "trim": plot_trim}
+    plots = {"wakeup": plot_wakeup, "loop": plot_loop, "noise": plot_noise, "trim": plot_trim,
+             "psrr": plot_rejection}
     for name, plot in plots.items():
         plot(spec, pictures / f"datasheet_{name}.png")
     plot_offset(values, pictures / "datasheet_offset.png")
@@ -303,6 +357,9 @@ def write(run, core_report, output, pictures):
         cells = corner_values(values, row["name"])
         lines.append(f"| {row['about']} | {entry['Limit']}{unit} | {_figure(entry['Worst'])}{unit} | {entry['Where']} | "
                      + " | ".join(cells) + f" | {source(row['figure'], extracted)} | {_status(entry['Status'])} |")
+
+    # REJECTION
+    lines += rejection_lines(values, extracted, psrr.read_record(TONE_RECORD))
 
     # AREA
     lines += ["", "## Area", "",
@@ -344,7 +401,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write(args.run, args.core, args.output, args.output.parent)
-    except (DatasheetError, measure.MeasureError, behaviour.ModelError, KeyError, OSError) as error:
+    except (DatasheetError, psrr.RecordError, measure.MeasureError, behaviour.ModelError, KeyError,
+            OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.output}")

@@ -345,6 +345,28 @@ def phase_margin(freq, loop):
     return float(margin), float(frequency)
 
 
+def rejection_ratio_db(disturbance, output, gain):
+    """Input-referred rejection of two amplitudes: gain times the disturbance over the output, in dB."""
+    disturbance = _positive("disturbance", disturbance)
+    output = _positive("output", output)
+    gain = _positive("gain", gain)
+    return 20.0 * math.log10(gain * disturbance / output)
+
+
+def rejection_db(freq, output, disturbance, f0, gain):
+    """Input-referred rejection at f0: gain times the disturbance over the output, in dB."""
+    freq, output = _spectrum(freq, "output", output)
+    _, disturbance = _spectrum(freq, "disturbance", disturbance)
+    f0 = _positive("f0", f0)
+    gain = _positive("gain", gain)
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasureError(f"f0 {f0:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    if np.any(disturbance == 0.0) or np.any(output == 0.0):
+        raise MeasureError("the disturbance or the output is exactly zero, so there is no ratio to take")
+    ratio = np.abs(gain * disturbance / output)
+    return float(20.0 * np.interp(math.log(f0), np.log(freq), np.log10(ratio)))
+
+
 def noise_at(freq, density, f0):
     freq, density = _series("freq", freq, density=density)
     f0 = _positive("f0", f0)
@@ -353,6 +375,43 @@ def noise_at(freq, density, f0):
     if not freq[0] <= f0 <= freq[-1]:
         raise MeasureError(f"f0 {f0:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
     return float(np.exp(np.interp(math.log(f0), np.log(freq), np.log(density))))
+
+
+# TONES
+
+def tone_amplitudes(t, s, frequencies, start, stop, period=50e-6, step=GRID_STEP):
+    """Amplitude at each frequency of the period-averaged signal over a window, from a least-squares fit
+    of a constant and one sinusoid at each frequency. With period None the signal is taken as it is."""
+    t, s = _series("t", t, s=s)
+    start, stop = _window(t, start, stop)
+    step = _positive("step", step)
+    if frequencies is None or isinstance(frequencies, (str, bytes)) or len(frequencies) == 0:
+        raise MeasureError("frequencies must be a non-empty list")
+    frequencies = [_positive("frequency", value) for value in frequencies]
+
+    # Tones closer than one cycle over the window, to each other or to DC, cannot be told apart.
+    resolution = (1.0 - 1e-9) / (stop - start)
+    spaced = sorted([0.0] + frequencies)
+    if min(np.diff(spaced)) < resolution:
+        raise MeasureError(f"the frequencies {frequencies} cannot be told apart within {stop - start:g} s")
+
+    # GRID
+    count = int(math.floor((stop - start) / step + 1e-9)) + 1
+    grid = start + step * np.arange(count)
+    if period is None:
+        values = np.interp(grid, t, s)
+    else:
+        period = _positive("period", period)
+        if start - period < t[0] - 1e-9 * (t[-1] - t[0]):
+            raise MeasureError(f"the period average at {start:g} needs the record from {start - period:g}")
+        values = _period_means(t, s, grid, period)
+
+    # FIT
+    columns = [np.ones(count)]
+    for frequency in frequencies:
+        columns += [np.cos(2.0 * math.pi * frequency * grid), np.sin(2.0 * math.pi * frequency * grid)]
+    weights, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return [float(math.hypot(weights[1 + 2 * k], weights[2 + 2 * k])) for k in range(len(frequencies))]
 
 
 # DISTORTION

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from sucra import datasheet
@@ -43,3 +44,51 @@ def test_figures_keep_four_digits(text, shown):
 def test_figure_rejects_text():
     with pytest.raises(datasheet.DatasheetError, match="not a number"):
         datasheet._figure("n/a")
+
+
+# REJECTION
+
+def rejection_values():
+    values = []
+    for corner, shift in (("ss_cold", -1.0), ("tt", 0.0), ("ff_hot", 1.0)):
+        for number, (name, _, _) in enumerate(datasheet.REJECTION_ROWS):
+            values.append({"row": name, "where": corner, "value": str(60.0 + number + shift), "unit": "dB"})
+    return values
+
+
+def test_rejection_section_gives_each_row_at_each_corner():
+    lines = datasheet.rejection_lines(rejection_values(), True, None)
+    assert "| VDD alone | 1 kHz | 59 dB | 60 dB | 61 dB |" in lines
+    assert "| input common mode | 20 kHz | 64 dB | 65 dB | 66 dB |" in lines
+    assert any("extracted core" in line for line in lines)
+    assert any("has not been recorded" in line for line in lines)
+
+
+def test_rejection_section_takes_the_tone_record():
+    record = ("This file is written by `make psrr-tone` at commit abc1234, on the extracted core. "
+              "Edit the generator, not this file.", ["| tone on VDD | read at | output | rejection |", "|---|---|---|---|"])
+    lines = datasheet.rejection_lines(rejection_values(), True, record)
+    assert lines[-2:] == record[1]
+    assert any("That file is written by `make psrr-tone` at commit abc1234" in line for line in lines)
+
+
+def test_rejection_section_without_its_figures_fails():
+    values = [entry for entry in rejection_values() if entry["row"] != "cmrr_20k"]
+    with pytest.raises(datasheet.DatasheetError, match="cmrr_20k"):
+        datasheet.rejection_lines(values, True, None)
+
+
+def test_rejection_plot_from_the_bench_record(tmp_path):
+    folder = tmp_path / "spec" / "psrr" / "tt"
+    folder.mkdir(parents=True)
+    frequency = np.logspace(1, 5, 9)
+    curves = {f"{case}_phase{phase}": 1e-3 * (1 + phase) * np.ones(9) for case, _ in datasheet.REJECTION_CASES
+              for phase in (1, 2)}
+    np.savez(folder / "psrr.npz", frequency=frequency, **curves)
+    datasheet.plot_rejection(tmp_path / "spec", tmp_path / "psrr.png")
+    assert (tmp_path / "psrr.png").stat().st_size > 0
+
+
+def test_rejection_plot_without_its_record_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="psrr"):
+        datasheet.plot_rejection(tmp_path, tmp_path / "psrr.png")

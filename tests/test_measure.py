@@ -572,3 +572,88 @@ def test_thd_needs_a_fundamental():
     t, y = harmonic_record({})
     with pytest.raises(MeasureError, match="no fundamental"):
         measure.thd_dbc(t, np.sin(2 * np.pi * 300.0 * t), 100.0)
+
+
+# REJECTION
+
+def test_rejection_is_gain_times_disturbance_over_output():
+    freq = np.logspace(1, 5, 81)
+    disturbance = np.full(freq.size, 1.0 + 0.0j)
+
+    # The output rises 20 dB a decade from 1e-4 at 100 Hz, so at 1 kHz it is 1e-3 and the rejection 100 dB.
+    output = 1e-4 * (freq / 100.0) * np.exp(0.3j)
+    assert measure.rejection_db(freq, output, disturbance, 1e3, 100) == pytest.approx(100.0, abs=1e-6)
+    assert measure.rejection_db(freq, output, disturbance, 2e3, 100) == pytest.approx(100.0 - 20 * math.log10(2), abs=1e-6)
+    assert measure.rejection_db(freq, output, 0.5 * disturbance, 1e3, 100) == pytest.approx(100.0 - 20 * math.log10(2), abs=1e-6)
+
+
+def test_rejection_of_amplitudes():
+    assert measure.rejection_ratio_db(10e-3, 10e-6, 100) == pytest.approx(100.0, abs=1e-9)
+    assert measure.rejection_ratio_db(10e-3, 20e-6, 100) == pytest.approx(100.0 - 20 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("disturbance, output", [(10e-3, 0.0), (0.0, 1e-6), (None, 1e-6), (10e-3, math.nan)])
+def test_rejection_of_amplitudes_rejects_garbled_input(disturbance, output):
+    with pytest.raises(MeasureError):
+        measure.rejection_ratio_db(disturbance, output, 100)
+
+
+@pytest.mark.parametrize("freq, output, disturbance, f0, match", [
+    (np.logspace(1, 5, 5), np.ones(5), np.ones(5), 2e5, "outside"),
+    (np.logspace(1, 5, 5), np.ones(5), np.ones(4), 1e3, "points"),
+    (np.logspace(1, 5, 5), np.zeros(5), np.ones(5), 1e3, "zero"),
+    (np.logspace(1, 5, 5), None, np.ones(5), 1e3, "missing"),
+    (np.logspace(1, 5, 5), [1, 1, math.nan, 1, 1], np.ones(5), 1e3, "NaN"),
+    (np.logspace(5, 1, 5), np.ones(5), np.ones(5), 1e3, "increasing"),
+])
+def test_rejection_rejects_garbled_input(freq, output, disturbance, f0, match):
+    with pytest.raises(MeasureError, match=match):
+        measure.rejection_db(freq, output, disturbance, f0, 100)
+
+
+# TONES
+
+TONE_TIME = np.linspace(0.0, 10.5e-3, 210001)
+
+
+def test_tone_amplitudes_of_the_period_average():
+    t = TONE_TIME
+    s = 0.2 + np.sin(2 * np.pi * 20.1e3 * t) + 1e-3 * np.cos(2 * np.pi * 100.0 * t + 0.3)
+
+    # The average over one chop period scales a tone at f by sinc(f T), 0.005 at 20.1 kHz.
+    tone, beat = measure.tone_amplitudes(t, s, [20.1e3, 100.0], 0.5e-3, 10.5e-3, period=PERIOD)
+    assert tone == pytest.approx(abs(np.sinc(20.1e3 * PERIOD)), rel=1e-3)
+    assert beat == pytest.approx(1e-3 * np.sinc(100.0 * PERIOD), rel=1e-3)
+
+    # In the other order the amplitudes follow their frequencies.
+    assert measure.tone_amplitudes(t, s, [100.0, 20.1e3], 0.5e-3, 10.5e-3, period=PERIOD) == pytest.approx(
+        [beat, tone], rel=1e-9)
+
+
+def test_chopped_tone_beats_down_to_the_difference():
+    # A tone times a square wave at 20 kHz has 2/pi of its amplitude at the 100 Hz difference.
+    t = TONE_TIME
+    chop = np.where((t * 20e3) % 1.0 < 0.5, 1.0, -1.0)
+    s = 2e-3 * np.sin(2 * np.pi * 20.1e3 * t) * chop
+    _, beat = measure.tone_amplitudes(t, s, [20.1e3, 100.0], 0.5e-3, 10.5e-3, period=PERIOD)
+    assert beat == pytest.approx(2e-3 * 2 / math.pi, rel=2e-3)
+
+
+def test_tone_amplitudes_without_averaging():
+    t = TONE_TIME
+    s = 1.8 + 10e-3 * np.sin(2 * np.pi * 1e3 * t + 1.0)
+    assert measure.tone_amplitudes(t, s, [1e3], 0.5e-3, 10.5e-3, period=None) == pytest.approx([10e-3], rel=1e-6)
+
+
+@pytest.mark.parametrize("s, frequencies, start, match", [
+    (None, [100.0], 0.5e-3, "missing"),
+    (np.full(TONE_TIME.size, math.nan), [100.0], 0.5e-3, "NaN"),
+    (np.zeros(TONE_TIME.size), [], 0.5e-3, "non-empty"),
+    (np.zeros(TONE_TIME.size), [-100.0], 0.5e-3, "positive"),
+    (np.zeros(TONE_TIME.size), [100.0, 150.0], 0.5e-3, "told apart"),
+    (np.zeros(TONE_TIME.size), [50.0], 0.5e-3, "told apart"),
+    (np.zeros(TONE_TIME.size), [100.0], 20e-6, "needs the record"),
+])
+def test_tone_amplitudes_reject_garbled_input(s, frequencies, start, match):
+    with pytest.raises(MeasureError, match=match):
+        measure.tone_amplitudes(TONE_TIME, s, frequencies, start, 10.5e-3, period=PERIOD)

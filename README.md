@@ -65,6 +65,34 @@ The logic rows run once, at tt, in the same sign-off run.
 
 The specification's crossings and a 30-sample mismatch run were run on the schematics outside CI, before the logic drove EN, and `doc/crossings.md` records them. Every row held there too, with noise at ss, 1.62 V and 105 C the tightest figure (79.2 nV/rtHz). One 500 us transient of the whole macro at tt takes about 14 s of CPU time.
 
+## Supply and common-mode rejection
+
+A ratiometric bridge moves with VDD, so supply ripple reaches the bridge and the amplifier alike, and a tone near 20 kHz or its odd harmonics aliases into the ADC's period average. The specification sets no rejection, so the figures below are judged by own rows in `signoff/sucra.toml`. Each limit lies 10 dB under the worst of the three corners, rounded down to 5 dB, so a change that triples the disturbance at the output fails.
+
+The psrr bench holds the choppers in each phase and runs an .ac for three disturbances: VDD alone, VDD with the bridge supply and VREF together (the ratiometric case), and both bridge outputs alike (the input common mode). The macro's VDD pin is driven only through its metered supply. Each figure is input-referred, the disturbance over OUT - VREF divided by the gain of 100, in the worse phase. They come from `signoff sim signoff/sucra.toml psrr --corner ss_cold,tt,ff_hot` on the extracted core with the other leaves as schematics.
+
+| disturbance | at | own limit | ss_cold | tt | ff_hot |
+|---|---|---|---|---|---|
+| VDD alone | 1 kHz | at least 70 dB | 83.2 dB | 102.8 dB | 93.0 dB |
+| VDD alone | 20 kHz | at least 50 dB | 62.2 dB | 63.4 dB | 63.2 dB |
+| VDD, bridge supply and VREF | 1 kHz | at least 55 dB | 66.1 dB | 66.6 dB | 67.7 dB |
+| VDD, bridge supply and VREF | 20 kHz | at least 35 dB | 48.3 dB | 47.7 dB | 47.9 dB |
+| input common mode | 1 kHz | at least 90 dB | 102.2 dB | 103.3 dB | 103.8 dB |
+| input common mode | 20 kHz | at least 70 dB | 83.9 dB | 83.8 dB | 82.9 dB |
+
+The ratiometric case is the weakest. OUT must follow VREF's half of the disturbance into the load, and the input error that this takes is that half over the open-loop gain, so the figure falls with the loop gain.
+
+With the choppers running, `make psrr-tone` puts a 10 mV tone on VDD alone for 10 ms at tt, with the input shorted, and reads the output averaged over whole chop periods at the tone and at its beat with the 20 kHz chop clock. It runs outside CI and writes `doc/psrr_tone.md`, which the datasheet takes when present. On the extracted core it gave:
+
+| tone on VDD | read at | period-averaged output | rejection |
+|---|---|---|---|
+| 1 kHz | 1 kHz, the tone | 9.56 uV | 100.4 dB |
+| 1 kHz | 19 kHz, the beat | 0.159 uV | 136.0 dB |
+| 20.1 kHz | 20.1 kHz, the tone | 3.36 uV | 109.5 dB |
+| 20.1 kHz | 100 Hz, the beat | 9.19 uV | 100.7 dB |
+
+At 1 kHz the chopped amplifier gives 100.4 dB, against 102.8 dB from the .ac with the choppers held. At 20.1 kHz the period average keeps 0.5% of the tone, and the 3.36 uV left is 63.4 dB before the average, as the .ac gives at 20 kHz. What reaches the ADC from a tone near the chop frequency is mostly its 100 Hz beat.
+
 ## Layout
 
 The input stage sucra_core is drawn by `layout/sucra_core.tcl` with the kit's Magic device generators. The four input devices are split into four units each on two rows, ABBA along each row and mirrored between rows with both ports interleaved, and the tails sit in rows of their own above and below with the same centre. The PMOS source stacks and the NMOS mirror stacks are interleaved alike, and the choppers sit beside the pairs with the same wiring for both sides. `signoff run signoff/sucra_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and the follower's phase margin on the extracted core. Its area is 38,068 um2 and its wiring adds 4,268 fF (from that run).
@@ -100,6 +128,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `make layout`, `make lvs`, `make pex` | draw sucra_core with `layout/sucra_core.tcl`, then LVS and the C-only extraction (`signoff extract`) |
 | `make layout-png` | the layout plot in `doc/sucra_core_layout.png` |
 | `make test` | pytest, `signoff run` on both configurations and the pending list |
+| `make psrr-tone` | the supply-tone transients at tt, outside CI, recorded in `doc/psrr_tone.md` |
 | `make model` | the model bench at tt (block benches, transistor wake-up, Verilator model) and its plot of both wake-ups |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (run `make test` first) |
 

@@ -89,7 +89,7 @@ With the choppers running, `make psrr-tone` puts a 10 mV tone on VDD alone for 1
 | 1 kHz | 1 kHz, the tone | 9.56 uV | 100.4 dB |
 | 1 kHz | 19 kHz, the beat | 0.159 uV | 136.0 dB |
 | 20.1 kHz | 20.1 kHz, the tone | 3.36 uV | 109.5 dB |
-| 20.1 kHz | 100 Hz, the beat | 9.19 uV | 100.7 dB |
+| 20.1 kHz | 100 Hz, the beat | 9.17 uV | 100.8 dB |
 
 At 1 kHz the chopped amplifier gives 100.4 dB, against 102.8 dB from the .ac with the choppers held. At 20.1 kHz the period average keeps 0.5% of the tone, and the 3.36 uV left is 63.4 dB before the average, as the .ac gives at 20 kHz. What reaches the ADC from a tone near the chop frequency is mostly its 100 Hz beat.
 

@@ -1,3 +1,5 @@
+import contextlib
+import functools
 import math
 import os
 import re
@@ -31,6 +33,7 @@ EDGE_DELAY = 1e-6
 # sucra_ctrl, and the deck that runs it under Icarus between the buffered CK1 and the EN buffer.
 LOGIC = ROOT / "rtl" / "sucra_ctrl.sv"
 LOGIC_DECK = ROOT / "benches" / "sucra_ctrl.spice"
+LOGIC_PROGRAM = "sucra_ctrl.vvp"
 TESTER_EN = "Ven en_src 0 {vdd}"
 
 LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider")
@@ -39,10 +42,10 @@ LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider
 class Bench:
     def __init__(self, name, deck, session=None):
         self.name = name
-        self.deck = ROOT / "benches" / f"{deck}.sp"
+        self.deck = deck if isinstance(deck, Path) else ROOT / "benches" / f"{deck}.sp"
         if not self.deck.exists():
             raise SimulationError(f"no deck {self.deck}")
-        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench" / name))
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench" / name)).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(_environment("SIGNOFF_VDD"))
         self.text = self.deck.read_text()
@@ -64,13 +67,10 @@ class Bench:
     def _compose(self, name, body):
         netlist = _environment("SIGNOFF_NETLIST")
         lines = [self.text.splitlines()[0],
-                 f".include {_environment('SIGNOFF_HEADER')}",
-                 f".include {netlist}"]
+                 f".include {Path(_environment('SIGNOFF_HEADER')).resolve()}",
+                 f".include {Path(netlist).resolve()}"]
         lines += [f".include {path}" for path in _schematic_leaves(netlist)]
         lines += _inline(body)
-
-        # A deck names what its recipe writes, such as the compiled logic, by $SIGNOFF_DIR.
-        lines = [line.replace("$SIGNOFF_DIR", str(self.folder.resolve())) for line in lines]
         path = self.folder / f"{name}.run.sp"
         path.write_text("\n".join(line for line in lines if line.strip().lower() != ".end") + "\n.end\n")
         return path
@@ -80,8 +80,10 @@ class Bench:
             self.session.command(f"alterparam {name}={value}")
         self.session.command("reset")
 
+    # Every analysis runs in the bench's folder, where d_cosim finds the compiled logic by a relative name.
     def run(self, analysis="run"):
-        self.session.command(analysis)
+        with contextlib.chdir(self.folder):
+            self.session.command(analysis)
 
     # TRIM
     def trim(self, sweep=False):
@@ -223,13 +225,15 @@ def offset_long_gap(bench):
 
 
 def wakeup(bench, vin=None):
-    compile_logic(bench.folder)
+    prepare_logic(bench)
     bench.trim()
 
     # `signoff sim ... --at vin=...` sweeps the input, as the datasheet's wake-up curve does.
     if vin is None and os.environ.get("SIGNOFF_VIN"):
         vin = _number(os.environ["SIGNOFF_VIN"])
-    if vin is not None:
+    if vin is None:
+        vin = measure_param(bench, "vin")
+    else:
         bench.set(vin=f"{vin:g}")
     bench.run()
     t = bench.time()
@@ -250,8 +254,6 @@ def wakeup(bench, vin=None):
             f"EN rises at {t_enable * 1e6:.4g} us, before {POWER_DOWN * 1e6:g} us of power-down")
 
     # FIGURES
-    if vin is None:
-        vin = float(measure_param(bench, "vin"))
     final = measure.window_mean(t, s, t_enable + 300e-6, t_enable + 400e-6)
     supply_current = -bench.current("vsupply")
     reference_current = -bench.current("vref_src")
@@ -276,6 +278,33 @@ def wakeup_negative(bench):
     wakeup(bench, vin=-5e-3)
 
 
+def prepare_logic(bench):
+    """Compile sucra_ctrl into the bench's folder and show that Icarus loads it by the name d_cosim passes."""
+    program = compile_logic(bench.folder)
+
+    # ngspice lowercases the whole model card, so d_cosim passes the name in lowercase.
+    names = re.findall(r'sim_args\s*=\s*\[\s*"([^"]*)"', bench.path.read_text(), re.IGNORECASE)
+    if len(names) != 1:
+        raise SimulationError(f"{bench.path.name} names {len(names)} programs for d_cosim, not one")
+    name = names[0].lower()
+    if (bench.folder / name).resolve() != program.resolve():
+        raise SimulationError(f"d_cosim would open '{name}' from {bench.folder}, not the compiled {program.name}")
+
+    # LOAD CHECK
+    # When Icarus cannot load its program, the Icarus shim of ngspice leaves its thread signalling and
+    # waiting without the lock that d_cosim waits under. A signal can then be lost, and both threads
+    # sleep for ever (3 of 144 runs). The program is therefore loaded here on its own, by the same name
+    # from the same folder, before any run.
+    loader = shutil.which("vvp")
+    if loader is None:
+        raise SimulationError("vvp not found, and the wakeup bench runs sucra_ctrl under Icarus")
+    result = subprocess.run([loader, "-n", name], cwd=bench.folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"Icarus cannot load '{name}' in {bench.folder}: "
+                              f"{(result.stdout + result.stderr).strip()}")
+    return program
+
+
 def compile_logic(folder):
     compiler = shutil.which("iverilog")
     if compiler is None:
@@ -284,7 +313,7 @@ def compile_logic(folder):
         raise SimulationError(f"no RTL {LOGIC}")
 
     # A stale program must not outlive a failed compile.
-    program = Path(folder) / "sucra_ctrl.vvp"
+    program = Path(folder) / LOGIC_PROGRAM
     program.unlink(missing_ok=True)
     result = subprocess.run([compiler, "-g2012", "-s", "sucra_ctrl", "-o", str(program), str(LOGIC)],
                             capture_output=True, text=True)
@@ -336,21 +365,65 @@ def trim_bench(bench):
     bench.trim(sweep=True)
 
 
+# START-UP
+# EN rises 10 us into the EN case, whose run is long enough to give the settled current.
+START_EN = 10e-6
+START_LONG = 300e-6
+START_SETTLED = (200e-6, 300e-6)
+START_TOLERANCE = 0.05
+
+# The bias is PTAT, so at -40 and 105 C it settles about 20% away from the trimmed reading at 27 C.
+# A current further off than this means a bias that did not start or settled in a wrong state.
+START_SPREAD = 0.30
+
+# Supply ramps, and the record that follows VDD reaching its final value.
+START_RAMPS = (("ramp", 20e-6), ("slow_ramp", SUPPLY_RAMP))
+START_AFTER_RAMP = 60e-6
+
+
+def bias_reference(bench, trimmed):
+    """IBTEST in a long EN-high run, with the tester holding the pin at VDD/2, and its settled value."""
+    bench.set(tester=1, en0=0, ramp=0, t_en=f"{START_EN:g}", t_stop=f"{START_EN + START_LONG:g}")
+    bench.run()
+    t = bench.time()
+    current = -bench.current("vtester")
+    start, stop = (START_EN + edge for edge in START_SETTLED)
+    try:
+        reference = measure.settled_level(t, current, start, stop, trimmed, spread=START_SPREAD)
+    except measure.MeasureError as error:
+        raise SimulationError(f"IBTEST {START_LONG * 1e6:g} us after EN against the trimmed "
+                              f"{trimmed * 1e6:.4g} uA: {error}, so the bias did not start or settled "
+                              "in a wrong state") from None
+    return t, current, reference
+
+
 def startup(bench):
-    bench.trim()
-    cases = (("en", dict(en0=0, ramp=0, t_en="10u", t_stop="60u"), 10e-6),
-             ("ramp", dict(en0=bench.vdd, ramp="20u", t_stop="80u"), 20e-6),
-             ("slow_ramp", dict(en0=bench.vdd, ramp="1m", t_stop="1.06m"), 1e-3))
-    times = []
-    for name, params, reference in cases:
-        bench.set(**params)
+    result = bench.trim()
+    t, current, reference = bias_reference(bench, result.i_trim)
+    times = {"en": measure.settle_time(t, current, START_EN, reference, tol=START_TOLERANCE)}
+    records = {"t_en": t, "i_en": current}
+
+    # Each ramp is timed from VDD reaching its final value.
+    for name, ramp in START_RAMPS:
+        bench.set(tester=1, en0=bench.vdd, ramp=f"{ramp:g}", t_stop=f"{ramp + START_AFTER_RAMP:g}")
         bench.run()
         t = bench.time()
+        _check_ramp(t, bench.voltage("vdd_pin"), ramp, bench.vdd)
         current = -bench.current("vtester")
-        value = measure.settle_time(t, current, reference, tol=0.05) * 1e6
-        bench.figures[f"t_start_{name}_us"] = value
-        times.append(value)
-    bench.figures["t_start_us"] = measure.worst(times, "max")
+        times[name] = measure.settle_time(t, current, ramp, reference, tol=START_TOLERANCE)
+        records.update({f"t_{name}": t, f"i_{name}": current, f"i_vref_{name}": -bench.current("vref_src")})
+
+    bench.figures["i_settled_ua"] = reference * 1e6
+    for name, value in times.items():
+        bench.figures[f"t_start_{name}_us"] = value * 1e6
+    bench.figures["t_start_us"] = measure.worst(list(times.values()), "max") * 1e6
+    np.savez(bench.folder / "startup.npz", reference=reference, **records)
+
+
+def _check_ramp(t, supply, t_final, vdd):
+    if (abs(np.interp(t_final, t, supply) - vdd) > 1e-3 * vdd
+            or np.interp(0.5 * t_final, t, supply) > 0.6 * vdd):
+        raise SimulationError(f"the supply does not ramp to {vdd:g} V at {t_final:g} s")
 
 
 def wakeup_ramp(bench):
@@ -363,9 +436,7 @@ def wakeup_ramp(bench):
 
     # Wake-up counts from the end of the ramp, where the supply becomes final.
     t_final = SUPPLY_RAMP
-    if (abs(np.interp(t_final, t, supply) - bench.vdd) > 1e-3 * bench.vdd
-            or np.interp(0.5 * t_final, t, supply) > 0.6 * bench.vdd):
-        raise SimulationError(f"the supply does not ramp to {bench.vdd:g} V at {t_final:g} s")
+    _check_ramp(t, supply, t_final, bench.vdd)
     bench.figures["t_wake_ramp_us"] = measure.wake_time(t, s, t_final, period=PERIOD) * 1e6
 
     # A stuck output settles at once, so the gain goes with the wake-up time.
@@ -376,6 +447,79 @@ def wakeup_ramp(bench):
     np.savez(bench.folder / "wakeup_ramp.npz", t=t, s=s, supply=supply, tg=tg, average=average,
              ready=bench.voltage("xsucra.xamp.ready"), x1=bench.voltage("xsucra.xamp.x1"),
              t_final=t_final)
+
+
+# SUPPLY AND COMMON-MODE REJECTION
+# Figures are input-referred: the disturbance over the output divided by the nominal gain.
+NOMINAL_GAIN = 100.0
+REJECTION_AT = (("1k", 1e3), ("20k", 20e3))
+
+# Each case moves its sources by 1 V of AC, and in the ratiometric case VREF by half, as VDD/2 does.
+# The common-mode case is referred to the common mode that reaches INP and INN.
+DISTURBANCES = {
+    "psrr_vdd": dict(ac_vdd=1, ac_bench=0, ac_vref=0, ac_common=0),
+    "psrr_ratiometric": dict(ac_vdd=1, ac_bench=1, ac_vref=0.5, ac_common=0),
+    "cmrr": dict(ac_vdd=0, ac_bench=0, ac_vref=0, ac_common=1),
+}
+
+
+def psrr(bench):
+    bench.trim()
+    record = {}
+    for case, sources in DISTURBANCES.items():
+        rejections = {label: [] for label, _ in REJECTION_AT}
+        for phase in (1, 2):
+            bench.set(hold_phase=phase, **sources)
+            bench.run()
+            frequency = np.real(bench.session.vector("frequency"))
+            output = bench.voltage("out") - bench.voltage("vref")
+            if case == "cmrr":
+                disturbance = 0.5 * (bench.voltage("inp") + bench.voltage("inn"))
+            else:
+                disturbance = bench.voltage("vdd_pin")
+            for label, at in REJECTION_AT:
+                rejections[label].append(measure.rejection_db(frequency, output, disturbance, at, NOMINAL_GAIN))
+            record[f"{case}_phase{phase}"] = output / disturbance
+        record["frequency"] = frequency
+
+        # The worse phase of the held choppers.
+        for label, values in rejections.items():
+            bench.figures[f"{case}_{label}_db"] = measure.worst(values, "min")
+    np.savez(bench.folder / "psrr.npz", **record)
+
+
+# SUPPLY TONE
+# A 10 mV tone on VDD alone with the choppers running, read over 10 ms that start after the wake-up.
+TONE_AMPLITUDE = 10e-3
+TONE_WINDOW = (0.5e-3, 10.5e-3)
+CHOP_FREQUENCY = 1.0 / PERIOD
+
+
+def psrr_tone(bench, frequency):
+    bench.trim()
+    bench.set(tone=f"{frequency:g}", tone_amplitude=f"{TONE_AMPLITUDE:g}", t_stop=f"{TONE_WINDOW[1]:g}")
+    bench.run()
+    t = bench.time()
+    s = bench.voltage("out") - bench.voltage("vref")
+
+    # The tone must reach the pin, or a missing tone would read as perfect rejection.
+    supply, = measure.tone_amplitudes(t, bench.voltage("vdd_pin"), [frequency], *TONE_WINDOW, period=None)
+    if abs(supply - TONE_AMPLITUDE) > 0.02 * TONE_AMPLITUDE:
+        raise SimulationError(f"the supply carries {supply * 1e3:.4g} mV at {frequency:g} Hz, "
+                              f"not {TONE_AMPLITUDE * 1e3:g} mV")
+
+    # The beat is the tone mixed down by the chop clock, 100 Hz for a tone at 20.1 kHz.
+    beat = abs(frequency - CHOP_FREQUENCY)
+    at_tone, at_beat = measure.tone_amplitudes(t, s, [frequency, beat], *TONE_WINDOW, period=PERIOD)
+    bench.figures["tone_hz"] = frequency
+    bench.figures["beat_hz"] = beat
+    bench.figures["out_tone_uv"] = at_tone * 1e6
+    bench.figures["out_beat_uv"] = at_beat * 1e6
+    bench.figures["rejection_tone_db"] = measure.rejection_ratio_db(TONE_AMPLITUDE, at_tone, NOMINAL_GAIN)
+    bench.figures["rejection_beat_db"] = measure.rejection_ratio_db(TONE_AMPLITUDE, at_beat, NOMINAL_GAIN)
+    tg, average = measure.period_average(t, s, period=PERIOD)
+    np.savez(bench.folder / "psrr_tone.npz", t=t, s=s, tg=tg, average=average, **{
+        name: value for name, value in bench.figures.items()})
 
 
 # MODEL
@@ -464,15 +608,12 @@ def block_parameters(bench):
 
     # START-UP AND RECOVERY
     startup_bench = Bench("model_startup", "startup", session=bench.session)
-    startup_bench.trim()
-    t_enable = 10e-6
-    startup_bench.set(en0=0, ramp=0, t_en=f"{t_enable:g}", t_stop="160u")
-    startup_bench.run()
-    t = startup_bench.time()
+    result = startup_bench.trim()
+    t, current, reference = bias_reference(startup_bench, result.i_trim)
     s = startup_bench.voltage("out") - startup_bench.voltage("vref")
-    values["tau_bias"] = parameters.bias_time_constant(t, -startup_bench.current("vtester"), t_enable)
-    t_ready = parameters.crossing(t, startup_bench.voltage("xsucra.xamp.ready"), startup_bench.vdd / 2, t_enable)
-    values["t_ready"] = t_ready - t_enable
+    values["tau_bias"] = parameters.bias_time_constant(t, current, START_EN, reference)
+    t_ready = parameters.crossing(t, startup_bench.voltage("xsucra.xamp.ready"), startup_bench.vdd / 2, START_EN)
+    values["t_ready"] = t_ready - START_EN
     taken = parameters.recovery(t, s, t_ready, 1.0 / (2.0 * np.pi * values["f_slow"]))
     values["t_recover"] = taken["t_leave"] - t_ready
     values["y_recover"] = taken["y_recover"]
@@ -545,7 +686,9 @@ def _number(text):
 RECIPES = {"offset": ("offset", offset), "offset_long_gap": ("offset", offset_long_gap),
            "wakeup": ("wakeup", wakeup), "wakeup_negative": ("wakeup", wakeup_negative), "follower": ("follower", follower),
            "noise": ("noise", noise), "trim": ("trim", trim_bench), "startup": ("startup", startup),
-           "wakeup_ramp": ("wakeup_ramp", wakeup_ramp),
+           "wakeup_ramp": ("wakeup_ramp", wakeup_ramp), "psrr": ("psrr", psrr),
+           "psrr_tone_1k": ("psrr_tone", functools.partial(psrr_tone, frequency=1e3)),
+           "psrr_tone_20k1": ("psrr_tone", functools.partial(psrr_tone, frequency=20.1e3)),
            "model": ("closed_loop", model), "logic": ("closed_loop", logic_benches)}
 
 

@@ -187,14 +187,13 @@ def wake_time(t, s, t_enable, period=50e-6, tol=0.005, window=(300e-6, 400e-6)):
     return float(settled - t_enable)
 
 
-def settle_time(t, x, t_ref, tol=0.05, final=None):
+# The final value is given, because a record's own end shows only where the record stopped.
+def settle_time(t, x, t_ref, final, tol=0.05):
     t, x = _series("t", t, x=x)
     t_ref = _number("t_ref", t_ref)
     tol = _positive("tol", tol)
     if not t[0] <= t_ref < t[-1]:
         raise MeasureError(f"t_ref {t_ref:g} lies outside the record {t[0]:g} to {t[-1]:g}")
-    if final is None:
-        final = window_mean(t, x, t[-1] - 0.02 * (t[-1] - t[0]), t[-1])
     final = _number("final", final)
     if final == 0.0:
         raise MeasureError("final value is zero, so a relative tolerance has no meaning")
@@ -207,6 +206,26 @@ def settle_time(t, x, t_ref, tol=0.05, final=None):
     if settled is None:
         raise MeasureError(f"signal never settles within {100 * tol:g}% of the final value {final:g}")
     return float(settled - t_ref)
+
+
+def settled_level(t, x, start, stop, expected, spread=0.30, drift=0.005):
+    """Mean over a late window of a signal that must have settled near an expected value."""
+    t, x = _series("t", t, x=x)
+    expected = _positive("expected", expected)
+    spread = _positive("spread", spread)
+    drift = _positive("drift", drift)
+    start, stop = _window(t, start, stop)
+    level = window_mean(t, x, start, stop)
+    if abs(level - expected) > spread * expected:
+        raise MeasureError(f"the settled level {level:.4g} is not within {100 * spread:g}% of {expected:.4g}")
+
+    # Both halves of the window agree, or the signal is still moving.
+    middle = 0.5 * (start + stop)
+    first = window_mean(t, x, start, middle)
+    second = window_mean(t, x, middle, stop)
+    if abs(second - first) > drift * abs(level):
+        raise MeasureError(f"the level moves from {first:.4g} to {second:.4g} within the window {start:g} to {stop:g}")
+    return level
 
 
 # EDGES
@@ -326,6 +345,28 @@ def phase_margin(freq, loop):
     return float(margin), float(frequency)
 
 
+def rejection_ratio_db(disturbance, output, gain):
+    """Input-referred rejection of two amplitudes: gain times the disturbance over the output, in dB."""
+    disturbance = _positive("disturbance", disturbance)
+    output = _positive("output", output)
+    gain = _positive("gain", gain)
+    return 20.0 * math.log10(gain * disturbance / output)
+
+
+def rejection_db(freq, output, disturbance, f0, gain):
+    """Input-referred rejection at f0: gain times the disturbance over the output, in dB."""
+    freq, output = _spectrum(freq, "output", output)
+    _, disturbance = _spectrum(freq, "disturbance", disturbance)
+    f0 = _positive("f0", f0)
+    gain = _positive("gain", gain)
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasureError(f"f0 {f0:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    if np.any(disturbance == 0.0) or np.any(output == 0.0):
+        raise MeasureError("the disturbance or the output is exactly zero, so there is no ratio to take")
+    ratio = np.abs(gain * disturbance / output)
+    return float(20.0 * np.interp(math.log(f0), np.log(freq), np.log10(ratio)))
+
+
 def noise_at(freq, density, f0):
     freq, density = _series("freq", freq, density=density)
     f0 = _positive("f0", f0)
@@ -334,6 +375,43 @@ def noise_at(freq, density, f0):
     if not freq[0] <= f0 <= freq[-1]:
         raise MeasureError(f"f0 {f0:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
     return float(np.exp(np.interp(math.log(f0), np.log(freq), np.log(density))))
+
+
+# TONES
+
+def tone_amplitudes(t, s, frequencies, start, stop, period=50e-6, step=GRID_STEP):
+    """Amplitude at each frequency of the period-averaged signal over a window, from a least-squares fit
+    of a constant and one sinusoid at each frequency. With period None the signal is taken as it is."""
+    t, s = _series("t", t, s=s)
+    start, stop = _window(t, start, stop)
+    step = _positive("step", step)
+    if frequencies is None or isinstance(frequencies, (str, bytes)) or len(frequencies) == 0:
+        raise MeasureError("frequencies must be a non-empty list")
+    frequencies = [_positive("frequency", value) for value in frequencies]
+
+    # Tones closer than one cycle over the window, to each other or to DC, cannot be told apart.
+    resolution = (1.0 - 1e-9) / (stop - start)
+    spaced = sorted([0.0] + frequencies)
+    if min(np.diff(spaced)) < resolution:
+        raise MeasureError(f"the frequencies {frequencies} cannot be told apart within {stop - start:g} s")
+
+    # GRID
+    count = int(math.floor((stop - start) / step + 1e-9)) + 1
+    grid = start + step * np.arange(count)
+    if period is None:
+        values = np.interp(grid, t, s)
+    else:
+        period = _positive("period", period)
+        if start - period < t[0] - 1e-9 * (t[-1] - t[0]):
+            raise MeasureError(f"the period average at {start:g} needs the record from {start - period:g}")
+        values = _period_means(t, s, grid, period)
+
+    # FIT
+    columns = [np.ones(count)]
+    for frequency in frequencies:
+        columns += [np.cos(2.0 * math.pi * frequency * grid), np.sin(2.0 * math.pi * frequency * grid)]
+    weights, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return [float(math.hypot(weights[1 + 2 * k], weights[2 + 2 * k])) for k in range(len(frequencies))]
 
 
 # DISTORTION

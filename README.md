@@ -24,7 +24,7 @@ The input stage is a chopped differential difference amplifier. The bridge drive
 
 ## Results
 
-Every transistor figure below comes from the extracted layout of sucra_core (Magic's C-only extraction) with the other four leaves as schematics (xschem netlists with junction areas and estimated wire loads). All figures are from one `signoff run signoff/sucra.toml`, as `make test` runs it, the same run from which `make datasheet` wrote `doc/datasheet.md`. Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs.
+Every transistor figure below comes from the extracted layout of sucra_core (Magic's C-only extraction) with the other four leaves as schematics (xschem netlists with junction areas and estimated wire loads). All figures are from one `signoff run signoff/sucra.toml`, as `make test` runs it, the same run from which `make datasheet` wrote `doc/datasheet.md`. Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs. The bias start-up and model rows come from a later `signoff sim signoff/sucra.toml startup psrr model --corner ss_cold,tt,ff_hot --samples 0`, after the startup bench was corrected, on the same netlists.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -42,12 +42,14 @@ Every transistor figure below comes from the extracted layout of sucra_core (Mag
 | residual offset at 1.62 V, mismatch run | at most 150 uV at ff_hot | | | 56.2 uV worst | offset |
 | input noise at 20 kHz | at most 80 nV/rtHz | 66.5 | 61.0 | 74.2 | noise |
 | bias current after trim | within 6% | 0.21% (code 8) | 1.14% (code 11) | 2.44% (code 5) | trim |
-| bias start-up | at most 20 us | 1.8 us | 3.2 us | 1.3 us | startup |
+| bias start-up | at most 20 us | 2.64 us | 4.38 us | 1.99 us | startup |
 | wake-up after a 1 ms supply ramp, from VDD final | at most 200 us | 66.6 us | 78.4 us | 61.8 us | wakeup_ramp |
 | enabled power | at most 300 uW at tt | 153 uW | 114 uW | 199 uW | wakeup |
 | power-down current (stretch) | at most 200 nA at ff_hot | 1.0 nA | 0.4 nA | 23.2 nA | wakeup |
-| model wake-up against transistors | within 15% | 6.9% (111.8 against 104.6 us) | 5.9% (129.7 against 122.4 us) | 6.6% (101.5 against 108.6 us) | model |
+| model wake-up against transistors | within 15% | 6.8% (111.7 against 104.6 us) | 5.1% (128.7 against 122.4 us) | 6.9% (101.1 against 108.6 us) | model |
 | THD from the model (stretch) | at most -60 dBc | -98.7 dBc | -91.7 dBc | -105.2 dBc | model |
+
+The startup bench holds IBTEST at VDD/2 through the tester in every case. Each case is timed, from the EN edge or from VDD reaching its final value, to within 5% of the current 200 to 300 us after EN in a long EN-high run at the same corner and supply. That current must lie within 30% of the tester's trimmed reading at 27 C, so a bias that never starts or settles in a wrong state fails the bench. The bias is PTAT, and the current settles 22.1% under the trimmed reading at ss_cold and 22.5% over it at ff_hot. In the 20 us and 1 ms supply ramps VREF and the tester ramp with VDD, and IBTEST is already within 5% when VDD becomes final, except at ss_cold after the 20 us ramp (0.62 us).
 
 The logic rows run once, at tt, in the same sign-off run.
 
@@ -62,6 +64,34 @@ The logic rows run once, at tt, in the same sign-off run.
 `signoff run` ends in SIGNOFF PASS for both `signoff/sucra.toml` and `signoff/sucra_core.toml`. `signoff/pending` holds one row, a 'tool:' row that names `make antenna` in place of the antenna rules that sign-off does not run on analog blocks, and it leaves the verdict alone. Its four planted faults are caught: Cm2 returned to X2 fails the phase margin, Cm1 at twice its area fails the wake-up at ss_cold, a demodulator drain on the wrong folding node fails LVS, and VALID counted from the first synchroniser register fails the logic bench.
 
 The specification's crossings and a 30-sample mismatch run were run on the schematics outside CI, before the logic drove EN, and `doc/crossings.md` records them. Every row held there too, with noise at ss, 1.62 V and 105 C the tightest figure (79.2 nV/rtHz). One 500 us transient of the whole macro at tt takes about 14 s of CPU time.
+
+## Supply and common-mode rejection
+
+A ratiometric bridge moves with VDD, so supply ripple reaches the bridge and the amplifier alike, and a tone near 20 kHz or its odd harmonics aliases into the ADC's period average. The specification sets no rejection, so the figures below are judged by own rows in `signoff/sucra.toml`. Each limit lies 10 dB under the worst of the three corners, rounded down to 5 dB, so a change that triples the disturbance at the output fails.
+
+The psrr bench holds the choppers in each phase and runs an .ac for three disturbances: VDD alone, VDD with the bridge supply and VREF together (the ratiometric case), and both bridge outputs alike (the input common mode). The macro's VDD pin is driven only through its metered supply. Each figure is input-referred, the disturbance over OUT - VREF divided by the gain of 100, in the worse phase. They come from `signoff sim signoff/sucra.toml psrr --corner ss_cold,tt,ff_hot` on the extracted core with the other leaves as schematics.
+
+| disturbance | at | own limit | ss_cold | tt | ff_hot |
+|---|---|---|---|---|---|
+| VDD alone | 1 kHz | at least 70 dB | 83.2 dB | 102.8 dB | 93.0 dB |
+| VDD alone | 20 kHz | at least 50 dB | 62.2 dB | 63.4 dB | 63.2 dB |
+| VDD, bridge supply and VREF | 1 kHz | at least 55 dB | 66.1 dB | 66.6 dB | 67.7 dB |
+| VDD, bridge supply and VREF | 20 kHz | at least 35 dB | 48.3 dB | 47.7 dB | 47.9 dB |
+| input common mode | 1 kHz | at least 90 dB | 102.2 dB | 103.3 dB | 103.8 dB |
+| input common mode | 20 kHz | at least 70 dB | 83.9 dB | 83.8 dB | 82.9 dB |
+
+The ratiometric case is the weakest. OUT must follow VREF's half of the disturbance into the load, and the input error that this takes is that half over the open-loop gain, so the figure falls with the loop gain.
+
+With the choppers running, `make psrr-tone` puts a 10 mV tone on VDD alone for 10 ms at tt, with the input shorted, and reads the output averaged over whole chop periods at the tone and at its beat with the 20 kHz chop clock. It runs outside CI and writes `doc/psrr_tone.md`, which the datasheet takes when present. On the extracted core it gave:
+
+| tone on VDD | read at | period-averaged output | rejection |
+|---|---|---|---|
+| 1 kHz | 1 kHz, the tone | 9.56 uV | 100.4 dB |
+| 1 kHz | 19 kHz, the beat | 0.159 uV | 136.0 dB |
+| 20.1 kHz | 20.1 kHz, the tone | 3.36 uV | 109.5 dB |
+| 20.1 kHz | 100 Hz, the beat | 9.17 uV | 100.8 dB |
+
+At 1 kHz the chopped amplifier gives 100.4 dB, against 102.8 dB from the .ac with the choppers held. At 20.1 kHz the period average keeps 0.5% of the tone, and the 3.36 uV left is 63.4 dB before the average, as the .ac gives at 20 kHz. What reaches the ADC from a tone near the chop frequency is mostly its 100 Hz beat.
 
 ## Layout
 
@@ -110,6 +140,8 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `make layout-png` | the layout plot in `doc/sucra_core_layout.png` |
 | `make antenna` | Magic's antennacheck on the GDS of every drawn block (DRAWN in the Makefile), failing on a violation or on a check that does not finish |
 | `make test` | pytest, `make antenna`, `signoff run` on both configurations and the pending list |
+| `make psrr-tone` | the supply-tone transients at tt, outside CI, recorded in `doc/psrr_tone.md` |
+| `make wakeup-curve` | wake-up against input from -8 to +8 mV at tt and at ss, 1.62 V, 105 C, outside CI, in `doc/wakeup_input.md` |
 | `make model` | the model bench at tt (block benches, transistor wake-up, Verilator model) and its plot of both wake-ups |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (run `make test` first) |
 
@@ -146,7 +178,7 @@ sucra_ctrl (`rtl/sucra_ctrl.sv`) is clocked by CK1, whose rising edge starts a c
 | TRIM[3:0] | output | trim code, 8 after reset |
 | VALID | output | high from the fourth CK1 edge after EN rose until EN falls |
 
-The wakeup bench runs sucra_ctrl inside ngspice under Icarus (d_cosim, compiled into the bench's folder at each run). The logic takes the buffered CK1 that the macro sees, and its EN drives the macro's EN pin through the kit's buffer on the bench supply. The macro's TRIM pins stay on the tester's static code, and the logic's TRIM output is left open.
+The wakeup bench runs sucra_ctrl inside ngspice under Icarus (d_cosim, compiled into the bench's folder at each run). ngspice lowercases the whole model card, so each analysis runs with the bench's folder as its working folder and d_cosim names the program there in lowercase, which works in a checkout or run folder whose path has capitals. Before the run the bench loads that program with vvp by the same name, and stops with an error if Icarus cannot load it, because d_cosim can then wait for ever (`doc/failures.md`). The logic takes the buffered CK1 that the macro sees, and its EN drives the macro's EN pin through the kit's buffer on the bench supply. The macro's TRIM pins stay on the tester's static code, and the logic's TRIM output is left open.
 
 | signal | time | effect |
 |---|---|---|

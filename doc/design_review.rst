@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started. Each finding below names the case that broke the plan, how serious it was, what we changed, and the bench, row or test in this project that shows it closed. A finding whose test is not built yet says so, and its row stands in ``signoff/pending``. Every finding below now has its test.
+The plan was reviewed before design work started. Each finding below names the case that broke the plan, how serious it was, what we changed, and the bench, row or test in this project that shows it closed. A finding whose test is not built yet says so, and its row stands in ``signoff/pending``.
 
 First review
 ------------
@@ -165,3 +165,73 @@ The first circuit was run at the specification's crossings and over the 10-sampl
      - medium
      - ``signoff/sucra_core.toml`` of kind analog includes its own locked limits with the row ``phase_margin_drawn``.
      - ``signoff run signoff/sucra_core.toml``
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landing with the drawn core, the model and the logic was run outside CI on the extracted core at the crossings, with inputs of both signs, and with Magic's antenna check. Figures in the fix column are from the extracted core unless they say otherwise. D6 to D9 belong to the model and the logic, which the ripple-reduction mode changes next, so they are not closed here and their rows come with that mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The startup bench read the tester parked behind 1 TOhm, so ``bias_startup`` timed a 1 pA leakage, and the ramp cases printed 0 us against the record's own end.
+     - high
+     - The tester holds IBTEST at VDD/2 in every case, each case is timed to the current of a long EN-high run at the same corner, which must lie within 30% of the trimmed reading, and VREF and the tester ramp with VDD. The model's tau_bias comes from the same current.
+     - row ``bias_startup``; ``tests/test_startup.py`` (a stuck, wrong or drifting bias fails); row ``model_wakeup``
+   * - D2
+     - Noise at ss, 1.62 V, 105 C with high passives was 79.9 nV/rtHz against 80.
+     - high
+     - The first stage runs at 1.4 times its current (tails 19.6/20 um, PMOS sources 3 x 84/12.5 um at the same Vov), with the network re-solved by ``make sizing`` (Cm1 49.3 um, Cm2 27.3 um). That crossing now gives 64.8 nV/rtHz, and every signal-path device keeps more than 50 mV beyond saturation at ff, 1.62 V, 105 C (69 mV at worst on the schematic).
+     - own row ``noise_hot_slow``; ``make crossings`` (``doc/crossings.md``)
+   * - D3
+     - READYB and EN tracks across whole channels gave antenna ratios of 966 and 650 against 400.
+     - high
+     - Tracks end at their last connection and gate-only ports take a metal4 jumper.
+     - ``make antenna`` in ``make test``; the ``antenna`` 'tool:' row in ``signoff/pending``
+   * - D4
+     - -5 mV woke 30 us later than +5 mV, since the holds started the loop's slow state near VREF + 0.3 V.
+     - medium
+     - X1 is held through 194 kOhm to VSS, and READY waits for a settling ramp after the boost, so the first stage's gate lines have settled when the holds release (``doc/failures.md``). At tt the two signs wake in 127.6 and 129.3 us on the extracted core, and at the crossings the two differ by at most 17 us.
+     - own rows ``wakeup_negative`` and ``valid_after_settle_negative`` at every corner; ``make wakeup-curve``
+   * - D5
+     - OUT rose 0.64 to 0.79 V above VREF between EN and READY, because X2 followed LOAD2 while A3 could conduct.
+     - medium
+     - X2 is held at VDD until READY, so the output stage stays off and OUT released.
+     - wakeup bench waveform (``doc/wakeup_tt.png``)
+   * - D6 to D9
+     - The model's slew limits, its THD from a static cubic, the logic's reset release and settling count, and a loop shaped by a zero.
+     - medium
+     - Not changed here. They belong to the model and the logic of the ripple-reduction mode.
+     - not built yet
+   * - D10
+     - The input devices had 24 fingers in the schematic and 20 drawn, 13 instances had generated names, no internal net was labelled and the ports lay inside the cell.
+     - low
+     - 4 units of 6 fingers, every instance named after its schematic device, FOLD, GATE, TAIL, CASC and HOLD labelled, every port on the boundary on metal3 or metal4 with the clocks away from the inputs.
+     - LVS in ``signoff run signoff/sucra_core.toml``; the layout fault, which LVS now reports by net name
+   * - D11
+     - ``doc/crossings.md`` quoted schematic figures from before the drawn core.
+     - low
+     - ``make crossings`` and ``make mc SAMPLES=30`` ran on the extracted core, and the datasheet prints the commit and date of its sign-off run.
+     - ``doc/crossings.md``; ``make datasheet``
+   * - D12
+     - No bench disturbed the supply, VREF or the input common mode.
+     - low
+     - The psrr bench gives the input-referred rejection of VDD, of VDD with the bridge supply and VREF, and of the input common mode with the choppers held, and ``make psrr-tone`` the rejection of a 10 mV supply tone at 1 and 20.1 kHz with the choppers running.
+     - own rows ``psrr_vdd_1k``, ``psrr_vdd_20k``, ``psrr_ratiometric_1k``, ``psrr_ratiometric_20k``, ``cmrr_1k``, ``cmrr_20k``; ``doc/psrr_tone.md``; ``tests/test_psrr.py``
+   * - D13
+     - The extracted core showed 19.4 mV of edge spikes without mismatch at tt.
+     - medium
+     - VCP lay beside CKO1B (12.3 fF) and VCN beside CKO1 (9.1 fF), while their partner clocks coupled 0.3 and 0.2 fF. The bias lines are now kept away from the clocks, and the ripple without mismatch is 1.2 to 1.8 mV at the crossings.
+     - own row ``ripple_edges`` at every corner
+   * - D14
+     - The wakeup bench failed or hung in a folder with capitals in its path.
+     - high
+     - The deck names ``sucra_ctrl.vvp`` relative to the run folder, which is ngspice's working folder, and the bench loads the program in Icarus by that name before any run, so a program that cannot load stops the bench at once. The hang itself is a lost wake-up in ngspice's Icarus shim.
+     - ``tests/test_wakeup.py`` (a run in a folder with capitals)

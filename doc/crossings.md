@@ -34,13 +34,15 @@ The start-up column is left out here, since the startup bench was rebuilt on the
 
 ## Long mismatch run
 
-`make mc SAMPLES=30` ran the offset and wakeup benches over 30 fixed-seed samples at tt on 2026-12-21, on the schematics, and logged to `build/runs/mc.log`. CI runs the first 10 of them.
+`make mc SAMPLES=30` ran the offset and wakeup benches over 30 fixed-seed samples at tt on 2026-12-22, on the extracted core, and logged to `build/runs/mc.log`. CI runs the first 10 of them.
 
-| figure | worst of 30 | sigma | limit |
+| figure | range over 30 samples | sigma | limit |
 |---|---|---|---|
-| residual offset | 41.0 uV | 10.1 uV | 150 uV |
-| chop ripple | 88.4 mV | 26.7 mV | 150 mV |
-| gain | 99.10 to 100.81 | 0.43 | 99 to 101 |
-| wake-up | 114.3 us | 2.9 us | 200 us |
+| residual offset | 0.9 to 39.0 uV | 10.4 uV | 150 uV |
+| chop ripple | 3.2 to 100.6 mV | 22.1 mV | 150 mV |
+| gain | 98.98 to 100.91 | 0.41 | 99 to 101 |
+| wake-up, +5 mV | 124.2 to 131.4 us | 1.7 us | 200 us |
 
-The 10-sample run at ff, 1.62 V and 105 C (`signoff sim signoff/sucra.toml offset --corner ff_hot --at vdd=1.62 --samples 10`) gave a worst offset of 41.2 uV and a worst ripple of 68.9 mV on the schematics.
+One sample of the 30, sample 13, gives a gain of 98.98, under the 99 of the own row `gain_mc`, which CI judges over the first 10 samples. Its residual offset is the run's worst, 39.0 uV, and the gain is the final value over the 5 mV input, so that offset alone moves it by 0.78%. The offset row itself holds with a wide margin. We list this as a miss of the long run, not of sign-off.
+
+The same command also runs the rows at 1.62 V. Eight of those 30 offset runs stopped with a Python error, because the bench code was being edited while the run went on, so the 1.62 V mismatch figures of this run are not recorded. The 10-sample run at ff, 1.62 V and 105 C is part of sign-off (`offset_mc_hot_low`).

@@ -88,6 +88,8 @@ sizing-check: netlist
 # SIGN-OFF
 test: netlist layout
 	$(PYTHON) -m pytest -q
+	@mkdir -p build/signoff
+	@{ echo "commit $$(git rev-parse --short HEAD)"; echo "date $$(date -u '+%Y-%m-%d %H:%M UTC')"; } >build/signoff/run.txt
 	@status=0; $(MAKE) --no-print-directory antenna || status=1; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -92,3 +92,21 @@ def test_rejection_plot_from_the_bench_record(tmp_path):
 def test_rejection_plot_without_its_record_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="psrr"):
         datasheet.plot_rejection(tmp_path, tmp_path / "psrr.png")
+
+
+def test_run_record_gives_commit_and_date(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("commit 0123abc\ndate 2026-12-22 04:50 UTC\n")
+    assert datasheet.read_run_record(path) == ("0123abc", "2026-12-22 04:50 UTC")
+
+
+def test_run_record_without_a_date_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("commit 0123abc\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_run_record(path)
+
+
+def test_missing_run_record_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_run_record(tmp_path / "run.txt")

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sucra.toml"
 CORNERS = ("ss_cold", "tt", "ff_hot")
 TONE_RECORD = ROOT / "doc" / "psrr_tone.md"
+CURVE_RECORD = ROOT / "doc" / "wakeup_input.md"
 
 # Own rows of the psrr bench, and the disturbance each names.
 REJECTION_ROWS = (
@@ -313,6 +314,22 @@ def rejection_lines(values, extracted, record):
     return lines
 
 
+def curve_lines(path):
+    lines = ["", "## Wake-up against input", ""]
+
+    # The curve is a recorded make target outside CI.
+    if not path.is_file():
+        return lines + ["The wake-up against input has not been recorded (`make wakeup-curve` writes "
+                        "doc/wakeup_input.md)."]
+    table = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(table) < 3:
+        raise DatasheetError(f"{path} holds no curve")
+    return lines + ["The specification's wake-up holds for a 5 mV input of either sign. The wakeup bench over "
+                    "inputs from -8 to +8 mV at tt and at ss, 1.62 V, 105 C (the slowest crossing), on the "
+                    "extracted core without mismatch, from doc/wakeup_input.md (`make wakeup-curve`):", ""] \
+        + table + ["", "![Wake-up against input](datasheet_wakeup_input.png)"]
+
+
 def read_run_record(path):
     """Commit and date of the sign-off run, which make test writes before it starts."""
     if not path.is_file():
@@ -369,6 +386,9 @@ def write(run, core_report, output, pictures):
         cells = corner_values(values, row["name"])
         lines.append(f"| {row['about']} | {entry['Limit']}{unit} | {_figure(entry['Worst'])}{unit} | {entry['Where']} | "
                      + " | ".join(cells) + f" | {source(row['figure'], extracted)} | {_status(entry['Status'])} |")
+
+    # WAKE-UP AGAINST INPUT
+    lines += curve_lines(CURVE_RECORD)
 
     # REJECTION
     lines += rejection_lines(values, extracted, psrr.read_record(TONE_RECORD))

@@ -110,3 +110,22 @@ def test_run_record_without_a_date_fails(tmp_path):
 def test_missing_run_record_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_run_record(tmp_path / "run.txt")
+
+
+def test_curve_section_takes_the_record(tmp_path):
+    path = tmp_path / "wakeup_input.md"
+    path.write_text("# Wake-up against input\n\n| input (mV) | tt (us) |\n|---|---|\n| -5 | 131.2 |\n")
+    text = "\n".join(datasheet.curve_lines(path))
+    assert "| -5 | 131.2 |" in text
+    assert "datasheet_wakeup_input.png" in text
+
+
+def test_curve_section_without_a_table_fails(tmp_path):
+    path = tmp_path / "wakeup_input.md"
+    path.write_text("# Wake-up against input\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.curve_lines(path)
+
+
+def test_curve_section_says_when_not_recorded(tmp_path):
+    assert "not been recorded" in "\n".join(datasheet.curve_lines(tmp_path / "none.md"))

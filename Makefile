@@ -59,13 +59,15 @@ crossings: netlist
 
 # WAKE-UP AGAINST INPUT
 # The datasheet's curve at tt and at ss, 1.62 V, 105 C, outside CI. A zero input has no 0.5% band.
+# Rows miss beyond the output's swing at 1.62 V, so signoff's status is not the curve's; the curve
+# script fails instead when any input at any corner gave no wake-up.
 CURVE_INPUTS := -8m,-7m,-6m,-5m,-4m,-3m,-2m,-1m,1m,2m,3m,4m,5m,6m,7m,8m
 
 wakeup-curve: netlist layout
 	@mkdir -p build/runs
-	set -o pipefail; signoff sim signoff/crossings/sucra.toml wakeup --corner tt,ss_hot_low --at vin=$(CURVE_INPUTS) \
-	  --samples 0 -j $(JOBS) --out build/runs/wakeup_input | tee build/runs/wakeup_input.log
-	$(PYTHON) -m sucra.wakeup_curve
+	-signoff sim signoff/crossings/sucra.toml wakeup --corner tt,ss_hot_low --at vin=$(CURVE_INPUTS) \
+	  --samples 0 -j $(JOBS) --out build/runs/wakeup_input >build/runs/wakeup_input.log 2>&1
+	$(PYTHON) -m sucra.wakeup_curve --inputs=$(CURVE_INPUTS)
 
 # SUPPLY TONE
 # Two 10 ms transients at tt with the choppers running, outside CI, recorded in doc/psrr_tone.md.

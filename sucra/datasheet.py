@@ -326,7 +326,9 @@ def curve_lines(path):
         raise DatasheetError(f"{path} holds no curve")
     return lines + ["The specification's wake-up holds for a 5 mV input of either sign. The wakeup bench over "
                     "inputs from -8 to +8 mV at tt and at ss, 1.62 V, 105 C (the slowest crossing), on the "
-                    "extracted core without mismatch, from doc/wakeup_input.md (`make wakeup-curve`):", ""] \
+                    "extracted core without mismatch, from doc/wakeup_input.md (`make wakeup-curve`). At 1.62 V an input "
+                    "of 8 mV asks OUT for 0.8 V around VREF = 0.81 V, which is at the edge of the output's swing, "
+                    "so the ends of the curve settle slower there.", ""] \
         + table + ["", "![Wake-up against input](datasheet_wakeup_input.png)"]
 
 

@@ -51,3 +51,19 @@ def test_table_and_picture(tmp_path):
     assert "| -1 | 140.0 |  |" in text
     assert "| +1 | 150.0 | 179.1 |" in text
     assert picture.stat().st_size > 1000
+
+
+def test_complete_sweep_passes():
+    curves = {"tt": [(-1e-3, 140.0), (1e-3, 150.0)], "ss_hot_low": [(-1e-3, 170.0), (1e-3, 179.1)]}
+    wakeup_curve.check_complete(curves, [-1e-3, 1e-3], ["tt", "ss_hot_low"])
+
+
+def test_input_missing_at_one_corner_fails():
+    curves = {"tt": [(-1e-3, 140.0), (1e-3, 150.0)], "ss_hot_low": [(1e-3, 179.1)]}
+    with pytest.raises(CurveError):
+        wakeup_curve.check_complete(curves, [-1e-3, 1e-3], ["tt", "ss_hot_low"])
+
+
+def test_corner_missing_fails():
+    with pytest.raises(CurveError):
+        wakeup_curve.check_complete({"tt": [(1e-3, 150.0)]}, [1e-3], ["tt", "ss_hot_low"])

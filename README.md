@@ -24,32 +24,36 @@ The input stage is a chopped differential difference amplifier. The bridge drive
 
 ## Results
 
-Every transistor figure below comes from the extracted layout of sucra_core (Magic's C-only extraction) with the other four leaves as schematics (xschem netlists with junction areas and estimated wire loads). All figures are from one `signoff run signoff/sucra.toml`, as `make test` runs it, the same run from which `make datasheet` wrote `doc/datasheet.md`. Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs. The bias start-up and model rows come from a later `signoff sim signoff/sucra.toml startup psrr model --corner ss_cold,tt,ff_hot --samples 0`, after the startup bench was corrected, on the same netlists.
+Every transistor figure below comes from the extracted layout of sucra_core (Magic's C-only extraction) with the other four leaves as schematics (xschem netlists with junction areas and estimated wire loads). All figures are from one `make test` on commit f7f35b5 on 2026-12-22, whose `signoff run signoff/sucra.toml` is the run from which `make datasheet` wrote `doc/datasheet.md`. Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| residual offset, no mismatch | at most 150 uV | 1.2 uV | 1.6 uV | 1.8 uV | offset |
-| residual offset, mismatch run at tt | at most 150 uV | 39.6 uV worst | | | offset |
-| chop ripple, mismatch run at tt | at most 150 mV | 84.1 mV worst | | | offset |
-| residual offset with a 1 us gap, mismatch run at tt | at most 150 uV | 39.6 uV worst | | | offset_long_gap |
-| follower phase margin | at least 50 deg | 66.2 deg | 60.8 deg | 64.7 deg | follower |
-| follower unity-gain frequency | | 828 kHz | 726 kHz | 869 kHz | follower |
-| wake-up to 0.5% | at most 200 us | 104.6 us | 122.4 us | 108.6 us | wakeup |
-| gain | 99 to 101 at tt, 98 to 102 | 99.99 | 99.99 | 99.96 | wakeup |
-| gain, mismatch run at tt | 99 to 101 | 99.22 to 100.10 | | | wakeup |
-| gain at 1.62 V | 99 to 101 at ff_hot | | | 99.65 | wakeup |
-| VALID after the wake-up, t_valid - t_wake (own row) | at least 0 us | 95.4 us | 77.6 us | 91.4 us | wakeup |
-| residual offset at 1.62 V, mismatch run | at most 150 uV at ff_hot | | | 56.2 uV worst | offset |
-| input noise at 20 kHz | at most 80 nV/rtHz | 66.5 | 61.0 | 74.2 | noise |
+| residual offset, no mismatch | at most 150 uV | 0.5 uV | 2.8 uV | 1.2 uV | offset |
+| residual offset, mismatch run at tt | at most 150 uV | 32.0 uV worst | | | offset |
+| chop ripple, mismatch run at tt | at most 150 mV | 54.2 mV worst | | | offset |
+| chop ripple without mismatch (own row) | at most 5 mV | 1.5 mV | 1.2 mV | 2.3 mV | offset |
+| residual offset with a 1 us gap, mismatch run at tt | at most 150 uV | 34.5 uV worst | | | offset_long_gap |
+| follower phase margin | at least 50 deg | 72.7 deg | 66.6 deg | 70.5 deg | follower |
+| follower unity-gain frequency | | 861 kHz | 758 kHz | 900 kHz | follower |
+| wake-up to 0.5%, +5 mV | at most 200 us | 127.6 us | 148.3 us | 112.8 us | wakeup |
+| wake-up to 0.5%, -5 mV (own row) | at most 200 us | 129.3 us | 152.4 us | 113.3 us | wakeup_negative |
+| gain | 99 to 101 at tt, 98 to 102 | 100.00 | 99.96 | 100.00 | wakeup |
+| gain, mismatch run at tt | 99 to 101 | 99.69 to 100.88 | | | wakeup |
+| gain at 1.62 V | 99 to 101 at ff_hot | | | 99.83 | wakeup |
+| VALID after the wake-up, t_valid - t_wake, +5 mV (own row) | at least 0 us | 72.4 us | 51.7 us | 87.2 us | wakeup |
+| VALID after the wake-up, t_valid - t_wake, -5 mV (own row) | at least 0 us | 70.7 us | 47.6 us | 86.7 us | wakeup_negative |
+| residual offset at 1.62 V, mismatch run | at most 150 uV at ff_hot | | | 33.6 uV worst | offset |
+| input noise at 20 kHz | at most 80 nV/rtHz | 54.8 | 51.1 | 60.4 | noise |
+| input noise at 20 kHz, ss, 1.62 V, 105 C (own row) | at most 80 nV/rtHz | | 64.8 | | noise |
 | bias current after trim | within 6% | 0.21% (code 8) | 1.14% (code 11) | 2.44% (code 5) | trim |
-| bias start-up | at most 20 us | 2.64 us | 4.38 us | 1.99 us | startup |
-| wake-up after a 1 ms supply ramp, from VDD final | at most 200 us | 66.6 us | 78.4 us | 61.8 us | wakeup_ramp |
-| enabled power | at most 300 uW at tt | 153 uW | 114 uW | 199 uW | wakeup |
-| power-down current (stretch) | at most 200 nA at ff_hot | 1.0 nA | 0.4 nA | 23.2 nA | wakeup |
-| model wake-up against transistors | within 15% | 6.8% (111.7 against 104.6 us) | 5.1% (128.7 against 122.4 us) | 6.9% (101.1 against 108.6 us) | model |
-| THD from the model (stretch) | at most -60 dBc | -98.7 dBc | -91.7 dBc | -105.2 dBc | model |
+| bias start-up | at most 20 us | 2.91 us | 4.59 us | 2.31 us | startup |
+| wake-up after a 1 ms supply ramp, from VDD final | at most 200 us | 65.7 us | 77.2 us | 59.8 us | wakeup_ramp |
+| enabled power | at most 300 uW at tt | 164 uW | 122 uW | 211 uW | wakeup |
+| power-down current (stretch) | at most 200 nA at ff_hot | 1.0 nA | 0.5 nA | 23.7 nA | wakeup |
+| model wake-up against transistors | within 15% | 0.4% (128.1 against 127.6 us) | 0.1% (148.1 against 148.3 us) | 1.1% (114.0 against 112.8 us) | model |
+| THD from the model (stretch) | at most -60 dBc | -98.5 dBc | -90.9 dBc | -105.8 dBc | model |
 
-The startup bench holds IBTEST at VDD/2 through the tester in every case. Each case is timed, from the EN edge or from VDD reaching its final value, to within 5% of the current 200 to 300 us after EN in a long EN-high run at the same corner and supply. That current must lie within 30% of the tester's trimmed reading at 27 C, so a bias that never starts or settles in a wrong state fails the bench. The bias is PTAT, and the current settles 22.1% under the trimmed reading at ss_cold and 22.5% over it at ff_hot. In the 20 us and 1 ms supply ramps VREF and the tester ramp with VDD, and IBTEST is already within 5% when VDD becomes final, except at ss_cold after the 20 us ramp (0.62 us).
+The startup bench holds IBTEST at VDD/2 through the tester in every case. Each case is timed, from the EN edge or from VDD reaching its final value, to within 5% of the current 200 to 300 us after EN in a long EN-high run at the same corner and supply. That current must lie within 30% of the tester's trimmed reading at 27 C, so a bias that never starts or settles in a wrong state fails the bench. The bias is PTAT, and the current settles 22.1% under the trimmed reading at ss_cold and 22.5% over it at ff_hot. In the 20 us and 1 ms supply ramps VREF and the tester ramp with VDD, and IBTEST is already within 5% when VDD becomes final, except at ss_cold after the 20 us ramp (0.87 us).
 
 The logic rows run once, at tt, in the same sign-off run.
 
@@ -61,37 +65,45 @@ The logic rows run once, at tt, in the same sign-off run.
 | worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.115 ns | flow (OpenROAD) |
 | routing DRC and antenna violations | 0 | 0 | flow (OpenROAD) |
 
-`signoff run` ends in SIGNOFF PASS for both `signoff/sucra.toml` and `signoff/sucra_core.toml`. `signoff/pending` holds one row, a 'tool:' row that names `make antenna` in place of the antenna rules that sign-off does not run on analog blocks, and it leaves the verdict alone. Its four planted faults are caught: Cm2 returned to X2 fails the phase margin, Cm1 at twice its area fails the wake-up at ss_cold, a demodulator drain on the wrong folding node fails LVS, and VALID counted from the first synchroniser register fails the logic bench.
+`signoff run` ends in SIGNOFF PASS for both `signoff/sucra.toml` and `signoff/sucra_core.toml`. `signoff/pending` holds a 'tool:' row that names `make antenna` in place of the antenna rules that sign-off does not run on analog blocks, and one row for each leaf that is not drawn yet and for the ripple-reduction loop, whose locked limits wait for their layouts. None of them touches the verdict. Its four planted faults are caught: Cm2 returned to X2 fails the phase margin, Cm1 at twice its area fails the wake-up at ss_cold, a demodulator drain on the wrong folding node fails LVS, and VALID counted from the first synchroniser register fails the logic bench.
 
-The specification's crossings and a 30-sample mismatch run were run on the schematics outside CI, before the logic drove EN, and `doc/crossings.md` records them. Every row held there too, with noise at ss, 1.62 V and 105 C the tightest figure (79.2 nV/rtHz). One 500 us transient of the whole macro at tt takes about 14 s of CPU time.
+The specification's crossings and a 30-sample mismatch run were run on the extracted core outside CI, and `doc/crossings.md` records them. Every row held at every crossing, with noise at ss, 1.62 V and 105 C the noisiest (64.8 nV/rtHz) and -5 mV there the slowest wake-up (152.5 us). Over the 30 samples one gain fell to 98.98, under the own row's 99, because that sample's 39 uV of offset enters the gain figure. One 500 us transient of the whole macro at tt takes about 14 s of CPU time.
+
+## Wake-up
+
+At EN the bias starts with a boost current, which charges the large gate lines of the first stage. The boost ends on a first ramp, and READY rises on a second ramp about 6 us later, so the PMOS source gate line and the 17 pF mirror gate have settled when the holds release. Until READY, X2 is held at VDD, so the output stage is off and OUT is released, and X1 is held through 194 kOhm to VSS, where the cascode current that the triode NMOS side leaves sets it a little above VSS. From there the loop starts near the state of a zero input, and inputs of either sign wake alike (127.6 and 129.3 us at tt, 148.3 and 152.4 us at ss_cold).
+
+`make wakeup-curve` runs the wakeup bench over inputs from -8 to +8 mV at tt and at ss, 1.62 V, 105 C, outside CI, and writes `doc/wakeup_input.md` and its plot. The slowest point is -8 mV at ss, 1.62 V, 105 C, 198.9 us, where OUT must reach 0.8 V below VREF = 0.81 V, at the edge of its swing. Within the specification's 5 mV the slowest is 165.5 us, at -1 mV there.
+
+![Wake-up against input](doc/datasheet_wakeup_input.png)
 
 ## Supply and common-mode rejection
 
-A ratiometric bridge moves with VDD, so supply ripple reaches the bridge and the amplifier alike, and a tone near 20 kHz or its odd harmonics aliases into the ADC's period average. The specification sets no rejection, so the figures below are judged by own rows in `signoff/sucra.toml`. Each limit lies 10 dB under the worst of the three corners, rounded down to 5 dB, so a change that triples the disturbance at the output fails.
+A ratiometric bridge moves with VDD, so supply ripple reaches the bridge and the amplifier alike, and a tone near 20 kHz or its odd harmonics aliases into the ADC's period average. The specification sets no rejection, so the figures below are judged by own rows in `signoff/sucra.toml`. Each limit was set 10 dB under the worst of the three corners, rounded down to 5 dB, so a change that triples the disturbance at the output fails.
 
-The psrr bench holds the choppers in each phase and runs an .ac for three disturbances: VDD alone, VDD with the bridge supply and VREF together (the ratiometric case), and both bridge outputs alike (the input common mode). The macro's VDD pin is driven only through its metered supply. Each figure is input-referred, the disturbance over OUT - VREF divided by the gain of 100, in the worse phase. They come from `signoff sim signoff/sucra.toml psrr --corner ss_cold,tt,ff_hot` on the extracted core with the other leaves as schematics.
+The psrr bench holds the choppers in each phase and runs an .ac for three disturbances: VDD alone, VDD with the bridge supply and VREF together (the ratiometric case), and both bridge outputs alike (the input common mode). The macro's VDD pin is driven only through its metered supply. Each figure is input-referred, the disturbance over OUT - VREF divided by the gain of 100, in the worse phase. They come from the same sign-off run as the results above, on the extracted core with the other leaves as schematics. The limits were set 10 dB under the figures of the first stage before it was raised for noise.
 
 | disturbance | at | own limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|---|
-| VDD alone | 1 kHz | at least 70 dB | 83.2 dB | 102.8 dB | 93.0 dB |
-| VDD alone | 20 kHz | at least 50 dB | 62.2 dB | 63.4 dB | 63.2 dB |
-| VDD, bridge supply and VREF | 1 kHz | at least 55 dB | 66.1 dB | 66.6 dB | 67.7 dB |
-| VDD, bridge supply and VREF | 20 kHz | at least 35 dB | 48.3 dB | 47.7 dB | 47.9 dB |
-| input common mode | 1 kHz | at least 90 dB | 102.2 dB | 103.3 dB | 103.8 dB |
-| input common mode | 20 kHz | at least 70 dB | 83.9 dB | 83.8 dB | 82.9 dB |
+| VDD alone | 1 kHz | at least 70 dB | 82.2 dB | 94.2 dB | 95.4 dB |
+| VDD alone | 20 kHz | at least 50 dB | 64.4 dB | 69.5 dB | 68.1 dB |
+| VDD, bridge supply and VREF | 1 kHz | at least 55 dB | 66.0 dB | 66.9 dB | 68.2 dB |
+| VDD, bridge supply and VREF | 20 kHz | at least 35 dB | 48.3 dB | 47.7 dB | 48.0 dB |
+| input common mode | 1 kHz | at least 90 dB | 102.0 dB | 102.8 dB | 103.0 dB |
+| input common mode | 20 kHz | at least 70 dB | 84.0 dB | 83.5 dB | 82.5 dB |
 
 The ratiometric case is the weakest. OUT must follow VREF's half of the disturbance into the load, and the input error that this takes is that half over the open-loop gain, so the figure falls with the loop gain.
 
-With the choppers running, `make psrr-tone` puts a 10 mV tone on VDD alone for 10 ms at tt, with the input shorted, and reads the output averaged over whole chop periods at the tone and at its beat with the 20 kHz chop clock. It runs outside CI and writes `doc/psrr_tone.md`, which the datasheet takes when present. On the extracted core it gave:
+With the choppers running, `make psrr-tone` puts a 10 mV tone on VDD alone for 10 ms at tt, with the input shorted, and reads the output averaged over whole chop periods at the tone and at its beat with the 20 kHz chop clock. It runs outside CI and writes `doc/psrr_tone.md`, which the datasheet takes when present. On the extracted core at commit 6297896, the circuit of the results above, it gave:
 
 | tone on VDD | read at | period-averaged output | rejection |
 |---|---|---|---|
-| 1 kHz | 1 kHz, the tone | 9.56 uV | 100.4 dB |
-| 1 kHz | 19 kHz, the beat | 0.159 uV | 136.0 dB |
-| 20.1 kHz | 20.1 kHz, the tone | 3.36 uV | 109.5 dB |
-| 20.1 kHz | 100 Hz, the beat | 9.17 uV | 100.8 dB |
+| 1 kHz | 1 kHz, the tone | 20.7 uV | 93.7 dB |
+| 1 kHz | 19 kHz, the beat | 0.0492 uV | 146.2 dB |
+| 20.1 kHz | 20.1 kHz, the tone | 1.67 uV | 115.5 dB |
+| 20.1 kHz | 100 Hz, the beat | 2.33 uV | 112.7 dB |
 
-At 1 kHz the chopped amplifier gives 100.4 dB, against 102.8 dB from the .ac with the choppers held. At 20.1 kHz the period average keeps 0.5% of the tone, and the 3.36 uV left is 63.4 dB before the average, as the .ac gives at 20 kHz. What reaches the ADC from a tone near the chop frequency is mostly its 100 Hz beat.
+At 1 kHz the chopped amplifier gives 93.7 dB, against 94.2 dB from the .ac with the choppers held. At 20.1 kHz the period average keeps 0.5% of the tone, and what reaches the ADC from a tone near the chop frequency is mostly its 100 Hz beat.
 
 ## Layout
 
@@ -217,7 +229,7 @@ The model bench (`python3 -m sucra.bench model`) takes every parameter from bloc
 | clamp_high, clamp_low, slew_rise, slew_fall, tau_release, vref | `step`, input steps into both clamps, then 5 mV from VSS, then EN falls | clamp means, fastest change over 1 us, log-linear decay of the released OUT |
 | ripple, offset | `offset` | largest peak-to-peak within a period, and the mean over 300 to 400 us |
 
-It prints `wake_error_pct` = 100 |t_model - t_transistor| / t_transistor and `thd_dbc` from a 200 ms model record of a 100 Hz, 1 Vpp output (FFT over 20 whole periods, harmonics 2 to 10). The recovery is measured rather than taken from the large step, because the holds on X1 and X2 start the loop's slow state near VREF + 0.3 V at tt, while a step from a wound-up loop starts it at VSS and settles far later (`doc/failures.md`).
+It prints `wake_error_pct` = 100 |t_model - t_transistor| / t_transistor and `thd_dbc` from a 200 ms model record of a 100 Hz, 1 Vpp output (FFT over 20 whole periods, harmonics 2 to 10). The recovery is measured rather than taken from the large step, because the holds on X1 and X2 release the loop near the state of a zero input, while a step from a wound-up loop starts it at VSS and settles far later (`doc/failures.md`).
 
 `make model` runs the model bench at tt and plots both wake-ups in `build/runs/model/model_wakeup_tt.png`. The datasheet's plot below is the same from the last sign-off run.
 

@@ -23,7 +23,7 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Offset inside the gain figure.** With the tails fixed, the gain still spread by 0.55% sigma, because the gain is the final value over a 5 mV input, so 20 uV of residual offset moves it by 0.4%. Holding the choppers in each phase showed that the residual offset is the unchopped part, and a 1 mV gate step on each unchopped device found the PMOS cascodes at 16.6 uV per mV. Their Vt shift moves the folding node, whose conductance (the PMOS sources and the pair drains) turns it into current. The cascodes grew from 20/2 to 40/4 um, which halved the worst of 10 samples to 28 uV. Longer input pairs helped less (to 13.9 uV per mV at L = 5 um).
 - **Headroom hot at the lowest supply.** At ff, 1.62 V and 105 C the gain fell to 98.8. The PMOS source stacks at Vov 0.4 V left their drain units 39 mV from saturation and the mirror-side cascode 43 mV, so the first-stage gain fell to about 600 and the 34 mV by which A2's reference misses the mirror level reached the input as -39 uV. The sources are now 3 x 80/12.5 um at Vov 0.28 V, and the cascode bias diode (2.9/20 um) places the folding nodes 0.42 V below VDD. The worst margin beyond saturation at the hot-low and cold-low crossings is now 88 mV, and the gain there is 99.68. The lower Vov adds about 2 nV/rtHz of noise at the hot corners.
 - **Network solved on pasted operating points.** The sizing table had been pasted from runs with ideal 1 uA bias currents, and predicted 1694 kHz and 52 degrees at ss_cold where the bench gave 817 kHz and 67 degrees. The table is now generated from the follower bench with the real bias at each corner (`make sizing`), and the network re-solved on it (Rm1 94.1 um, Cm1 41.7 um, R2 272.0 um) raised the slowest crossover from 713 to 791 kHz.
-- **Output stage on between EN and READY.** The X2 hold tied X2 to LOAD2, which leaves VDD at EN, so A3 conducted during the boost and OUT rose 0.64 to 0.79 V above VREF before it fell back to VSS at READY. X2 is now held at VDD until READY, so the driver stays off and OUT stays released until the loop drives it.
+- **Output stage on between EN and READY.** The X2 hold tied X2 to LOAD2, which leaves VDD at EN, so A3 conducted during the boost and OUT rose 0.64 to 0.79 V above VREF before it fell back to VSS at READY. X2 is now held at VDD until READY, so the driver stays off and OUT stays released until the loop drives it. What is left of OUT's movement before READY is the divider's pull toward VREF before A3's sink is biased, 0.18 V for about 2 us after EN at tt (doc/wakeup_tt.png).
 - **Wake-up that depends on the input's sign.** The X1 hold sat on the mirror gate line, which the boost drove to about 1.45 V, and OUT stood high when the holds released, so the loop's slow state started near VREF + 0.3 V whatever the input. On the extracted core -5 mV woke 30 us later than +5 mV at tt. Holding X1 at VSS with OUT released at VSS turned the asymmetry round (113.9 against 136.7 us on the schematic at tt), because X1 then rises to its balance level with OUT and the integrating capacitors pick up charge on the way. X1 is now held through 194 kOhm to VSS, where the cascode current that the triode NMOS side leaves sets it a little above VSS, and inputs of either sign start alike (126.5 against 129.5 us at tt, 146.7 against 151.1 us at ss_cold).
 - **Mirror gate charge poured into the integrator.** With the X1 hold at VSS, the wake-up still depended on the input through the first stage's own lines. The boost left the 17 pF NMOS mirror gate and the PMOS source gate line far from their final levels at READY, and the current that settles the mirror gate line leaves the X1 side of the mirror as C dV/dt, about 1 uA at first, which the loop integrates like an input of tens of millivolts. The PMOS diode now carries 4.8 uA, so its gate line recovers from the boost in about 3 us instead of 10 us, and READY waits for a second ramp after the boost ends, so every line has settled when the holds release. The ramp adds about 6 us before READY.
 - **Cascode current grown with the sources.** Scaling the PMOS sources by 1.2 for the raised first stage left 2.67 uA in the cascodes at tt instead of 2 uA, since the PMOS diode's current was 4.55 uA and not 4 uA. The mirror's output conductance doubled and the systematic offset at ff, 1.62 V, 105 C rose to 51.5 uV, with a gain of 98.9 there. The diode and the sources now have the same width and the diode takes 4.8 uA, which gives back 2 uA in the cascodes and 6.7 uV.

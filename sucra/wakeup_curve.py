@@ -1,6 +1,5 @@
 import argparse
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -9,10 +8,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from sucra.bench import _number as spice_number
+from sucra.ngspice import SimulationError
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "runs" / "wakeup_input"
 LIMIT_US = 200.0
-UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6}
 
 
 class CurveError(ValueError):
@@ -20,10 +21,10 @@ class CurveError(ValueError):
 
 
 def _input(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([mu]?)", text.strip().lower())
-    if not match:
-        raise CurveError(f"cannot read the input '{text}'")
-    return float(match.group(1)) * UNITS[match.group(2)]
+    try:
+        return spice_number(text)
+    except SimulationError as error:
+        raise CurveError(str(error)) from None
 
 
 def read(values_csv):

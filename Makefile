@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-LEAVES := sucra_core sucra_amp23 sucra_bias sucra_clk sucra_divider
+LEAVES := sucra_core sucra_amp23 sucra_bias sucra_clk sucra_divider sucra_rrl
 DRAWN := sucra_core
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

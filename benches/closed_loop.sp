@@ -10,6 +10,8 @@ sucra closed loop at gain 100, choppers held
 Vsupply vdd_pin 0 {vdd}
 Vbench vbench 0 {vdd}
 Ven en_src 0 {vdd}
+Vrrl_en rrl_en_src 0 {rrl_en * vdd}
+Vrrl_run rrl_run_src 0 {rrl_run * vdd}
 
 * The bridge input is the source in series with INP, swept for the static curve.
 .save v(OUT) v(VREF) i(Vtester)

@@ -1,11 +1,12 @@
 * MACRO TESTBENCH FIXTURE
 * Bridge, VREF, clock and EN buffers on the bench supply vbench, the tester on IBTEST and the load.
-* Each deck supplies vdd_pin (the metered macro supply), vbench and en_src, and sets vin, chop and hold_phase.
+* Each deck supplies vdd_pin (the metered macro supply), vbench, en_src, rrl_en_src and rrl_run_src,
+* and sets vin, chop and hold_phase.
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param gap=150n period=50u tester=0 trim0=0 trim1=0 trim2=0 trim3=1 supply_ramp=0
-.param ac_signal=1 ac_vref=0 ac_common=0
+.param ac_signal=1 ac_vref=0 ac_common=0 rrl_en=0 rrl_run=0
 .param step0=0 step1=0 step2=0 step1_at=1 step2_at=2
 .param arm_offset={vin * 1k / vdd}
 .param ck1_level={hold_phase == 1 ? vdd : 0}
@@ -37,6 +38,10 @@ Xbuffer_ck1 ck1_src 0 0 vbench vbench CK1 sky130_fd_sc_hd__buf_2
 Xbuffer_ck2 ck2_src 0 0 vbench vbench CK2 sky130_fd_sc_hd__buf_2
 Xbuffer_en en_src 0 0 vbench vbench EN sky130_fd_sc_hd__buf_2
 
+* RIPPLE-REDUCTION MODE PINS THROUGH KIT BUFFERS
+Xbuffer_rrl_en rrl_en_src 0 0 vbench vbench RRL_EN sky130_fd_sc_hd__buf_2
+Xbuffer_rrl_run rrl_run_src 0 0 vbench vbench RRL_RUN sky130_fd_sc_hd__buf_2
+
 * STATIC TRIM CODE
 Vtrim0 TRIM0 0 {trim0 * vdd}
 Vtrim1 TRIM1 0 {trim1 * vdd}
@@ -52,4 +57,4 @@ Vtester tester_node 0 pwl(0 {supply_ramp > 0 ? 0 : vdd / 2} {max(supply_ramp, 10
 Cload OUT 0 50p
 Rload OUT 0 300k
 
-Xsucra vdd_pin 0 INP INN VREF OUT EN CK1 CK2 TRIM0 TRIM1 TRIM2 TRIM3 IBTEST sucra
+Xsucra vdd_pin 0 INP INN VREF OUT EN CK1 CK2 TRIM0 TRIM1 TRIM2 TRIM3 IBTEST RRL_EN RRL_RUN sucra

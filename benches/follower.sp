@@ -26,6 +26,12 @@ Xbuffer_ck1 ck1_src 0 0 vbench vbench CK1 sky130_fd_sc_hd__buf_2
 Xbuffer_ck2 ck2_src 0 0 vbench vbench CK2 sky130_fd_sc_hd__buf_2
 Xbuffer_en en_src 0 0 vbench vbench EN sky130_fd_sc_hd__buf_2
 
+* RIPPLE-REDUCTION LOOP OFF
+Vrrl_en rrl_en_src 0 0
+Vrrl_run rrl_run_src 0 0
+Xbuffer_rrl_en rrl_en_src 0 0 vbench vbench RRL_EN sky130_fd_sc_hd__buf_2
+Xbuffer_rrl_run rrl_run_src 0 0 vbench vbench RRL_RUN sky130_fd_sc_hd__buf_2
+
 * STATIC TRIM CODE AND TESTER
 Vtrim0 TRIM0 0 {trim0 * vdd}
 Vtrim1 TRIM1 0 {trim1 * vdd}
@@ -44,7 +50,7 @@ Vinject inject 0 dc 0 ac 1
 Cload OUT 0 50p
 Rload OUT 0 300k
 
-Xamp vdd_pin 0 INP INN FB VREF OUT EN CK1 CK2 TRIM0 TRIM1 TRIM2 TRIM3 IBTEST sucra_amp
+Xamp vdd_pin 0 INP INN FB VREF OUT EN CK1 CK2 TRIM0 TRIM1 TRIM2 TRIM3 IBTEST RRL_EN RRL_RUN sucra_amp
 
 .ac dec 40 10 100meg
 .end

@@ -10,6 +10,8 @@ sucra input-referred noise at gain 100, choppers held
 Vsupply vdd_pin 0 {vdd}
 Vbench vbench 0 {vdd}
 Ven en_src 0 {vdd}
+Vrrl_en rrl_en_src 0 {rrl_en * vdd}
+Vrrl_run rrl_run_src 0 {rrl_run * vdd}
 
 * Referred to the source in series with INP, since a supply has no differential gain.
 * The kit's poly resistors are noisy in .noise: a lone res_high_po_0p35 of 10.91 kOhm

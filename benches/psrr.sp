@@ -11,6 +11,8 @@ sucra supply and common-mode rejection, choppers held
 Vsupply vdd_pin 0 dc {vdd} ac {ac_vdd}
 Vbench vbench 0 dc {vdd} ac {ac_bench}
 Ven en_src 0 {vdd}
+Vrrl_en rrl_en_src 0 {rrl_en * vdd}
+Vrrl_run rrl_run_src 0 {rrl_run * vdd}
 
 .save v(OUT) v(VREF) v(INP) v(INN) v(vdd_pin) i(Vtester)
 .ac dec 20 10 100k

@@ -13,6 +13,8 @@ Vbench vbench 0 {vdd}
 
 * EN RISES AT ZERO
 Ven en_src 0 pwl(0 {en0} 10n {vdd})
+Vrrl_en rrl_en_src 0 {rrl_en * vdd}
+Vrrl_run rrl_run_src 0 {rrl_run * vdd}
 
 .save v(OUT) v(VREF) v(vdd_pin) i(Vtester)
 .tran 20n {t_stop} 0 250n

@@ -13,6 +13,8 @@ Vbench vbench 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 10n)} {vdd})
 
 * EN STEP, OR EN TIED HIGH
 Ven en_src 0 pwl(0 {en0} {t_en} {en0} {t_en + 10n} {vdd})
+Vrrl_en rrl_en_src 0 {rrl_en * vdd}
+Vrrl_run rrl_run_src 0 {rrl_run * vdd}
 
 .save i(Vtester) i(Vref_src) v(vdd_pin) v(VREF) v(OUT) v(xsucra.xamp.ready)
 .tran 20n {t_stop} 0 250n

@@ -14,6 +14,8 @@ Vbench vbench 0 {vdd}
 
 * EN FALLS LAST, RELEASING OUT
 Ven en_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 10n} 0)
+Vrrl_en rrl_en_src 0 {rrl_en * vdd}
+Vrrl_run rrl_run_src 0 {rrl_run * vdd}
 
 .save v(OUT) v(VREF) i(Vtester)
 .tran 20n 340u 0 250n

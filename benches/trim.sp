@@ -10,6 +10,8 @@ sucra production trim of the bias test current
 Vsupply vdd_pin 0 {vdd}
 Vbench vbench 0 {vdd}
 Ven en_src 0 {vdd}
+Vrrl_en rrl_en_src 0 {rrl_en * vdd}
+Vrrl_run rrl_run_src 0 {rrl_run * vdd}
 
 .save i(Vtester)
 .op

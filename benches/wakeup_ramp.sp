@@ -14,6 +14,8 @@ Vbench vbench 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 10n)} {vdd})
 
 * EN TIED TO THE BENCH SUPPLY
 Ren en_src vbench 1k
+Vrrl_en rrl_en_src 0 {rrl_en * vdd}
+Vrrl_run rrl_run_src 0 {rrl_run * vdd}
 
 .save v(OUT) v(VREF) v(vdd_pin) v(xsucra.xamp.READY) v(xsucra.xamp.X1) i(Vtester)
 .tran 20n {ramp + 400u} 0 250n

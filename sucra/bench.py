@@ -36,7 +36,7 @@ LOGIC_DECK = ROOT / "benches" / "sucra_ctrl.spice"
 LOGIC_PROGRAM = "sucra_ctrl.vvp"
 TESTER_EN = "Ven en_src 0 {vdd}"
 
-LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider")
+LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider", "sucra_rrl")
 
 
 class Bench:
@@ -218,6 +218,23 @@ def offset(bench, gap=None):
     bench.figures["vos_uv"] = measure.input_offset(t, s, 300e-6, 400e-6, gain=100) * 1e6
     bench.figures["ripple_mv"] = measure.ripple(t, s, 300e-6, 400e-6, period=PERIOD) * 1e3
     np.savez(bench.folder / "offset.npz", t=t, s=s)
+
+
+# RIPPLE-REDUCTION LOOP
+def offset_rrl(bench):
+    bench.trim()
+    bench.run()
+    t = bench.time()
+    s = bench.voltage("out") - bench.voltage("vref")
+    first = measure_param(bench, "t_run")
+    second = measure_param(bench, "t_second")
+    bench.figures["vos_uv"] = measure.input_offset(t, s, second + 300e-6, second + 400e-6, gain=100) * 1e6
+    bench.figures["ripple_mv"] = measure.ripple(t, s, second + 300e-6, second + 400e-6, period=PERIOD) * 1e3
+    steps = measure.ripple_per_period(t, s, first, 18, period=PERIOD)
+    bench.figures["ripple_before_mv"] = measure.ripple(t, s, first - PERIOD, first, period=PERIOD) * 1e3
+    print("per period", " ".join(f"{value * 1e3:.3g}" for value in steps))
+    np.savez(bench.folder / "offset_rrl.npz", t=t, s=s, corrp=bench.voltage("xsucra.xamp.corrp"),
+             corrn=bench.voltage("xsucra.xamp.corrn"))
 
 
 def offset_long_gap(bench):
@@ -684,6 +701,7 @@ def _number(text):
 
 
 RECIPES = {"offset": ("offset", offset), "offset_long_gap": ("offset", offset_long_gap),
+           "offset_rrl": ("offset_rrl", offset_rrl),
            "wakeup": ("wakeup", wakeup), "wakeup_negative": ("wakeup", wakeup_negative), "follower": ("follower", follower),
            "noise": ("noise", noise), "trim": ("trim", trim_bench), "startup": ("startup", startup),
            "wakeup_ramp": ("wakeup_ramp", wakeup_ramp), "psrr": ("psrr", psrr),

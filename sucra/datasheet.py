@@ -30,7 +30,7 @@ REJECTION_ROWS = (
 )
 REJECTION_CASES = (("psrr_vdd", "VDD alone"), ("psrr_ratiometric", "VDD, bridge supply and VREF"),
                    ("cmrr", "input common mode"))
-UNDRAWN = ("sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider")
+UNDRAWN = ("sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider", "sucra_rrl")
 
 # Diffusion length beside each finger, as in the schematics' ad and as.
 DIFFUSION = 0.29

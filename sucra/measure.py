@@ -282,6 +282,15 @@ def ripple(t, s, start, stop, period=50e-6):
     return largest
 
 
+def ripple_per_period(t, s, start, count, period=50e-6):
+    """Peak-to-peak of each of count whole periods from start."""
+    count = int(count)
+    if count < 1:
+        raise MeasureError(f"asked for {count} periods")
+    return np.array([ripple(t, s, start + k * period, start + (k + 1) * period, period=period)
+                     for k in range(count)])
+
+
 def mean_power(t, v, i, start, stop):
     t, v, i = _series("t", t, v=v, i=i)
     return window_mean(t, v * i, start, stop)

@@ -15,7 +15,7 @@ SAMPLES ?= 10
 JOBS ?= $(shell nproc)
 
 .PHONY: all netlist sim trim corners mc crossings wakeup-curve test layout lvs pex antenna model datasheet sizing \
-  sizing-check layout-png psrr-tone
+  sizing-check layout-png psrr-tone held-state
 
 all: netlist
 
@@ -47,8 +47,9 @@ corners: netlist
 
 mc: netlist
 	@mkdir -p build/runs
-	set -o pipefail; signoff sim signoff/sucra.toml offset wakeup --corner tt --samples $(SAMPLES) -j $(JOBS) \
-	  --out build/runs/mc | tee build/runs/mc.log
+	set -o pipefail; signoff sim signoff/sucra.toml offset wakeup gain_slope offset_rrl wakeup_rrl --corner tt \
+	  --samples $(SAMPLES) -j $(JOBS) --out build/runs/mc | tee build/runs/mc.log
+	$(PYTHON) -m sucra.rrl_plot build/runs/mc/spec doc/datasheet_rrl_ripple.png
 
 # CROSSINGS
 # Each bench once at every crossing of the specification's ranges, outside CI.
@@ -76,6 +77,15 @@ psrr-tone: netlist layout
 	set -o pipefail; signoff sim signoff/sucra.toml psrr_tone_1k psrr_tone_20k1 --corner tt --samples 0 -j 2 \
 	  --out build/runs/psrr_tone | tee build/runs/psrr_tone.log
 	$(PYTHON) -m sucra.psrr build/runs/psrr_tone doc/psrr_tone.md
+
+# HELD STATE
+# The loop's correction through 10 ms of power-down at ff, 1.98 V, 105 C, outside CI, beside the hand
+# calculation from the kit's junction parameters, recorded in doc/held_state.md.
+held-state: netlist layout
+	@mkdir -p build/runs
+	set -o pipefail; signoff sim signoff/sucra.toml held_state --corner ff_hot --samples 0 -j 1 \
+	  --out build/runs/held_state | tee build/runs/held_state.log
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m sucra.held_state
 
 # SIZING
 # The operating points come from the follower bench at every locked corner, through build/sizing.

@@ -7,7 +7,7 @@
 
 .param gap=150n period=50u tester=0 trim0=0 trim1=0 trim2=0 trim3=1 supply_ramp=0
 .param ac_signal=1 ac_vref=0 ac_common=0 rrl_en=0 rrl_run=0
-.param step0=0 step1=0 step2=0 step1_at=1 step2_at=2
+.param step0=0 step1=0 step2=0 step3=0 step4=0 step1_at=1 step2_at=2 step3_at=3 step4_at=4
 .param arm_offset={vin * 1k / vdd}
 .param ck1_level={hold_phase == 1 ? vdd : 0}
 .param ck2_level={hold_phase == 2 ? vdd : 0}
@@ -22,9 +22,10 @@ Rbridge4 INN 0 {1k - arm_offset}
 * time steps of every transient and the wake-up at ss_cold by 0.9 us.
 Icommon_p 0 inp_bridge dc 0 ac {ac_common / 500}
 Icommon_n 0 INN dc 0 ac {ac_common / 500}
-* Steps of the differential input, added to the bridge's, for the large-step bench.
+* Steps of the differential input, added to the bridge's, for the large-step and loop benches.
 Vsignal inp_bridge INP dc 0 ac {ac_signal} pwl(0 {-step0} {step1_at} {-step0} {step1_at + 10n} {-step1}
-+ {step2_at} {-step1} {step2_at + 10n} {-step2})
++ {step2_at} {-step1} {step2_at + 10n} {-step2} {step3_at} {-step2} {step3_at + 10n} {-step3}
++ {step4_at} {-step3} {step4_at + 10n} {-step4})
 
 * VREF FROM VDD/2 THROUGH 100 OHM
 * A deck that ramps its supplies sets supply_ramp to the same ramp time, so VREF and the tester ramp with them.

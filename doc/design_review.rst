@@ -169,7 +169,7 @@ The first circuit was run at the specification's crossings and over the 10-sampl
 Review of the drawn core, the model and the logic
 -------------------------------------------------
 
-The landing with the drawn core, the model and the logic was run outside CI on the extracted core at the crossings, with inputs of both signs, and with Magic's antenna check. Figures in the fix column are from the extracted core unless they say otherwise. D6 to D9 belong to the model and the logic, which the ripple-reduction mode changes next, so they are not closed here and their rows come with that mode.
+The landing with the drawn core, the model and the logic was run outside CI on the extracted core at the crossings, with inputs of both signs, and with Magic's antenna check. Figures in the fix column are from the extracted core unless they say otherwise. D6 to D9 belong to the model and the logic, and were closed with the ripple-reduction mode.
 
 .. list-table::
    :header-rows: 1
@@ -205,11 +205,26 @@ The landing with the drawn core, the model and the logic was run outside CI on t
      - medium
      - X2 is held at VDD until READY, so the output stage stays off and OUT released.
      - wakeup bench waveform (``doc/wakeup_tt.png``)
-   * - D6 to D9
-     - The model's slew limits, its THD from a static cubic, the logic's reset release and settling count, and a loop shaped by a zero.
+   * - D6
+     - The model's slew limits were the dominant pole's slope on a wound-up step, and only the crossing time was compared.
      - medium
-     - Not changed here. They belong to the model and the logic of the ripple-reduction mode.
-     - not built yet
+     - MODEL_D6
+     - model bench figures at every corner
+   * - D7
+     - The model's THD came from a cubic fitted with the choppers held, and missed the chopper's dynamic second harmonic.
+     - low
+     - MODEL_D7
+     - ``make thd`` (``doc/thd.md``); datasheet
+   * - D8
+     - sucra_ctrl released RST_N asynchronously, and the settling count judged the period after VALID rose.
+     - medium
+     - LOGIC_D8
+     - row ``logic_bench``; flow figures; ``tests/test_logic.py``
+   * - D9
+     - With Cm1 at twice its area the model bench stopped at ss_cold, since two real poles cannot represent a loop shaped by a zero.
+     - medium
+     - MODEL_D9
+     - MODEL_D9_TEST
    * - D10
      - The input devices had 24 fingers in the schematic and 20 drawn, 13 instances had generated names, no internal net was labelled and the ports lay inside the cell.
      - low
@@ -235,3 +250,78 @@ The landing with the drawn core, the model and the logic was run outside CI on t
      - high
      - The deck names ``sucra_ctrl.vvp`` relative to the run folder, which is ngspice's working folder, and the bench loads the program in Icarus by that name before any run, so a program that cannot load stops the bench at once. The hang itself is a lost wake-up in ngspice's Icarus shim.
      - ``tests/test_wakeup.py`` (a run in a folder with capitals)
+
+Review of the plan for the ripple-reduction loop
+------------------------------------------------
+
+A separate review read the specification and the plan of the ripple-reduction loop by hand calculation, before any of it was built. Each case was taken into the plan and then into the circuit, and the last column names what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - With RRL_RUN alone, a power-down either cleared Ci or switched a held correction on 100 us after EN, which moves the period average by about 50 mV, and RRL_EN toggled while running left CHR running into a Ci in reset.
+     - high
+     - The macro has an RRL_EN pin from a sucra_ctrl register that changes only while EN is low. Port C's tail runs on RRL_EN with the bias, Ci is cleared while RRL_EN is low, and CHR closes on RRL_RUN, which falls with EN or RRL_EN. Both bits are in the logic bench's reference.
+     - rows ``wakeup_rrl`` and ``wakeup_rrl_mc`` (wake-ups from the held state); row ``logic_bench``
+   * - Q2
+     - The start-up reference was the current trimmed at 27 C, which a PTAT bias misses by about 20% at ss_cold and ff_hot.
+     - high
+     - The reference is a long EN-high run at the same corner and supply, within 30% of the trimmed reading.
+     - row ``bias_startup``; ``tests/test_startup.py``
+   * - Q3
+     - Floating Cs plates carried the output's swing since EN fell and dumped it into Ci when CHR closed, and junction leakage drifts a floating node, which no bench can show because the kit models no mismatch of junction leakage.
+     - medium
+     - While RRL_RUN is low both Cs plates are tied to VREF, the integrators' input level. Each Ci node has one matched switch that isolates it from READY's fall. The drift is shown by hand from the kit's junction parameters beside a bench of a 10 ms power-down.
+     - row ``ripple_rrl_mc`` (after a power-down); ``make held-state`` (``doc/held_state.md``)
+   * - Q4
+     - A converging correction leaves -(T/4) dE/dt at X1 and moves the period average, and an overload drives port C toward its range.
+     - medium
+     - The wakeup_rrl bench wakes from reset and from the held state at +5 and -5 mV and recovers from an input out of range, over the mismatch run. VALID keeps its four periods, since every wake-up from reset settled with margin. The model carries the term.
+     - rows ``wakeup_rrl``, ``wakeup_rrl_mc`` and ``valid_after_settle_rrl_mc``; model bench ``wake_error_rrl_pct``
+   * - Q5
+     - Edge spikes and the integrators' offset used the 30 mV ripple budget before the loop.
+     - medium
+     - Edge spikes are under 5 mV, each integrator's input pair is 10/5 um lvt, and the loop's per-period factor is at least 0.15 at every corner.
+     - rows ``ripple_edges``, ``rrl_factor`` and ``ripple_rrl_mc``
+
+Review of the repaired amplifier
+--------------------------------
+
+The landing with the honest start-up row, the raised first stage and the wake-up for both signs was rerun on a clean clone in a folder with capitals in its path, and its waveforms were read at tt on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The wakeup bench's gain is the final value over the input, so residual offset enters it, and one of 30 samples gave 98.98.
+     - medium
+     - The gain_slope bench takes +5 and then -5 mV in one transient with EN driven directly, since Icarus starts once in a process, and prints the slope between the two finals.
+     - own row ``gain_slope_mc`` (99 to 101 over the mismatch run at tt); rows ``gain_mc`` and the locked gain rows stay
+   * - E2
+     - The wakeup bench loaded the program with vvp but not the library through which ngspice starts Icarus.
+     - low
+     - LOGIC_E2
+     - LOGIC_E2_TEST
+   * - E3
+     - The drawn input sources were larger than the schematic's, and CKA1 and CKA2 coupled unequally to the four gate nodes.
+     - low
+     - LAYOUT_E3
+     - LAYOUT_E3_TEST
+   * - E4
+     - OUT rises 0.18 V for about 2 us after EN and jumps 0.2 V above VREF at READY, and no document says so.
+     - low
+     - No circuit change. The datasheet's wake-up section shows and names both.
+     - ``doc/datasheet.md``, wake-up section

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sucra import logic, measure, model as behaviour, parameters, trim
+from sucra import logic, measure, model as behaviour, parameters, rrl_sizing, trim
 from sucra.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -221,20 +221,139 @@ def offset(bench, gap=None):
 
 
 # RIPPLE-REDUCTION LOOP
+# The per-period factor is fitted over the periods whose ripple stays above this, clear of the edge spikes.
+RRL_FLOOR = 10e-3
+RRL_PERIODS = 10
+
+
 def offset_rrl(bench):
+    prepare_logic(bench)
     bench.trim()
     bench.run()
     t = bench.time()
     s = bench.voltage("out") - bench.voltage("vref")
-    first = measure_param(bench, "t_run")
+
+    # Both EN edges at their CK1 edges, the second where the deck puts it.
+    edges = _enable_edges(bench, t, 2)
     second = measure_param(bench, "t_second")
-    bench.figures["vos_uv"] = measure.input_offset(t, s, second + 300e-6, second + 400e-6, gain=100) * 1e6
-    bench.figures["ripple_mv"] = measure.ripple(t, s, second + 300e-6, second + 400e-6, period=PERIOD) * 1e3
-    steps = measure.ripple_per_period(t, s, first, 18, period=PERIOD)
-    bench.figures["ripple_before_mv"] = measure.ripple(t, s, first - PERIOD, first, period=PERIOD) * 1e3
-    print("per period", " ".join(f"{value * 1e3:.3g}" for value in steps))
-    np.savez(bench.folder / "offset_rrl.npz", t=t, s=s, corrp=bench.voltage("xsucra.xamp.corrp"),
+    if abs(edges[1] - second) > EDGE_DELAY:
+        raise SimulationError(f"EN rises again at {edges[1] * 1e6:.4g} us, not at {second * 1e6:.4g} us")
+
+    window = (edges[1] + 300e-6, edges[1] + 400e-6)
+    bench.figures["vos_uv"] = measure.input_offset(t, s, *window, gain=100) * 1e6
+    bench.figures["ripple_mv"] = measure.ripple(t, s, *window, period=PERIOD) * 1e3
+    np.savez(bench.folder / "offset_rrl.npz", t=t, s=s, t_enable=edges, corrp=bench.voltage("xsucra.xamp.corrp"),
              corrn=bench.voltage("xsucra.xamp.corrn"))
+
+
+def rrl_factor(bench):
+    bench.trim()
+    bench.run()
+    t = bench.time()
+    s = bench.voltage("out") - bench.voltage("vref")
+    difference = bench.voltage("xsucra.xamp.corrp") - bench.voltage("xsucra.xamp.corrn")
+    start = measure_param(bench, "t_run")
+    offset = 2.0 * measure_param(bench, "i_offset")
+    steps = measure.ripple_per_period(t, s, start, RRL_PERIODS, period=PERIOD)
+    bench.figures["ripple_start_mv"] = steps[0] * 1e3
+    bench.figures["a_rrl"] = measure.decay_factor(steps, RRL_FLOOR)
+
+    # DESIGN EQUATION
+    # The triangle before RRL_RUN gives Cm, the converged gate difference Gc, against the known offset.
+    before = measure.ripple(t, s, start - PERIOD, start, period=PERIOD)
+    held = measure.window_mean(t, difference, t[-1] - PERIOD, t[-1])
+    compensation = rrl_sizing.compensation(offset, before, PERIOD)
+    transconductance = rrl_sizing.transconductance(offset, held)
+    bench.figures["cm_pf"] = compensation * 1e12
+    bench.figures["gc_us"] = transconductance * 1e6
+    bench.figures["a_design"] = rrl_sizing.factor(transconductance, compensation, 1.0 / PERIOD)
+    np.savez(bench.folder / "rrl_factor.npz", t=t, s=s, steps=steps, difference=difference)
+
+
+# HELD STATE
+# The correction is read where the integrators have restored their inputs after the second EN.
+HELD_READ = 60e-6
+
+
+def held_state(bench):
+    bench.trim()
+    bench.run()
+    t = bench.time()
+    difference = bench.voltage("xsucra.xamp.corrp") - bench.voltage("xsucra.xamp.corrn")
+    down = measure_param(bench, "t_down")
+    up = measure_param(bench, "t_up")
+    before = measure.window_mean(t, difference, down - PERIOD, down)
+    after = measure.window_mean(t, difference, up + HELD_READ - 10e-6, up + HELD_READ)
+
+    # The loop balances the 2 i_offset of chopped offset, so that over the gate difference is Gc.
+    transconductance = 2.0 * measure_param(bench, "i_offset") / abs(before)
+    bench.figures["gc_us"] = transconductance * 1e6
+    bench.figures["vdiff_before_mv"] = before * 1e3
+    bench.figures["vdiff_after_mv"] = after * 1e3
+    bench.figures["drift_na"] = abs(after - before) * transconductance * 1e9
+    for side in ("corrp", "corrn"):
+        level = bench.voltage(f"xsucra.xamp.{side}")
+        change = (measure.window_mean(t, level, up + HELD_READ - 10e-6, up + HELD_READ)
+                  - measure.window_mean(t, level, down - PERIOD, down))
+        bench.figures[f"{side}_change_mv"] = change * 1e3
+    np.savez(bench.folder / "held_state.npz", t=t, difference=difference, **bench.figures,
+             corrp=bench.voltage("xsucra.xamp.corrp"), corrn=bench.voltage("xsucra.xamp.corrn"),
+             xp=bench.voltage("xsucra.xamp.xrrl.xp"), xn=bench.voltage("xsucra.xamp.xrrl.xn"))
+
+
+# Wake-ups of the wakeup_rrl deck in order, with the input of each as a multiple of vin.
+RRL_WAKES = (("reset_positive", 1), ("held_negative", -1), ("reset_negative", -1), ("held_positive", 1))
+GAIN_BAND = 0.05
+
+
+def wakeup_rrl(bench):
+    prepare_logic(bench)
+    bench.trim()
+    bench.run()
+    t = bench.time()
+    s = bench.voltage("out") - bench.voltage("vref")
+    vin = measure_param(bench, "vin")
+    edges = _enable_edges(bench, t, len(RRL_WAKES))
+    valid = measure.rising_edges(t, bench.voltage("valid"), 0.5 * bench.vdd)
+
+    # EACH WAKE-UP
+    # A final value off the gain means the macro did not follow the input, whatever its settling.
+    times, margins = [], []
+    for (name, sign), edge in zip(RRL_WAKES, edges):
+        final = measure.window_mean(t, s, edge + 300e-6, edge + 400e-6)
+        if abs(final - NOMINAL_GAIN * sign * vin) > GAIN_BAND * NOMINAL_GAIN * abs(vin):
+            raise SimulationError(f"the {name} wake-up settles at {final * 1e3:.4g} mV for an input of "
+                                  f"{sign * vin * 1e3:g} mV")
+        t_wake = measure.wake_time(t, s, edge, period=PERIOD)
+        after = valid[valid > edge]
+        if after.size == 0:
+            raise SimulationError(f"VALID never rises after the {name} wake-up")
+        bench.figures[f"t_wake_{name}_us"] = t_wake * 1e6
+        times.append(t_wake)
+        margins.append(after[0] - edge - t_wake)
+
+    # RECOVERY FROM AN OVERLOAD
+    back = measure_param(bench, "step4_at")
+    t_recover = measure.wake_time(t, s, back, period=PERIOD)
+    bench.figures["t_recover_us"] = t_recover * 1e6
+    times.append(t_recover)
+
+    bench.figures["t_wake_us"] = measure.worst(times, "max") * 1e6
+    bench.figures["t_valid_margin_us"] = measure.worst(margins, "min") * 1e6
+    tg, average = measure.period_average(t, s, period=PERIOD)
+    np.savez(bench.folder / "wakeup_rrl.npz", t=t, s=s, tg=tg, average=average, t_enable=edges,
+             corrp=bench.voltage("xsucra.xamp.corrp"), corrn=bench.voltage("xsucra.xamp.corrn"))
+
+
+def _enable_edges(bench, t, count):
+    """EN's rising edges at the macro's pin, each within EDGE_DELAY of a CK1 edge."""
+    edges = measure.rising_edges(t, bench.voltage("en"), 0.5 * bench.vdd)
+    if len(edges) != count:
+        raise SimulationError(f"EN rises {len(edges)} times, not {count}")
+    for edge in edges:
+        if edge - math.floor(edge / PERIOD) * PERIOD > EDGE_DELAY:
+            raise SimulationError(f"EN rises at {edge * 1e6:.4g} us, not at a CK1 edge")
+    return edges
 
 
 def offset_long_gap(bench):
@@ -288,6 +407,24 @@ def wakeup(bench, vin=None):
     record = dict(t=t, s=s, tg=tg, average=average, t_enable=t_enable, t_valid=t_valid, vin=vin, final=final)
     np.savez(bench.folder / "wakeup.npz", **record)
     return record
+
+
+# GAIN SLOPE
+# Residual offset moves both finals alike, so the slope between them is the gain alone.
+def gain_slope(bench):
+    bench.trim()
+    bench.run()
+    t = bench.time()
+    s = bench.voltage("out") - bench.voltage("vref")
+    vin = measure_param(bench, "vin")
+    step_at = measure_param(bench, "step1_at")
+    step = measure_param(bench, "step1")
+    positive = measure.window_mean(t, s, step_at - 100e-6, step_at)
+    negative = measure.window_mean(t, s, step_at + 300e-6, step_at + 400e-6)
+    bench.figures["gain_positive"] = measure.gain(positive, vin)
+    bench.figures["gain_negative"] = measure.gain(negative, vin + step)
+    bench.figures["gain_slope"] = (positive - negative) / -step
+    np.savez(bench.folder / "gain_slope.npz", t=t, s=s)
 
 
 # The other sign of the specification's 5 mV input.
@@ -357,8 +494,21 @@ def follower(bench):
     bench.figures["ugf_khz"] = crossings[worse] / 1e3
 
 
-def noise(bench):
+# Port C's pair conducts its tail current at a gate-source voltage above this at every corner,
+# and sits under 0.3 V with the tail off.
+PORT_C_VGS = 0.45
+
+
+def noise(bench, rrl=False):
     bench.trim()
+    if rrl:
+        bench.set(rrl_en=1)
+        bench.run("op")
+        gate_source = float(np.real(bench.voltage("xsucra.xamp.corrp")[0] - bench.voltage("xsucra.xamp.xcore.ctail")[0]))
+        bench.figures["vgs_port_c_mv"] = gate_source * 1e3
+        if gate_source < PORT_C_VGS:
+            raise SimulationError(f"port C's pair sits at {gate_source * 1e3:.4g} mV gate to source, "
+                                  "so its tail does not run with the loop selected")
     densities = []
     for phase in (1, 2):
         bench.set(hold_phase=phase)
@@ -701,9 +851,12 @@ def _number(text):
 
 
 RECIPES = {"offset": ("offset", offset), "offset_long_gap": ("offset", offset_long_gap),
-           "offset_rrl": ("offset_rrl", offset_rrl),
-           "wakeup": ("wakeup", wakeup), "wakeup_negative": ("wakeup", wakeup_negative), "follower": ("follower", follower),
-           "noise": ("noise", noise), "trim": ("trim", trim_bench), "startup": ("startup", startup),
+           "offset_rrl": ("offset_rrl", offset_rrl), "rrl_factor": ("rrl_factor", rrl_factor),
+           "wakeup_rrl": ("wakeup_rrl", wakeup_rrl), "held_state": ("held_state", held_state),
+           "wakeup": ("wakeup", wakeup), "wakeup_negative": ("wakeup", wakeup_negative),
+           "gain_slope": ("gain_slope", gain_slope), "follower": ("follower", follower),
+           "noise": ("noise", noise),
+           "noise_rrl": ("noise", functools.partial(noise, rrl=True)), "trim": ("trim", trim_bench), "startup": ("startup", startup),
            "wakeup_ramp": ("wakeup_ramp", wakeup_ramp), "psrr": ("psrr", psrr),
            "psrr_tone_1k": ("psrr_tone", functools.partial(psrr_tone, frequency=1e3)),
            "psrr_tone_20k1": ("psrr_tone", functools.partial(psrr_tone, frequency=20.1e3)),

@@ -291,6 +291,34 @@ def ripple_per_period(t, s, start, count, period=50e-6):
                      for k in range(count)])
 
 
+def rising_edges(t, x, level):
+    """Times of every rise through level, by linear crossing."""
+    t, x = _series("t", t, x=x)
+    level = _number("level", level)
+    below = x < level
+    rises = np.nonzero(below[:-1] & ~below[1:])[0]
+    if rises.size == 0:
+        raise MeasureError(f"signal never rises through {level:g}")
+    fraction = (level - x[rises]) / (x[rises + 1] - x[rises])
+    return t[rises] + fraction * (t[rises + 1] - t[rises])
+
+
+def decay_factor(values, floor):
+    """Per-step factor a of a sequence that falls as (1 - a) a step, fitted over the steps above floor."""
+    values = np.asarray(values, dtype=float)
+    floor = _positive("floor", floor)
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
+        raise MeasureError("a decay needs a sequence of at least three finite values")
+    above = np.nonzero(values <= floor)[0]
+    count = values.size if above.size == 0 else above[0]
+    if count < 3:
+        raise MeasureError(f"only {count} values lie above the floor {floor:g}, too few for a decay")
+    if np.any(values[:count] <= 0.0):
+        raise MeasureError("a decay needs positive values")
+    slope = np.polyfit(np.arange(count), np.log(values[:count]), 1)[0]
+    return float(1.0 - math.exp(slope))
+
+
 def mean_power(t, v, i, start, stop):
     t, v, i = _series("t", t, v=v, i=i)
     return window_mean(t, v * i, start, stop)

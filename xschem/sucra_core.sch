@@ -555,9 +555,9 @@ C {lab_pin.sym} -260 280 0 1 {name=l902 lab=VSS}
 T {194 kOhm: the cascode current that the triode NMOS side leaves holds X1 a little above VSS,} -400 350 0 0 0.2 0.2 {}
 T {where inputs of either sign start the wake-up alike} -400 375 0 0 0.2 0.2 {}
 T {CORRECTION PORT C} 200 100 0 0 0.3 0.3 {}
-T {lvt pair on the folding nodes, where the offset current is DC; 100 nA tail covers 4 sigma (42 nA)} 200 140 0 0 0.2 0.2 {}
-T {and 0.5/20 um channels give gm 0.65 uS, 1.6% of gm1, with a gate range of 0.1 V per 40 nA} 200 165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=MRC1 L=20 W=0.5 nf=1 mult=1
+T {lvt pair on the folding nodes, where the offset current is DC; the 200 nA tail keeps 4 sigma (42 nA)} 200 140 0 0 0.2 0.2 {}
+T {within a fifth of its range, and 0.42/20 um channels give gm 0.8 uS, 2% of gm1} 200 165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=MRC1 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -565,7 +565,7 @@ C {lab_pin.sym} 220 230 0 0 {name=l903 lab=FOLD1}
 C {lab_pin.sym} 220 290 0 0 {name=l904 lab=CTAIL}
 C {lab_pin.sym} 180 260 0 1 {name=l905 lab=CORRP}
 C {lab_pin.sym} 220 260 0 0 {name=l906 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 260 0 0 {name=MRC2 L=20 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 260 0 0 {name=MRC2 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -573,8 +573,8 @@ C {lab_pin.sym} 420 230 0 0 {name=l907 lab=FOLD2}
 C {lab_pin.sym} 420 290 0 0 {name=l908 lab=CTAIL}
 C {lab_pin.sym} 380 260 0 1 {name=l909 lab=CORRN}
 C {lab_pin.sym} 420 260 0 0 {name=l910 lab=VSS}
-T {tail 1/14 of the IBN1 diode, running while RRL_EN is high and the bias is up} 200 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MRT L=20 W=0.7 nf=1 mult=1
+T {tail 1/7 of the IBN1 diode, running while RRL_EN is high and the bias is up} 200 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MRT L=20 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

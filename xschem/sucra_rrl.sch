@@ -18,11 +18,11 @@ C {ipin.sym} -1400 -600 0 0 {name=p11 lab=CKO2}
 C {opin.sym} -1400 -560 0 0 {name=p12 lab=CORRP}
 C {opin.sym} -1400 -520 0 0 {name=p13 lab=CORRN}
 T {SENSE CAPACITORS} -1100 -1100 0 0 0.3 0.3 {}
-T {Cs 0.2 pF from OUT and VREF, so a = Gc Cs / (Ci Cm fchop) is about 0.2 at tt (make sizing)} -1100 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -950 0 0 {name=CSOUT model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {Cs 0.3 pF from OUT and VREF, so a = Gc Cs / (Ci Cm fchop) is about 0.2 at tt} -1100 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -950 0 0 {name=CSOUT model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1100 -980 0 0 {name=l1 lab=OUT}
 C {lab_pin.sym} -1100 -920 0 0 {name=l2 lab=SOUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -950 -950 0 0 {name=CSREF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -950 -950 0 0 {name=CSREF model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} -950 -980 0 0 {name=l3 lab=VREF}
 C {lab_pin.sym} -950 -920 0 0 {name=l4 lab=SREF}
 T {PLATE TIE} -1100 -850 0 0 0.3 0.3 {}

@@ -60,6 +60,12 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 
 - **Operating points read from the extracted core.** Once the core was drawn, `make sizing` ran the follower on the extracted netlist, whose flat device names the table does not know, and stopped. It now characterises the schematic, and a missed phase margin row no longer stops it, since a network being re-solved may miss it while the operating point holds.
 
+## Ripple-reduction loop
+
+- **lvt NMOS longer than 20 um.** Port C's pair was first drawn at 1/40 um, which the kit's combined models cannot bin ('could not find a valid modelname'). Their lvt NMOS stops at 20.2 um, so the pair is 0.42/20 um.
+- **Port C's range at ss_cold.** With a 100 nA tail and 0.5/20 um devices, a chopped offset of 40 nA, 4 sigma, needed a gate difference of 120 mV at ss_cold, where the pair's incremental gm had fallen. The ripple fell by 0.15 in the first period and by only 0.07 per period after ten, and 11.6 mV were left 300 us after the second wake-up. A 200 nA tail on 0.42/20 um devices keeps that offset within a fifth of the range, the loop falls by 0.19 to 0.27 per period at the three corners, and Cs went from 14 to 12 um a side to keep a under 0.3 at ff_hot.
+- **A supply current that port C does not change.** The noise bench with the loop selected first checked that RRL_EN raised the supply current, but port C draws its tail from the folding nodes, whose PMOS sources are fixed, so the supply moved by 1.6 nA and the check failed on a working circuit. The bench now reads port C's gate-to-source voltage at the operating point, 661 mV with the tail running against 265 mV without it at tt.
+
 ## Model
 
 - **Recovery taken from a large step.** The step bench's rise from VSS at gain 100 is a plain exponential of 15.8 us after a 7 us delay at tt, because the loop has wound X1 to its rail. It leaves 0.14 V of error 38 us after OUT leaves VSS, where the wake-up leaves 0.012 V. A model whose slow state starts at VSS would therefore settle far too late. The holds on X1 and X2 start the loop's slow state near VREF + 0.3 V at tt whatever the input, so the model takes that state, and the moment the loop takes OUT, from the start-up bench's run at zero input.

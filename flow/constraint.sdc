@@ -24,3 +24,9 @@ set_output_delay -clock CK1 -min 0 [all_outputs]
 
 # EN_REQ arrives at any phase of CK1 and only enters the synchroniser, so it has no hold relation.
 set_false_path -hold -from [get_ports EN_REQ]
+
+# RESET
+# RST_N is asynchronous. It clears the two stages of the reset synchroniser at once, and the second
+# stage still holds 0 when the first may go metastable on the release. Its only timed paths therefore
+# start at that stage, as recovery and removal checks at the reset pins of the other registers.
+set_false_path -from [get_ports RST_N]

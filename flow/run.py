@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -18,6 +19,15 @@ FIGURES = {
 }
 ROUTE_DRC = "detailedroute__route__drc_errors"
 ANTENNA = "detailedroute__antenna__violating__nets"
+
+# REG TO REG
+# The final report holds the worst path of each path group from register to register, with the
+# reset synchroniser's recovery and removal checks in the group 'asynchronous'.
+REG_TO_REG = {
+    "reg_to_reg_setup_slack_ns": "finish report_checks -path_delay max reg to reg",
+    "reg_to_reg_hold_slack_ns": "finish report_checks -path_delay min reg to reg",
+}
+_SLACK = re.compile(r"(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)")
 
 
 class FlowError(Exception):
@@ -45,7 +55,7 @@ def run_flow():
     if status != 0:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
         raise FlowError(f"the flow stopped with status {status}, see {log}\n{tail}")
-    return WORK / "reports" / "sky130hd" / "sucra_ctrl" / "base" / "metadata.json"
+    return WORK / "reports" / "sky130hd" / "sucra_ctrl" / "base"
 
 
 def read_figures(metadata):
@@ -67,14 +77,40 @@ def read_figures(metadata):
     return figures
 
 
+def read_reg_to_reg(report):
+    if not report.exists():
+        raise FlowError(f"the flow wrote no {report}")
+    lines = report.read_text(errors="replace").splitlines()
+    figures = {}
+    for name, title in REG_TO_REG.items():
+        starts = [index for index, line in enumerate(lines) if line.strip() == title]
+        if len(starts) != 1:
+            raise FlowError(f"{report} has {len(starts)} sections '{title}', not one")
+
+        # The section runs to the next rule of equals signs.
+        section = []
+        for line in lines[starts[0] + 1:]:
+            if line.startswith("===="):
+                break
+            section.append(line)
+        paths = sum(line.startswith("Startpoint:") for line in section)
+        slacks = [float(found.group(1)) for found in map(_SLACK.fullmatch, (line.strip() for line in section)) if found]
+        if paths == 0 or len(slacks) != paths:
+            raise FlowError(f"'{title}' in {report} gives {paths} paths and {len(slacks)} slacks")
+        figures[name] = min(slacks)
+    return figures
+
+
 def main():
     try:
-        figures = read_figures(run_flow())
+        reports = run_flow()
+        figures = read_figures(reports / "metadata.json")
+        figures.update(read_reg_to_reg(reports / "6_finish.rpt"))
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+    for name in ("setup_slack_ns", "hold_slack_ns", *REG_TO_REG):
+        print(f"{name} = {figures[name]:.4f}")
     print(f"violations = {figures['violations']}")
     return 0
 

@@ -30,11 +30,12 @@ POWER_DOWN = 50e-6
 # Longest delay from a CK1 edge to EN at the macro's pin.
 EDGE_DELAY = 1e-6
 
-# sucra_ctrl, and the deck that runs it under Icarus between the buffered CK1 and the EN buffer.
+# sucra_ctrl, and the deck that runs it under Icarus between the buffered CK1 and the buffers of EN,
+# RRL_EN and RRL_RUN. The tester's copy drives those three in its place, with the ripple-reduction loop off.
 LOGIC = ROOT / "rtl" / "sucra_ctrl.sv"
 LOGIC_DECK = ROOT / "benches" / "sucra_ctrl.spice"
 LOGIC_PROGRAM = "sucra_ctrl.vvp"
-TESTER_EN = "Ven en_src 0 {vdd}"
+TESTER_EN = ("Ven en_src 0 {vdd}", "Vrrl_en rrl_en_src 0 0", "Vrrl_run rrl_run_src 0 0")
 
 LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider")
 
@@ -166,7 +167,7 @@ def _without_logic(lines):
     for line in lines:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if match and _project_path(match.group(1)) == LOGIC_DECK:
-            out.append(TESTER_EN)
+            out += TESTER_EN
         else:
             out.append(line)
     return out
@@ -302,6 +303,14 @@ def prepare_logic(bench):
     if result.returncode != 0:
         raise SimulationError(f"Icarus cannot load '{name}' in {bench.folder}: "
                               f"{(result.stdout + result.stderr).strip()}")
+
+    # LIBRARY CHECK
+    # d_cosim does not run vvp but opens Icarus as a library through ngspice's shim, so that chain
+    # is opened and run here too.
+    try:
+        logic.check_cosimulation(bench.folder, name)
+    except logic.LogicError as error:
+        raise SimulationError(str(error)) from None
     return program
 
 
@@ -564,7 +573,9 @@ def model(bench):
 
 
 # LOGIC
-# The model around sucra_ctrl takes its parameters from the block benches at this corner.
+# The model around sucra_ctrl takes its parameters from the block benches at this corner. The rows on
+# the reference and the reset test are judged at tt, the settling count at ss_cold, where the model
+# wakes slowest.
 LOGIC_SEED = 1
 
 
@@ -572,7 +583,10 @@ def logic_benches(bench):
     _model_params(bench, block_parameters(bench))
     path = bench.folder / MODEL_PARAMS
     bench.figures["unknown_outputs"] = logic.reset_test(bench.folder / "reset")
-    bench.figures["failures"] = logic.logic_bench(path, bench.folder / "logic", seed=LOGIC_SEED)
+    counts = logic.logic_bench(path, bench.folder / "logic", seed=LOGIC_SEED)
+    bench.figures["mismatches"] = counts.mismatches
+    bench.figures["unsettled"] = counts.unsettled
+    bench.figures["failures"] = counts.failures
 
 
 def block_parameters(bench):

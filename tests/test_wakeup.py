@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from sucra import bench
+from sucra import bench, logic
 from sucra.measure import MeasureError
 from sucra.ngspice import Session, SimulationError
 
@@ -210,6 +210,38 @@ def test_missing_vvp_fails(tmp_path, monkeypatch):
         bench.prepare_logic(LogicDeck(tmp_path))
 
 
+# LIBRARIES THROUGH WHICH D_COSIM STARTS ICARUS
+
+def test_missing_library_folder_fails_before_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "NGSPICE_LIBRARIES", tmp_path / "made" / "up")
+    with pytest.raises(SimulationError, match="d_cosim cannot start Icarus .*no library ivlng"):
+        bench.prepare_logic(LogicDeck(tmp_path / "RunFolder"))
+
+
+def test_library_that_does_not_load_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "libraries"
+    folder.mkdir()
+    (folder / "ivlng.so").write_text("not a library\n")
+    monkeypatch.setattr(logic, "NGSPICE_LIBRARIES", folder)
+    with pytest.raises(SimulationError, match="ivlng.so does not load"):
+        bench.prepare_logic(LogicDeck(tmp_path / "RunFolder"))
+
+
+def test_shim_without_icarus_library_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "libraries"
+    folder.mkdir()
+    for name in ("ivlng.so", "ivlng.vpi"):
+        (folder / name).symlink_to(logic.NGSPICE_LIBRARIES / name)
+    monkeypatch.setattr(logic, "NGSPICE_LIBRARIES", folder)
+    with pytest.raises(SimulationError, match="no library libvvp"):
+        bench.prepare_logic(LogicDeck(tmp_path / "RunFolder"))
+
+
+def test_program_that_icarus_library_cannot_run_fails(tmp_path):
+    with pytest.raises(logic.LogicError, match="libvvp stopped on missing.vvp"):
+        logic.check_cosimulation(tmp_path, "missing.vvp")
+
+
 # The logic runs under ngspice in a child process, because Icarus starts once in a process. The
 # time-out only turns a hang into a failure.
 ALONE = """
@@ -220,7 +252,8 @@ run = bench.Bench("logic_alone", Path(sys.argv[1]))
 bench.prepare_logic(run)
 run.run()
 t = run.time()
-print(measure.rising_edge(t, run.voltage("en_src"), 0.9), measure.rising_edge(t, run.voltage("valid"), 0.9))
+for node in ("en_src", "valid", "rrl_en_src", "rrl_run_src"):
+    print(measure.rising_edge(t, run.voltage(node), 0.9))
 """
 
 
@@ -235,20 +268,26 @@ def test_logic_runs_under_ngspice_in_a_folder_with_capitals(tmp_path):
     result = subprocess.run([sys.executable, "-c", ALONE, str(bench.ROOT / "tests" / "cases" / "sucra_ctrl_alone.sp")],
                             cwd=bench.ROOT, env=environment, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
-    t_enable, t_valid = (float(word) for word in result.stdout.split())
+    t_enable, t_valid, t_rrl_enable, t_rrl_run = (float(word) for word in result.stdout.split())
 
-    # EN_REQ rises at 33.7 us, so EN follows at the CK1 edge at 100 us and VALID four edges later.
-    assert t_enable == pytest.approx(100e-6, abs=0.1e-6)
-    assert t_valid == pytest.approx(300e-6, abs=0.1e-6)
+    # RST_N rises at 2 us and the registers leave reset at the CK1 edge at 100 us. EN_REQ is already
+    # high, so EN follows two edges later at 200 us, VALID four edges after EN, and RRL_RUN two after
+    # it. RRL_EN takes the write at the edge at 150 us.
+    assert t_enable == pytest.approx(200e-6, abs=0.1e-6)
+    assert t_valid == pytest.approx(400e-6, abs=0.1e-6)
+    assert t_rrl_enable == pytest.approx(150e-6, abs=0.1e-6)
+    assert t_rrl_run == pytest.approx(300e-6, abs=0.1e-6)
 
 
 # TESTER'S COPY OF THE DECK
 
-def test_tester_copy_ties_en_high_in_place_of_the_logic():
+def test_tester_copy_drives_the_pins_of_the_logic_in_its_place():
     lines = (bench.ROOT / "benches" / "wakeup.sp").read_text().splitlines()
     copy = bench._without_logic(lines)
-    changed = [(old, new) for old, new in zip(lines, copy) if old != new]
-    assert changed == [(".include benches/sucra_ctrl.spice", bench.TESTER_EN)]
+    at = lines.index(".include benches/sucra_ctrl.spice")
+    assert copy[:at] == lines[:at]
+    assert copy[at:at + 3] == ["Ven en_src 0 {vdd}", "Vrrl_en rrl_en_src 0 0", "Vrrl_run rrl_run_src 0 0"]
+    assert copy[at + 3:] == lines[at + 1:]
 
 
 def test_decks_without_logic_stay_as_they_are():

@@ -48,30 +48,32 @@ def one_period(t, s, start):
 def plot(spec, picture):
     records = samples(spec)
 
-    # WORST SAMPLE WITH THE LOOP ON
+    # WORST SAMPLE WITH THE LOOP OFF
+    # The loop matters most where the plain amplifier ripples most.
     sizes = {}
-    for number, record in records.items():
-        data = np.load(record)
-        second = float(data["t_enable"][1])
-        sizes[number] = worst_period(data["t"], data["s"], second + WINDOW[0], second + WINDOW[1])
+    for number in records:
+        record = Path(spec) / "offset" / f"tt_sample_{number}" / "offset.npz"
+        if not record.exists():
+            raise PlotError(f"no offset record of sample {number} ({record})")
+        plain = np.load(record)
+        sizes[number] = worst_period(plain["t"], plain["s"], *WINDOW)
     number = max(sizes, key=lambda key: sizes[key][1])
-    data = np.load(records[number])
-    on = one_period(data["t"], data["s"], sizes[number][0])
+    plain = np.load(Path(spec) / "offset" / f"tt_sample_{number}" / "offset.npz")
+    off = one_period(plain["t"], plain["s"], sizes[number][0])
+    size_off = sizes[number][1]
 
-    # THE SAME SAMPLE WITH THE LOOP OFF
-    record = Path(spec) / "offset" / f"tt_sample_{number}" / "offset.npz"
-    if not record.exists():
-        raise PlotError(f"no offset record of sample {number} ({record})")
-    plain = np.load(record)
-    start, size_off = worst_period(plain["t"], plain["s"], *WINDOW)
-    off = one_period(plain["t"], plain["s"], start)
+    # THE SAME SAMPLE WITH THE LOOP ON
+    data = np.load(records[number])
+    second = float(data["t_enable"][1])
+    start, size_on = worst_period(data["t"], data["s"], second + WINDOW[0], second + WINDOW[1])
+    on = one_period(data["t"], data["s"], start)
 
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axis.plot(*off, color="0.6", label=f"loop off, {size_off * 1e3:.1f} mV")
-    axis.plot(*on, color="C0", label=f"loop on, {sizes[number][1] * 1e3:.1f} mV")
+    axis.plot(*on, color="C0", label=f"loop on, {size_on * 1e3:.1f} mV")
     axis.set_xlabel("time in the chop period (us)")
     axis.set_ylabel("OUT - VREF about its mean (mV)")
-    axis.set_title(f"Chop ripple at tt, worst of {len(records)} mismatch samples (sample {number})")
+    axis.set_title(f"Chop ripple at tt, sample {number}, the largest of {len(records)} with the loop off")
     axis.legend(loc="upper right")
     figure.tight_layout()
     figure.savefig(picture)

@@ -63,7 +63,7 @@ def test_schematic_leaves_fill_in_what_the_netlist_lacks(tmp_path, monkeypatch):
     netlist.write_text("* extracted\n.SUBCKT sucra_core VDD VSS\n.ends\n.subckt sucra_clk A\n.ends\n")
     monkeypatch.setenv("SUCRA_SCHEMATIC_LEAVES", str(folder))
     names = [path.name for path in bench._schematic_leaves(netlist)]
-    assert names == ["sucra_amp23.spice", "sucra_bias.spice", "sucra_divider.spice"]
+    assert names == ["sucra_amp23.spice", "sucra_bias.spice", "sucra_divider.spice", "sucra_rrl.spice"]
 
 
 def test_schematic_leaves_fail_on_a_missing_netlist(tmp_path, monkeypatch):

@@ -126,7 +126,7 @@ C {lab_pin.sym} -110 -770 0 0 {name=l50 lab=SREF}
 C {lab_pin.sym} -150 -800 0 1 {name=l51 lab=RUN2B}
 C {lab_pin.sym} -110 -800 0 0 {name=l52 lab=VDD}
 T {INTEGRATORS} 0 -1100 0 0 0.3 0.3 {}
-T {one per side, input level VREF, 200 nA tails from IBP1 (1/24 of its diode), 10/5 lvt pairs for under 1 mV sigma} 0 -1060 0 0 0.2 0.2 {}
+T {one per side, input level VREF, 200 nA tails from IBP1 (1/24 of its diode), 20/10 lvt pairs, since twice their offset difference is left as ripple} 0 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -950 0 0 {name=MEP L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -159,7 +159,7 @@ C {lab_pin.sym} 20 -680 0 0 {name=l65 lab=STACKPB}
 C {lab_pin.sym} 20 -620 0 0 {name=l66 lab=TAILP}
 C {lab_pin.sym} -20 -650 0 1 {name=l67 lab=IBP1}
 C {lab_pin.sym} 20 -650 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=MIPR L=5 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=MIPR L=10 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 20 -530 0 0 {name=l69 lab=TAILP}
 C {lab_pin.sym} 20 -470 0 0 {name=l70 lab=DIODEP}
 C {lab_pin.sym} -20 -500 0 1 {name=l71 lab=VREF}
 C {lab_pin.sym} 20 -500 0 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -500 0 0 {name=MIPX L=5 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -500 0 0 {name=MIPX L=10 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 720 -680 0 0 {name=l99 lab=STACKNB}
 C {lab_pin.sym} 720 -620 0 0 {name=l100 lab=TAILN}
 C {lab_pin.sym} 680 -650 0 1 {name=l101 lab=IBP1}
 C {lab_pin.sym} 720 -650 0 0 {name=l102 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=MINR L=5 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=MINR L=10 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 720 -530 0 0 {name=l103 lab=TAILN}
 C {lab_pin.sym} 720 -470 0 0 {name=l104 lab=DIODEN}
 C {lab_pin.sym} 680 -500 0 1 {name=l105 lab=VREF}
 C {lab_pin.sym} 720 -500 0 0 {name=l106 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 -500 0 0 {name=MINX L=5 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 -500 0 0 {name=MINX L=10 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -63,6 +63,10 @@ set sizes {
     XMDP1   pfet_01v8      0.42  0.15  1 1
     XMDP2   pfet_01v8      0.42  0.15  1 1
     XMHOLD  nfet_01v8      0.42  0.15  1 1
+    XMRC1   nfet_01v8_lvt  0.5   20    1 1
+    XMRC2   nfet_01v8_lvt  0.5   20    1 1
+    XMRT    nfet_01v8      0.7   20    1 1
+    XMRS    nfet_01v8      0.42  0.15  1 1
     RHOLD   res_high_po_0p35  0.35  190  10 1
 }
 foreach {name model width length units fingers} $sizes {
@@ -337,7 +341,7 @@ proc draw_tracks {} {
 
 # CELL
 set ports {VDD VSS INP INN FB VREF X1 EN ENB READY READYB IBN1 IBP1 CKA1 CKA1B CKA2 CKA2B
-           CKO1 CKO1B CKO2 CKO2B}
+           CKO1 CKO1B CKO2 CKO2B CORRP CORRN RRL_EN}
 file mkdir build/layout
 cd build/layout
 snap internal
@@ -367,9 +371,10 @@ set matched {
 # Power rails on metal1 at both sides join the tap rows, with the input
 # choppers between the pairs and the rails.
 set pair_half [row_half $pair_low 1]
-set vdd_trunk [expr {$pair_half + 10.7}]
+set vdd_trunk [expr {$pair_half + 11.2}]
+set clock_x [expr {$vdd_trunk + 5.5}]
 set rail_x [expr {max([row_half [lrange $p_rows 0 8] 1] + 0.6, [row_half $tail_low 0] + 0.6,
-                      $vdd_trunk + 0.6 + $rail_width / 2.0)}]
+                      $clock_x + 1.6 + $rail_width / 2.0)}]
 
 # MIRROR ROWS
 # Four levels of the NMOS mirror stacks, ABBA in each row, the rows sharing taps
@@ -587,11 +592,48 @@ track TG IBN1 [expr {$edge + $tail_unit + 0.275 + 0.625}]
 matched_row $tail_high $edge 1 \
     {XMTA {VSS TAILA} XMTB {VSS TAILB} XMBN {VSS IBN1}} {XMTA IBN1 XMTB IBN1 XMBN IBN1}
 tap $tap_y -$tail_half $tail_half p
+
+# PORT C
+# The correction pair on the axis above the tails, mirrored so that FOLD1 and
+# FOLD2 see the same wiring, with its tail and switch to the right. The gates
+# face down into the tails' gate channel, where XMRT shares the IBN1 track.
+
+# Gate tracks, wider apart so that their pins fit on the east edge.
+set y [expr {$ty(TG,IBN1) - 0.2}]
+foreach net {CORRP CORRN RRL_EN} {
+    set y [expr {$y + 0.8}]
+    track TG $net $y
+}
+set tallest 0.0
+foreach name {XMRC1 XMRT XMRS} {
+    set tallest [expr {max($tallest, [lindex [geometry $name] 1])}]
+}
+set edge [expr {$y + 0.625 + 0.275 + $tallest}]
+
+# Drain and source tracks between the units and their tap.
+set sd RC
+set y [expr {$edge + 0.5}]
+foreach net {FOLD1 FOLD2 CTAIL CSWITCH} {
+    track RC $net $y
+    set y [expr {$y + $track_pitch}]
+}
+set tap_y [expr {$y - $track_pitch + 0.7}]
+
+# Units, drains inwards
+set x [expr {(1.0 + [cell_width XMRC1]) / 2.0}]
+unit XMRC1 1 -$x $edge -1 CTAIL FOLD1 CORRP
+unit XMRC2 1 $x $edge -1 FOLD2 CTAIL CORRN
+set x [expr {$x + ([cell_width XMRC2] + [cell_width XMRT]) / 2.0 + 1.0}]
+unit XMRT 1 $x $edge -1 CTAIL CSWITCH IBN1
+set x [expr {$x + ([cell_width XMRT] + [cell_width XMRS]) / 2.0 + 1.0}]
+unit XMRS 1 $x $edge -1 CSWITCH VSS RRL_EN
+set switch_x $x
+tap $tap_y [expr {-$x - 1.0}] [expr {$x + 1.0}] p
 set vss_top $tap_y
 
 # PMOS CASCODES, OUTPUT CHOPPER AND BIAS
 set power VDD
-set well_low [expr {$ty(TG,IBN1) + 0.6}]
+set well_low [expr {$vss_top + 0.7}]
 set tap_y [expr {$well_low + 0.5}]
 set vdd_low $tap_y
 lappend vdd_taps $tap_y
@@ -688,15 +730,18 @@ foreach y [list $ty(PG,IBP1) $ty(PAB,IBP1)] {
 }
 
 # INPUT CHOPPERS
-# CHA beside the pairs on the left, CHB its mirror image on the right. Each is a
-# row of transmission gates' nfets above the clock channel and pfets below it.
+# CHA beside the pairs on the left, CHB its mirror image on the right, each
+# unit's strips swapped with it. Each is a row of transmission gates' nfets
+# above the clock channel and pfets below it.
 proc chopper {side names nets gates inputs outputs} {
     global mid chopper_pitch rail_x vdd_trunk sd gc power tap_y ty tap_space pair_half track_pitch
-    set trunks [list [lindex $outputs 0] [expr {$side * ($pair_half + 1.0)}] \
-        [lindex $outputs 1] [expr {$side * ($pair_half + 2.0)}] \
+
+    # The output trunks stand either side of the units, at equal distances from their centre.
+    set x0 [expr {$side * ($pair_half + 2.5)}]
+    set trunks [list [lindex $outputs 0] [expr {$x0 - $side * 1.5}] \
+        [lindex $outputs 1] [expr {$x0 + $side * (3 * $chopper_pitch + 1.5)}] \
         [lindex $inputs 0] [expr {$side * ($vdd_trunk - 2.0)}] \
         [lindex $inputs 1] [expr {$side * ($vdd_trunk - 1.0)}]]
-    set x0 [expr {$side * ($pair_half + 3.5)}]
     set n_unit [lindex [geometry [lindex $names 0]] 1]
     set p_unit [lindex [geometry [lindex $names 4]] 1]
 
@@ -712,6 +757,7 @@ proc chopper {side names nets gates inputs outputs} {
     }
     set x $x0
     foreach name [lrange $names 0 3] pair [lrange $nets 0 3] gate [lrange $gates 0 3] {
+        if {$side > 0} { set pair [lreverse $pair] }
         unit $name 1 $x $edge -1 {*}$pair $gate
         set x [expr {$x + $side * $chopper_pitch}]
     }
@@ -732,6 +778,7 @@ proc chopper {side names nets gates inputs outputs} {
     }
     set x $x0
     foreach name [lrange $names 4 7] pair [lrange $nets 4 7] gate [lrange $gates 4 7] {
+        if {$side > 0} { set pair [lreverse $pair] }
         unit $name 1 $x $edge 1 {*}$pair $gate
         set x [expr {$x + $side * $chopper_pitch}]
     }
@@ -748,24 +795,27 @@ proc chopper {side names nets gates inputs outputs} {
     return $tap_y
 }
 
-set cha_tap [chopper -1 {XMSA1N XMSA2N XMSA3N XMSA4N XMSA1P XMSA2P XMSA3P XMSA4P} \
-    {{GATEAP INP} {GATEAN INN} {GATEAN INP} {GATEAP INN} {GATEAP INP} {GATEAN INN} {GATEAN INP} {GATEAP INN}} \
-    {CKA1 CKA1 CKA2 CKA2 CKA1B CKA1B CKA2B CKA2B} {INP INN} {GATEAP GATEAN}]
-chopper 1 {XMSB1N XMSB2N XMSB3N XMSB4N XMSB1P XMSB2P XMSB3P XMSB4P} \
-    {{GATEBP FB} {GATEBN VREF} {GATEBN FB} {GATEBP VREF} {GATEBP FB} {GATEBN VREF} {GATEBN FB} {GATEBP VREF}} \
-    {CKA1 CKA1 CKA2 CKA2 CKA1B CKA1B CKA2B CKA2B} {FB VREF} {GATEBP GATEBN}
+# From the pairs outwards, strips left to right for CHA. Each row is its own
+# mirror image with P and N swapped, so that either phase's gates see one strip
+# of each gate node beside them.
+set cha_tap [chopper -1 {XMSA3N XMSA2N XMSA1N XMSA4N XMSA3P XMSA2P XMSA1P XMSA4P} \
+    {{INP GATEAN} {INN GATEAN} {GATEAP INP} {GATEAP INN} {INP GATEAN} {INN GATEAN} {GATEAP INP} {GATEAP INN}} \
+    {CKA2 CKA1 CKA1 CKA2 CKA2B CKA1B CKA1B CKA2B} {INP INN} {GATEAP GATEAN}]
+chopper 1 {XMSB3N XMSB2N XMSB1N XMSB4N XMSB3P XMSB2P XMSB1P XMSB4P} \
+    {{FB GATEBN} {VREF GATEBN} {GATEBP FB} {GATEBP VREF} {FB GATEBN} {VREF GATEBN} {GATEBP FB} {GATEBP VREF}} \
+    {CKA2 CKA1 CKA1 CKA2 CKA2B CKA1B CKA1B CKA2B} {FB VREF} {GATEBP GATEBN}
 
 # TRUNKS
 trunk IBN1 0 {NS NG TB TT TG}
 trunk IBP1 0 {PS PG PCR PAB}
 foreach {net x channels} {
-    TAILA -2 {TB PL PH TT}    FOLD1 -4 {PL PH PCR PS}   X1 -6 {NS PS}
-    VCP -8 {NS PS PG}         MDRAIN1 -10 {MA NS}       NSTACK1A -12 {MA MB}
-    NSTACK1B -14 {MB MC}      NSTACK1C -16 {MC MD}      PSTACK1A -10 {PAR PBR}
+    TAILA -2 {TB PL PH TT}    FOLD1 -4 {PL PH RC PCR PS}   X1 -6 {NS PS}
+    VCP -8 {NS PS PG}         MDRAIN1 -10 {MA NS}          NSTACK1A -12 {MA MB}
+    NSTACK1B -14 {MB MC}      NSTACK1C -16 {MC MD}         PSTACK1A -10 {PAR PBR}
     PSTACK1B -12 {PBR PCR}    PBIASA -14 {PAR PBR}
-    TAILB 2 {TB PL PH TT}     FOLD2 4 {PL PH PCR PS}    MIRROR 6 {MDC MBA NS PS}
-    VCN 8 {NS NG PS}          MDRAIN2 10 {MA NS}        NSTACK2A 12 {MA MB}
-    NSTACK2B 14 {MB MC}       NSTACK2C 16 {MC MD}       PSTACK2A 10 {PAR PBR}
+    TAILB 2 {TB PL PH TT}     FOLD2 4 {PL PH RC PCR PS}    MIRROR 6 {MDC MBA NS PS}
+    VCN 8 {NS NG PS}          MDRAIN2 10 {MA NS}           NSTACK2A 12 {MA MB}
+    NSTACK2B 14 {MB MC}       NSTACK2C 16 {MC MD}          PSTACK2A 10 {PAR PBR}
     PSTACK2B 12 {PBR PCR}     PBIASB 14 {PBR PCR}
 } {
     trunk $net $x $channels
@@ -775,19 +825,35 @@ foreach {net x channels} {
 # The CKO clocks, EN, ENB and READYB reach only gates inside the cell. Each takes
 # a jumper to metal4 beside its track, so that the line beyond it, and whatever
 # the macro joins to it below metal4, does not count in the gates' antenna ratio.
-# The CKA clocks run on metal4 from their channel to the south edge. Metal3 drops
-# at odd x pass between the trunks.
+# Metal3 drops at odd x pass between the trunks.
 set drops {
     ENB    NG   -3    south m3 1    CKO1   NG   -1    south m3 1
     CKO2   NG    1    south m3 1    READYB NG    3    south m3 1
     EN     PG   -7    north m3 1    CKO1B  PG   -1    north m3 1
     CKO2B  PG    1    north m3 1
-    CKA1   MID -19.2  south m4 0    CKA1B  MID -18.4  south m4 0
-    CKA2B  MID -17.6  south m4 0    CKA2   MID -16.8  south m4 0
+}
+
+# The CKA clocks leave their channel beyond the choppers' supply trunks and run
+# on metal4 to the south edge, out of reach of the gate trunks. A line across
+# the pairs would lie over one device's gates.
+foreach {net side step} {CKA1 -1 0 CKA1B -1 0.8 CKA2 1 0.8 CKA2B 1 0} {
+    lappend drops $net MID [expr {$side * ($clock_x + $step)}] south m4 0
 }
 foreach {net channel x edge layer jumper} $drops {
     hit $channel $net $x
 }
+
+# CELL BOUNDARY
+set west [expr {-$rail_x - $rail_width / 2.0 - $edge_margin}]
+set east [expr {-$west}]
+set south [expr {-0.145 - $edge_margin}]
+set north [expr {$vdd_high + 0.5 + $edge_margin}]
+
+# Port C's gate lines run on to the east edge. RRL_EN reaches one small gate, so
+# its line beyond a metal3 jumper does not count in that gate's antenna ratio.
+foreach net {CORRP CORRN} { hit TG $net [expr {$east - $margin}] }
+set jumper_x [expr {$switch_x + 1.5}]
+hit TG RRL_EN $jumper_x
 draw_tracks
 
 # LABELS
@@ -817,11 +883,7 @@ foreach side {-1 1} {
 # PORTS
 # Pins lie on the boundary. The south edge takes the CKA and CKO clocks, ENB,
 # READYB and IBN1, the north edge EN, CKO1B, CKO2B and IBP1, and the west and
-# east edges the inputs and X1, away from the clocks.
-set west [expr {-$rail_x - $rail_width / 2.0 - $edge_margin}]
-set east [expr {-$west}]
-set south [expr {-0.145 - $edge_margin}]
-set north [expr {$vdd_high + 0.5 + $edge_margin}]
+# east edges the inputs, X1 and port C's gates, away from the clocks.
 
 # A line from a channel track to the north or south edge.
 proc drop {net channel x edge layer jumper} {
@@ -875,17 +937,32 @@ stack -$rail_x $vdd_high
 rect m3 [expr {-$rail_x - 0.2}] [expr {$vdd_high - 0.2}] [expr {-$rail_x + 0.2}] $north
 pin VDD m3 [expr {-$rail_x - 0.2}] [expr {$north - 0.6}] [expr {-$rail_x + 0.2}] $north
 
-# Inputs from the choppers' input trunks.
-side INP [expr {-($vdd_trunk - 2.0)}] [expr {$mid + 1.0}]
-side INN [expr {-($vdd_trunk - 1.0)}] [expr {$mid - 1.0}]
-side FB [expr {$vdd_trunk - 2.0}] [expr {$mid + 1.0}]
-side VREF [expr {$vdd_trunk - 1.0}] [expr {$mid - 1.0}]
+# Inputs from the choppers' input trunks, above the clock channel.
+side INP [expr {-($vdd_trunk - 2.0)}] [expr {$mid + 1.5}]
+side INN [expr {-($vdd_trunk - 1.0)}] [expr {$mid + 2.3}]
+side FB [expr {$vdd_trunk - 2.0}] [expr {$mid + 1.5}]
+side VREF [expr {$vdd_trunk - 1.0}] [expr {$mid + 2.3}]
 
 # X1 on its lowest track to the west edge.
 set y $ty(PS,X1)
 rect m2 $west [expr {$y - 0.19}] [lindex [lsort -real $tx(PS,X1)] 0] [expr {$y + 0.19}]
 via2 [expr {$west + 0.3}] $y
 pin X1 m3 $west [expr {$y - 0.3}] [expr {$west + 0.6}] [expr {$y + 0.3}]
+
+# Port C's gate lines end on metal3 at the east edge.
+foreach net {CORRP CORRN} {
+    set y $ty(TG,$net)
+    via2 [expr {$east - 0.3}] $y
+    pin $net m3 [expr {$east - 0.6}] [expr {$y - 0.2}] $east [expr {$y + 0.2}]
+}
+set y $ty(TG,RRL_EN)
+set landing [expr {$jumper_x + 2.4}]
+via2 $jumper_x $y
+rect m3 [expr {$jumper_x - 0.2}] [expr {$y - 0.2}] [expr {$landing + 0.2}] [expr {$y + 0.2}]
+via2 $landing $y
+rect m2 [expr {$landing - 0.3}] [expr {$y - 0.19}] $east [expr {$y + 0.19}]
+via2 [expr {$east - 0.3}] $y
+pin RRL_EN m3 [expr {$east - 0.6}] [expr {$y - 0.2}] $east [expr {$y + 0.2}]
 
 # READY has no device in the core; its pin stands alone.
 pin READY m3 4.75 $south 5.25 [expr {$south + 0.6}]

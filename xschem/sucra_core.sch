@@ -161,9 +161,10 @@ C {lab_pin.sym} -740 -550 0 1 {name=l63 lab=CKA2B}
 C {lab_pin.sym} -700 -550 0 0 {name=l64 lab=VDD}
 T {INPUT PAIRS} -500 -1100 0 0 0.3 0.3 {}
 T {2400 um2 each for 0.16 mV sigma per pair, 1.4 uA for noise, weak inversion, gm 43 uS, L 2.5 um} -500 -1060 0 0 0.2 0.2 {}
+T {junctions as drawn: four units of six fingers, each with a source strip at both ends} -500 -1035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -950 0 0 {name=M1 L=2.5 W=960 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+as="'(nf/2 + nf/6) * W/nf * 0.29'" ps="'2*(nf/2 + nf/6) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -480 -980 0 0 {name=l65 lab=FOLD1}
 C {lab_pin.sym} -480 -920 0 0 {name=l66 lab=TAILA}
@@ -171,7 +172,7 @@ C {lab_pin.sym} -520 -950 0 1 {name=l67 lab=GATEAP}
 C {lab_pin.sym} -480 -950 0 0 {name=l68 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -340 -950 0 0 {name=M2 L=2.5 W=960 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+as="'(nf/2 + nf/6) * W/nf * 0.29'" ps="'2*(nf/2 + nf/6) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 -980 0 0 {name=l69 lab=FOLD2}
 C {lab_pin.sym} -320 -920 0 0 {name=l70 lab=TAILA}
@@ -179,7 +180,7 @@ C {lab_pin.sym} -360 -950 0 1 {name=l71 lab=GATEAN}
 C {lab_pin.sym} -320 -950 0 0 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 -950 0 0 {name=M3 L=2.5 W=960 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+as="'(nf/2 + nf/6) * W/nf * 0.29'" ps="'2*(nf/2 + nf/6) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -160 -980 0 0 {name=l73 lab=FOLD2}
 C {lab_pin.sym} -160 -920 0 0 {name=l74 lab=TAILB}
@@ -187,7 +188,7 @@ C {lab_pin.sym} -200 -950 0 1 {name=l75 lab=GATEBP}
 C {lab_pin.sym} -160 -950 0 0 {name=l76 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 -950 0 0 {name=M4 L=2.5 W=960 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+as="'(nf/2 + nf/6) * W/nf * 0.29'" ps="'2*(nf/2 + nf/6) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 0 -980 0 0 {name=l77 lab=FOLD1}
 C {lab_pin.sym} 0 -920 0 0 {name=l78 lab=TAILB}

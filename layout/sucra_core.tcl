@@ -63,9 +63,9 @@ set sizes {
     XMDP1   pfet_01v8      0.42  0.15  1 1
     XMDP2   pfet_01v8      0.42  0.15  1 1
     XMHOLD  nfet_01v8      0.42  0.15  1 1
-    XMRC1   nfet_01v8_lvt  0.5   20    1 1
-    XMRC2   nfet_01v8_lvt  0.5   20    1 1
-    XMRT    nfet_01v8      0.7   20    1 1
+    XMRC1   nfet_01v8_lvt  0.42  20    1 1
+    XMRC2   nfet_01v8_lvt  0.42  20    1 1
+    XMRT    nfet_01v8      1.4   20    1 1
     XMRS    nfet_01v8      0.42  0.15  1 1
     RHOLD   res_high_po_0p35  0.35  190  10 1
 }

@@ -4,6 +4,8 @@ sucra is a chopper-stabilized instrumentation amplifier with a fixed gain of 100
 
 The input stage is a chopped differential difference amplifier. The bridge drives one nfet_01v8_lvt pair and the feedback divider the other, both summed in a folded cascode whose folding and mirror nodes are chopped too. A second stage and a class-A third stage are compensated by damping-factor control, with a feed-forward transconductor and a Type II network from OUT back to X1. A beta-multiplier bias with start-up, boost and a 4-bit trim DAC feeds every stage.
 
+A ripple-reduction loop is a mode beyond the specification. With RRL_EN low, sucra is the specification's amplifier. With RRL_EN high, the loop senses the chop triangle at OUT, integrates it, and nulls the offset current on the folding nodes where it is still DC, so the triangle falls to what the chopping edges leave.
+
 ```
            CK1 CK2 EN                       TRIM[3:0]          IBTEST
              |  |  |                            |                 ^
@@ -17,8 +19,13 @@ The input stage is a chopped differential difference amplifier. The bridge drive
  INN --+   |  DDA: two nfet_01v8_lvt pairs|    |   A2 -> X2 -> A3 (class A)      |
  FB ---+-->| CHB  -> folding nodes -> CHO |-X1>|   gmf, Type II Rm1 Cm1 Cm2      |---+--> OUT
  VREF -+   |  cascodes -> CHM -> mirror   |    |   from OUT back to X1           |   |
-       |   | sucra_core                   |    +---------------------------------+   |
-       |   +------------------------------+                                          |
+       |   | sucra_core            port C |    +---------------------------------+   |
+       |   +-------------------------^----+                                          |
+       |                             | CORRP, CORRN                                  |
+       |   +-------------------------+--------------------------+                    |
+       |   | sucra_rrl: Cs from OUT and VREF, CHR on the CHO    |<-- RRL_EN, RRL_RUN |
+       |   | phases, two integrators into Ci, hold and reset    |<-------------------+
+       |   +----------------------------------------------------+                    |
        +---------------- sucra_divider: 99:1 res_high_po, OUT -> FB -> VREF <--------+
 ```
 
@@ -141,11 +148,12 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 
 | target | what it does |
 |---|---|
-| `make netlist` | netlists the five leaf schematics into `build/xschem/` |
+| `make netlist` | netlists the six leaf schematics into `build/xschem/` |
 | `make sim` | wake-up bench at tt and its plot |
 | `make trim CORNER=ss` | the tester's trim at one process corner (tt, ss or ff) |
 | `make corners` | every bench at ss_cold, tt and ff_hot, logged to `build/runs/corners.log` |
-| `make mc SAMPLES=30` | the offset and wakeup benches over a fixed-seed mismatch run at tt (10 samples by default) |
+| `make mc SAMPLES=30` | the offset, wakeup, gain_slope, offset_rrl and wakeup_rrl benches over a fixed-seed mismatch run at tt (10 samples by default), and the ripple plot `doc/datasheet_rrl_ripple.png` |
+| `make held-state` | the loop's correction through 10 ms of power-down at ff, 1.98 V, 105 C, outside CI, beside the hand calculation from the kit's junction parameters, in `doc/held_state.md` |
 | `make crossings` | every bench once at the specification's crossings, outside CI (`doc/crossings.md`) |
 | `make sizing`, `make sizing-check` | regenerate `sucra/operating_points.py` from the follower bench at each corner and print the solved network, or check that the committed table is current |
 | `make layout`, `make lvs`, `make pex` | draw sucra_core with `layout/sucra_core.tcl`, then LVS and the C-only extraction (`signoff extract`) |
@@ -169,6 +177,8 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | CK1, CK2 | input | non-overlapping 20 kHz chop clock, CMOS levels, non-overlap 100 ns to 1 us |
 | TRIM[3:0] | input | bias trim code, static |
 | IBTEST | output | trimmed bias test current, sinks 1.00 uA at target when held at VDD/2; draws nothing when open |
+| RRL_EN | input | 1 selects the ripple-reduction mode; port C's tail runs while the bias is up, and Ci is cleared while RRL_EN is low; from sucra_ctrl, changed only while EN is low |
+| RRL_RUN | input | 1 closes the loop's chopper CHR; from sucra_ctrl, rising at the second CK1 edge after EN and falling with EN or RRL_EN |
 
 The non-overlap range is the one the offset benches cover. The demodulator CHO and the mirror chopper CHM change phase at the rising edges of CK1 and CK2 with a make-before-break overlap of 7 to 17 ns made inside `sucra_clk`, so the length of the gap does not reach the offset.
 
@@ -178,36 +188,39 @@ The tester holds IBTEST at VDD/2 at 27 C and 1.8 V, reads the current at mid cod
 
 ## Control logic
 
-sucra_ctrl (`rtl/sucra_ctrl.sv`) is clocked by CK1, whose rising edge starts a chop period. It holds the trim code, passes EN_REQ to EN through two registers and raises VALID at the fourth CK1 edge after EN rose. VALID clears in the cycle that EN falls, so a short power-down between clock edges cannot leave it high through a restart.
+sucra_ctrl (`rtl/sucra_ctrl.sv`) is clocked by CK1, whose rising edge starts a chop period. It holds the trim code and the ripple-reduction mode bit, passes EN_REQ to EN through two registers and raises VALID at the fourth CK1 edge after EN rose. VALID clears in the cycle that EN falls, so a short power-down between clock edges cannot leave it high through a restart. RST_N clears a two-register synchroniser at once, and every other register leaves reset at the second CK1 edge after RST_N rises.
 
 | port | direction | function |
 |---|---|---|
 | CK1 | input | chop clock, rising edge starts a period |
-| RST_N | input | asynchronous reset, active low |
+| RST_N | input | reset, active low, asserted at once and released at the second CK1 edge |
 | EN_REQ | input | enable request at any phase |
 | TRIM_IN[3:0], TRIM_WE | input | trim code, loaded at a CK1 edge while TRIM_WE is high |
+| RRL_IN, RRL_WE | input | mode bit, loaded at a CK1 edge while RRL_WE is high and EN is low; a write while EN is high is dropped |
 | EN | output | to the macro's EN pin, two CK1 edges after EN_REQ |
 | TRIM[3:0] | output | trim code, 8 after reset |
 | VALID | output | high from the fourth CK1 edge after EN rose until EN falls |
+| RRL_EN | output | to the macro's RRL_EN pin, 0 after reset |
+| RRL_RUN | output | to the macro's RRL_RUN pin, high from the second CK1 edge after EN rose while RRL_EN is set, until EN or RRL_EN falls |
 
-The wakeup bench runs sucra_ctrl inside ngspice under Icarus (d_cosim, compiled into the bench's folder at each run). ngspice lowercases the whole model card, so each analysis runs with the bench's folder as its working folder and d_cosim names the program there in lowercase, which works in a checkout or run folder whose path has capitals. Before the run the bench loads that program with vvp by the same name, and stops with an error if Icarus cannot load it, because d_cosim can then wait for ever (`doc/failures.md`). The logic takes the buffered CK1 that the macro sees, and its EN drives the macro's EN pin through the kit's buffer on the bench supply. The macro's TRIM pins stay on the tester's static code, and the logic's TRIM output is left open.
+The wakeup bench runs sucra_ctrl inside ngspice under Icarus (d_cosim, compiled into the bench's folder at each run). ngspice lowercases the whole model card, so each analysis runs with the bench's folder as its working folder and d_cosim names the program there in lowercase, which works in a checkout or run folder whose path has capitals. Before the run the bench loads that program with vvp by the same name, then opens the chain through which d_cosim starts Icarus (ngspice's ivlng.so, Icarus's libvvp.so and ivlng.vpi) in a child process and runs the program through it, and stops with an error if either fails, because d_cosim can then wait for ever (`doc/failures.md`). The logic takes the buffered CK1 that the macro sees, and its EN, RRL_EN and RRL_RUN drive the macro's pins through the kit's buffers on the bench supply. The macro's TRIM pins stay on the tester's static code, and the logic's TRIM output is left open.
 
 | signal | time | effect |
 |---|---|---|
-| RST_N | low from 0, released at 2 us | EN low, so the macro starts powered down |
-| EN_REQ | rises at 33.7 us, in the CK2 half of the first period | EN rises at the CK1 edge at 100 us |
+| RST_N | low from 0, released at 2 us | EN low, so the macro starts powered down; the registers leave reset at the CK1 edge at 100 us |
+| EN_REQ | rises at 133.7 us, in the CK2 half of the third period | EN rises at the CK1 edge at 200 us |
 | VALID | 200 us after EN | t_valid_margin_us, its time after the wake-up |
 
 Wake-up, gain and power count from EN's rise at the macro's pin. The power-down current is the mean over the last fifth of the power-down, up to the CK1 edge that raises EN. The macro is powered down from the operating point on, so this current carries no tail from an earlier run.
 
 ### Logic benches and flow
 
-The logic bench (`python3 -m sucra.bench logic`) first runs the model's block benches at tt, then two checks of sucra_ctrl.
+The logic bench (`python3 -m sucra.bench logic`) first runs the model's block benches at its corner, then two checks of sucra_ctrl. It runs at tt for the reference and the reset test, and at ss_cold for the settling count, where the model wakes slowest.
 
-- `tb/sucra_ctrl_bench.sv` runs sucra_ctrl with the real-number model in Verilator from a fixed seed. EN_REQ moves at arbitrary phases of CK1, with low pulses shorter and longer than a period, trim writes and resets. At every CK1 edge it compares EN, TRIM and VALID with a reference of the rule written apart from the RTL, and it counts every period in which VALID is high while the model's period average is outside 0.5% of its final value. It prints the sum as `failures`.
-- `tb/sucra_ctrl_reset.sv` holds RST_N low in Icarus and releases it with the other inputs at 0 and at 1. It prints `unknown_outputs`, the count of output bits that are x or z after reset.
+- `tb/sucra_ctrl_bench.sv` runs sucra_ctrl with the real-number model in Verilator from fixed seeds, once for each input of +1, -1, +5 and -5 mV. EN_REQ moves at arbitrary phases of CK1, with low pulses shorter and longer than a period, trim writes, mode writes while EN is low and high, and resets. At every CK1 edge it compares EN, TRIM, VALID, RRL_EN and RRL_RUN with a reference of the rule written apart from the RTL (`mismatches`), and it counts every VALID-high period, from the one that ends at VALID's rise, in which the model's period average is outside 0.5% of its final value (`unsettled`). It prints their sum as `failures`.
+- `tb/sucra_ctrl_reset.sv` holds RST_N low in Icarus and releases it with the other inputs at 0 and at 1. It prints `unknown_outputs`, the count of the eight output bits that are x or z in reset, just after the release and three CK1 edges later.
 
-`flow/run.py` runs the kit's stock OpenROAD flow (ORFS, sky130hd) on sucra_ctrl with CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95), a 5% derate in the SDC and the 50 us CK1 period, and prints the worst setup and hold slack and the routing DRC and antenna violations. EN_REQ has no hold check, since it arrives at any phase. The worst hold path is the removal check of RST_N.
+`flow/run.py` runs the kit's stock OpenROAD flow (ORFS, sky130hd) on sucra_ctrl with CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95), a 5% derate in the SDC and the 50 us CK1 period, and prints the worst setup and hold slack, the same for register-to-register paths alone, and the routing DRC and antenna violations. EN_REQ has no hold check, since it arrives at any phase, and RST_N is a false path, since the synchroniser releases it. The worst hold path is between the two synchroniser registers.
 
 ## Real-number model
 
@@ -239,7 +252,7 @@ It prints `wake_error_pct` = 100 |t_model - t_transistor| / t_transistor and `th
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics: sucra_core, sucra_amp23, sucra_bias, sucra_clk, sucra_divider |
+| `xschem/` | leaf schematics: sucra_core, sucra_amp23, sucra_bias, sucra_clk, sucra_divider, sucra_rrl |
 | `spice/` | the levels above: sucra_amp (all leaves but the divider) and sucra (the macro) |
 | `benches/` | ngspice decks and the macro testbench fixture |
 | `sucra/` | compensation sizing, trim, measurements, model parameters, bench runner, model and logic runners, datasheet and plots |

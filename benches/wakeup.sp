@@ -26,6 +26,6 @@ Vrrl_we rrl_we_src 0 0
 * The tester's trim plays on a copy of this deck with en_src on the supply in place of this file.
 .include benches/sucra_ctrl.spice
 
-.save v(OUT) v(VREF) v(EN) v(vdd_pin) i(Vsupply) i(Vref_src) i(Vtester)
+.save v(OUT) v(VREF) v(EN) v(vdd_pin) v(xsucra.xamp.ready) i(Vsupply) i(Vref_src) i(Vtester)
 .tran 20n 605u 0 250n
 .end

@@ -405,7 +405,8 @@ def wakeup(bench, vin=None):
     bench.figures["t_valid_margin_us"] = (t_valid - t_enable - t_wake) * 1e6
 
     tg, average = measure.period_average(t, s, period=PERIOD)
-    record = dict(t=t, s=s, tg=tg, average=average, t_enable=t_enable, t_valid=t_valid, vin=vin, final=final)
+    record = dict(t=t, s=s, tg=tg, average=average, t_enable=t_enable, t_valid=t_valid, vin=vin, final=final,
+                  ready=bench.voltage("xsucra.xamp.ready"))
     np.savez(bench.folder / "wakeup.npz", **record)
     return record
 

@@ -13,13 +13,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from sucra import measure, model as behaviour, plot, psrr
+from sucra import held_state, measure, model as behaviour, plot, psrr, rrl_plot
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sucra.toml"
 CORNERS = ("ss_cold", "tt", "ff_hot")
 TONE_RECORD = ROOT / "doc" / "psrr_tone.md"
 CURVE_RECORD = ROOT / "doc" / "wakeup_input.md"
+HELD_RECORD = ROOT / "doc" / "held_state.md"
+RRL_FIGURES = ("offset_rrl.", "wakeup_rrl.", "rrl_factor.", "noise_rrl.")
 
 # Own rows of the psrr bench, and the disturbance each names.
 REJECTION_ROWS = (
@@ -44,6 +46,8 @@ PINS = (
     ("CK1, CK2", "input", "non-overlapping 20 kHz chop clock, CMOS levels, non-overlap 100 ns to 1 us"),
     ("TRIM[3:0]", "input", "bias trim code, static"),
     ("IBTEST", "output", "trimmed bias test current, sinks 1.00 uA at target when held at VDD/2"),
+    ("RRL_EN", "input", "1 selects the ripple-reduction mode; from sucra_ctrl, changed only while EN is low"),
+    ("RRL_RUN", "input", "1 closes the loop's chopper CHR; from sucra_ctrl, from the second CK1 edge after EN"),
 )
 
 RANGE = (
@@ -332,6 +336,89 @@ def curve_lines(path):
         + table + ["", "![Wake-up against input](datasheet_wakeup_input.png)"]
 
 
+# WAKE-UP BEFORE THE LOOP TAKES OUT
+# The early rise is read up to 1 us before READY, away from READY's own edge.
+READY_GUARD = 1e-6
+AFTER_READY = 10e-6
+
+
+def wakeup_start(t, s, ready, t_enable):
+    """READY's delay after EN, the largest rise of OUT before it, and OUT's peak above VREF just after it."""
+    t, s, ready = (np.asarray(x, dtype=float) for x in (t, s, ready))
+    level = 0.5 * float(np.max(ready))
+    if not level > 0.0:
+        raise DatasheetError("READY never rises in the wake-up record")
+    after = t >= t_enable
+    t_ready = measure.rising_edge(t[after], ready[after], level)
+    before = (t >= t_enable) & (t <= t_ready - READY_GUARD)
+    if np.count_nonzero(before) < 2:
+        raise DatasheetError("the record holds no samples between EN and READY")
+    start = float(np.interp(t_enable, t, s))
+    rise = s[before] - start
+    k = int(np.argmax(rise))
+    late = (t >= t_ready) & (t <= t_ready + AFTER_READY)
+    j = int(np.argmax(s[late]))
+    return {"t_ready": t_ready - t_enable, "rise": float(rise[k]), "t_rise": float(t[before][k] - t_enable),
+            "peak": float(s[late][j]), "t_peak": float(t[late][j] - t_enable)}
+
+
+def plot_wakeup_start(spec, picture):
+    data = _load(spec, "wakeup/tt/wakeup.npz")
+    t_enable = float(data["t_enable"])
+    found = wakeup_start(data["t"], data["s"], data["ready"], t_enable)
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    window = (data["t"] >= t_enable - 5e-6) & (data["t"] <= t_enable + found["t_ready"] + 30e-6)
+    axis.plot((data["t"][window] - t_enable) * 1e6, data["s"][window], color="C0", label="OUT - VREF")
+    axis.axvline(found["t_ready"] * 1e6, color="k", linewidth=0.6, linestyle=":", label="READY")
+    axis.set_xlabel("time after EN (us)")
+    axis.set_ylabel("V")
+    axis.set_title("Start of the wake-up at tt, 5 mV input")
+    axis.legend(loc="lower right")
+    _save(figure, picture)
+    return found
+
+
+def wakeup_start_lines(found):
+    return ["", "## Start of the wake-up", "",
+            "Between EN and READY the output stage is off and OUT is released, and READY hands OUT to the loop. "
+            "Two steps show there, which no row judges, because the ADC waits for VALID. "
+            f"From the wakeup bench at tt in the sign-off run, on the extracted core, READY rises "
+            f"{found['t_ready'] * 1e6:.1f} us after EN.", "",
+            f"- OUT rises by {found['rise']:.2f} V in the first {found['t_rise'] * 1e6:.1f} us after EN, "
+            "as the divider pulls it before A3's sink is biased.",
+            f"- At READY, OUT jumps to {found['peak']:.2f} V above VREF, {found['t_peak'] * 1e6:.1f} us after EN, "
+            "and then falls to its input as the loop settles.", "",
+            "![Start of the wake-up](datasheet_wakeup_start.png)"]
+
+
+def rrl_lines(rows, table, record):
+    lines = ["", "## Ripple-reduction mode", "",
+             "With RRL_EN high, the loop senses the chop triangle at OUT through Cs from OUT and VREF, demodulates it "
+             "with CHR on the CHO phases, integrates it on Ci and nulls the offset current with port C on the "
+             "folding nodes, where it is still DC. sucra_ctrl raises RRL_RUN at the second CK1 edge after EN, and Ci "
+             "keeps the correction through a power-down. With RRL_EN low every row above holds as the "
+             "specification's amplifier.", "",
+             "| row | limit | worst | where |", "|---|---|---|---|"]
+    for entry in table:
+        row = rows.get(entry["Row"])
+        if row and row["figure"].startswith(RRL_FIGURES):
+            unit = f" {entry['Unit']}" if entry["Unit"] else ""
+            lines.append(f"| {row['about']} | {entry['Limit']}{unit} | {_figure(entry['Worst'])}{unit} | "
+                         f"{entry['Where']} |")
+    lines += ["", "![Chop ripple with the loop off and on](datasheet_rrl_ripple.png)", "",
+              "The plot takes the mismatch sample of the sign-off run with the most ripple without the loop, from "
+              "the offset bench, and the same sample 300 to 400 us after the wake-up from the held state, from the "
+              "offset_rrl bench."]
+    if record is None:
+        lines += ["", "The held state has not been recorded (`make held-state`)."]
+    else:
+        lines += ["", "The held correction through 10 ms of power-down at ff, 1.98 V, 105 C, from `make held-state` "
+                  "with the extracted core and the loop's leaf as a schematic, and the hand calculation in `doc/held_state.md`:", "",
+                  "| figure | value |", "|---|---|"]
+        lines += [f"| {name} | {value} |" for name, value in record]
+    return lines
+
+
 def read_run_record(path):
     """Commit and date of the sign-off run, which make test writes before it starts."""
     if not path.is_file():
@@ -357,6 +444,8 @@ def write(run, core_report, output, pictures):
     for name, plot in plots.items():
         plot(spec, pictures / f"datasheet_{name}.png")
     plot_offset(values, pictures / "datasheet_offset.png")
+    start = plot_wakeup_start(spec, pictures / "datasheet_wakeup_start.png")
+    rrl_plot.plot(spec, pictures / "datasheet_rrl_ripple.png")
 
     commit, date = read_run_record(run.parent / "run.txt")
     lines = ["# sucra datasheet", "",
@@ -389,8 +478,12 @@ def write(run, core_report, output, pictures):
         lines.append(f"| {row['about']} | {entry['Limit']}{unit} | {_figure(entry['Worst'])}{unit} | {entry['Where']} | "
                      + " | ".join(cells) + f" | {source(row['figure'], extracted)} | {_status(entry['Status'])} |")
 
-    # WAKE-UP AGAINST INPUT
+    # WAKE-UP
+    lines += wakeup_start_lines(start)
     lines += curve_lines(CURVE_RECORD)
+
+    # RIPPLE-REDUCTION MODE
+    lines += rrl_lines(rows, table, held_state.read_record(HELD_RECORD))
 
     # REJECTION
     lines += rejection_lines(values, extracted, psrr.read_record(TONE_RECORD))
@@ -435,8 +528,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write(args.run, args.core, args.output, args.output.parent)
-    except (DatasheetError, psrr.RecordError, measure.MeasureError, behaviour.ModelError, KeyError,
-            OSError) as error:
+    except (DatasheetError, psrr.RecordError, held_state.HeldStateError, rrl_plot.PlotError, measure.MeasureError,
+            behaviour.ModelError, KeyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.output}")

@@ -129,3 +129,35 @@ def test_curve_section_without_a_table_fails(tmp_path):
 
 def test_curve_section_says_when_not_recorded(tmp_path):
     assert "not been recorded" in "\n".join(datasheet.curve_lines(tmp_path / "none.md"))
+
+
+# START OF THE WAKE-UP
+
+def start_record(rise, peak, t_ready=14e-6):
+    t = np.linspace(0.0, 60e-6, 6001)
+    t_enable = 5e-6
+    ready = np.where(t >= t_enable + t_ready, 1.8, 0.0)
+    s = np.full_like(t, -0.8)
+    bump = (t >= t_enable) & (t < t_enable + t_ready)
+    s[bump] += rise * np.exp(-((t[bump] - t_enable - 2e-6) / 1e-6) ** 2)
+    late = t >= t_enable + t_ready
+    s[late] = peak * np.exp(-(t[late] - t_enable - t_ready - 3e-6) ** 2 / 4e-12) + 0.005
+    return t, s, ready, t_enable
+
+
+@pytest.mark.parametrize("rise, peak", [(0.18, 0.2), (0.3, 0.05)])
+def test_wakeup_start_reads_both_steps(rise, peak):
+    t, s, ready, t_enable = start_record(rise, peak)
+    found = datasheet.wakeup_start(t, s, ready, t_enable)
+    assert found["t_ready"] == pytest.approx(14e-6, abs=2e-8)
+    # The bump already stands exp(-4) of its height at EN, from where the rise is read.
+    assert found["rise"] == pytest.approx(rise * (1 - np.exp(-4)), rel=1e-3)
+    assert found["t_rise"] == pytest.approx(2e-6, abs=2e-8)
+    assert found["peak"] == pytest.approx(peak + 0.005, rel=1e-3)
+    assert found["t_peak"] == pytest.approx(17e-6, abs=2e-8)
+
+
+def test_wakeup_start_without_ready_fails():
+    t, s, ready, t_enable = start_record(0.18, 0.2)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.wakeup_start(t, s, np.zeros_like(ready), t_enable)

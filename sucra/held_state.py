@@ -172,7 +172,7 @@ def main(argv=None):
         data = np.load(record)
         figures = {name: float(data[name]) for name in
                    ("gc_us", "vdiff_before_mv", "vdiff_after_mv", "drift_na", "corrp_change_mv", "corrn_change_mv")}
-        figures["ci_pf"] = rrl_sizing.mim(NETLIST.read_text(), "XCIP") * 1e12
+        figures["ci_pf"] = rrl_sizing.integrator(NETLIST.read_text()) * 1e12
         lines, worst, side, mismatch = report(NETLIST.read_text(), kit.read_text(), figures)
     except (HeldStateError, rrl_sizing.SizingError, OSError, KeyError) as error:
         print(f"held_state: {error}", file=sys.stderr)

@@ -15,7 +15,7 @@ class SizingError(ValueError):
 
 def mim(netlist_text, name):
     """Capacitance of a MIM capacitor of the leaf from its W and L."""
-    match = re.search(rf"(?m)^{re.escape(name)}\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+W=([0-9.]+)\s+L=([0-9.]+)",
+    match = re.search(rf"(?m)^{re.escape(name)}\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_[12]\s+W=([0-9.]+)\s+L=([0-9.]+)",
                       netlist_text)
     if not match:
         raise SizingError(f"no MIM capacitor {name} in the leaf's netlist")
@@ -43,4 +43,9 @@ def factor(gc, cm, fchop, netlist=NETLIST):
     if not path.exists():
         raise SizingError(f"no netlist {path}; run make netlist")
     text = path.read_text()
-    return gc * mim(text, "XCSOUT") / (mim(text, "XCIP") * cm * fchop)
+    return gc * mim(text, "XCSOUT") / (integrator(text) * cm * fchop)
+
+
+def integrator(netlist_text):
+    """Ci of one side, the metal3 and metal4 MIM layers on one footprint."""
+    return mim(netlist_text, "XCIP") + mim(netlist_text, "XCIP2")

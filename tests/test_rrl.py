@@ -95,6 +95,7 @@ XMNA CORRP G VREF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMPA CORRP GB VREF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 XMNB XP G VREF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XCIP CORRP XP sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
+XCIP2 CORRP XP sky130_fd_pr__cap_mim_m3_2 W=25 L=50 MF=1 m=1
 .ends
 """
 
@@ -141,6 +142,7 @@ def test_missing_model_fails():
 
 def test_mim_from_netlist():
     assert rrl_sizing.mim(NETLIST, "XCIP") == pytest.approx(2e-15 * 50.15 ** 2, rel=1e-12)
+    assert rrl_sizing.integrator(NETLIST) == pytest.approx(2e-15 * (50.15 ** 2 + 25.15 * 50.15), rel=1e-12)
     with pytest.raises(rrl_sizing.SizingError):
         rrl_sizing.mim(".subckt x\n.ends\n", "XCIP")
 
@@ -160,8 +162,8 @@ def test_compensation_and_transconductance():
 def test_factor_from_leaf(tmp_path):
     netlist = tmp_path / "leaf.spice"
     netlist.write_text(NETLIST + "XCSOUT OUT SOUT sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1\n")
-    # Gc 0.5 uS, Cs 0.2 pF, Ci 5 pF, Cm 5 pF at 20 kHz gives 0.2, with the kit's growth of each side.
-    expected = 0.2 * (10.15 / 10) ** 2 / (50.15 / 50) ** 2
+    # Gc 0.5 uS, Cs 0.2 pF, Ci 5 + 2.5 pF, Cm 5 pF at 20 kHz gives 0.133, with the kit's growth of each side.
+    expected = 0.5e-6 * 2e-15 * 10.15 ** 2 / (2e-15 * (50.15 ** 2 + 25.15 * 50.15) * 5e-12 * 20e3)
     assert rrl_sizing.factor(0.5e-6, 5e-12, 20e3, netlist=netlist) == pytest.approx(expected, rel=1e-12)
     with pytest.raises(rrl_sizing.SizingError):
         rrl_sizing.factor(0.5e-6, 5e-12, 20e3, netlist=tmp_path / "none.spice")

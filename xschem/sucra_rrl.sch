@@ -18,11 +18,11 @@ C {ipin.sym} -1400 -600 0 0 {name=p11 lab=CKO2}
 C {opin.sym} -1400 -560 0 0 {name=p12 lab=CORRP}
 C {opin.sym} -1400 -520 0 0 {name=p13 lab=CORRN}
 T {SENSE CAPACITORS} -1100 -1100 0 0 0.3 0.3 {}
-T {Cs 0.3 pF from OUT and VREF, so a = Gc Cs / (Ci Cm fchop) is about 0.2 at tt} -1100 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -950 0 0 {name=CSOUT model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {Cs 0.58 pF from OUT and VREF, so a = Gc Cs / (Ci Cm fchop) is about 0.25 at tt} -1100 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -950 0 0 {name=CSOUT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1100 -980 0 0 {name=l1 lab=OUT}
 C {lab_pin.sym} -1100 -920 0 0 {name=l2 lab=SOUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -950 -950 0 0 {name=CSREF model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -950 -950 0 0 {name=CSREF model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} -950 -980 0 0 {name=l3 lab=VREF}
 C {lab_pin.sym} -950 -920 0 0 {name=l4 lab=SREF}
 T {PLATE TIE} -1100 -850 0 0 0.3 0.3 {}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 970 -350 0 0 {name=l118 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -500 0 0 {name=CIN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -530 0 0 {name=l119 lab=CORRN}
 C {lab_pin.sym} 1150 -470 0 0 {name=l120 lab=XN}
-T {Ci 5 pF: a leakage mismatch of 0.4 pA moves the correction by 0.5 nA in 10 ms at Gc 0.66 uS} 0 -250 0 0 0.2 0.2 {}
+T {Ci 10 pF, a metal3 and a metal4 MIM stacked on one footprint, against the switches' leakage in a power-down} 0 -250 0 0 0.2 0.2 {}
 T {ISOLATION AND RESET} 0 -150 0 0 0.3 0.3 {}
 T {one matched switch a Ci node, closed from READY, so Ci keeps its charge through a power-down} 0 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNISOP L=0.15 W=0.42 nf=1 mult=1
@@ -507,3 +507,9 @@ C {lab_pin.sym} -780 270 0 0 {name=l237 lab=RUN2}
 C {lab_pin.sym} -780 330 0 0 {name=l238 lab=VSS}
 C {lab_pin.sym} -820 300 0 1 {name=l239 lab=RUN2B}
 C {lab_pin.sym} -780 300 0 0 {name=l240 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 550 -500 0 0 {name=CIP2 model=cap_mim_m3_2 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 550 -530 0 0 {name=l241 lab=CORRP}
+C {lab_pin.sym} 550 -470 0 0 {name=l242 lab=XP}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1250 -500 0 0 {name=CIN2 model=cap_mim_m3_2 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1250 -530 0 0 {name=l243 lab=CORRN}
+C {lab_pin.sym} 1250 -470 0 0 {name=l244 lab=XN}

@@ -15,7 +15,7 @@ SAMPLES ?= 10
 JOBS ?= $(shell nproc)
 
 .PHONY: all netlist sim trim corners mc crossings wakeup-curve test layout lvs pex antenna model datasheet sizing \
-  sizing-check layout-png psrr-tone
+  sizing-check layout-png psrr-tone thd model-fault
 
 all: netlist
 
@@ -125,10 +125,39 @@ layout-png: pex
 	klayout -zz -rd gds=build/extracted/sucra_core.gds -rd png=doc/sucra_core_layout.png -r layout/sucra_core_png.py
 
 # MODEL
-# Block benches, the transistor wake-up and the Verilator model at tt, with both wake-ups plotted.
+# Block benches, the transistor wake-ups and the Verilator model at tt, with the wake-ups plotted.
 model: netlist layout
-	signoff sim signoff/sucra.toml model --corner tt --out build/runs/model
+	signoff sim signoff/sucra.toml model --corner tt --samples 0 -j 2 --out build/runs/model
 	$(PYTHON) -m sucra.plot model build/runs/model build/runs/model/model_wakeup_tt.png
+
+# MODEL UNDER THE CM1 FAULT
+# The model bench at every corner on the tree and on a copy with Cm1 at twice its area, outside CI,
+# recorded in doc/model_fault.md. The copy lies under build/, which it leaves out of itself.
+FAULT_TREE := build/model_fault/tree
+
+model-fault: netlist layout
+	@rm -rf build/model_fault build/runs/model_clean && mkdir -p $(FAULT_TREE) build/runs
+	rsync -a --exclude /build --exclude /.git ./ $(FAULT_TREE)/
+	cd $(FAULT_TREE) && patch -p1 --quiet <tests/faults/cm1_twice_area.patch && \
+	  $(MAKE) --no-print-directory netlist layout >../make.log 2>&1
+	set -o pipefail; signoff sim signoff/sucra.toml model --corner ss_cold,tt,ff_hot --samples 0 -j 2 \
+	  --out build/runs/model_clean | tee build/model_fault/clean.log
+	set -o pipefail; cd $(FAULT_TREE) && signoff sim signoff/sucra.toml model --corner ss_cold,tt,ff_hot \
+	  --samples 0 -j 2 --out build/runs/model_fault | tee ../fault.log
+	$(PYTHON) -m sucra.model_fault build/runs/model_clean $(FAULT_TREE)/build/runs/model_fault doc/model_fault.md
+
+# DISTORTION
+# A 20 ms transient of a 100 Hz, 5 mV sine at tt and at ff, 1.62 V, 105 C, the two at once,
+# outside CI, recorded in doc/thd.md.
+thd: netlist layout
+	@rm -rf build/runs/thd && mkdir -p build/runs/thd
+	@signoff sim signoff/sucra.toml thd --corner tt --samples 0 --out build/runs/thd/tt \
+	  >build/runs/thd/tt.log 2>&1 & typical=$$!; \
+	signoff sim signoff/sucra.toml thd --corner ff_hot --at vdd=1.62 --samples 0 --out build/runs/thd/ff_hot_low \
+	  >build/runs/thd/ff_hot_low.log 2>&1 & fast=$$!; \
+	status=0; wait $$typical || status=1; wait $$fast || status=1; \
+	cat build/runs/thd/tt.log build/runs/thd/ff_hot_low.log; exit $$status
+	$(PYTHON) -m sucra.thd build/runs/thd doc/thd.md
 
 # DATASHEET
 # From the last signoff run of both configurations, which make test leaves under build/signoff.

@@ -45,6 +45,8 @@ class Bench {
         model->en = 0;
         model->ck1 = 0;
         model->vin = 0.0;
+        model->rrl_en = 0;
+        model->rrl_run = 0;
         model->eval();
         check();
 
@@ -53,11 +55,13 @@ class Bench {
     }
 
     // One rising edge of tick with the inputs of this step.
-    void step(bool en, bool ck1, double vin) {
+    void step(bool en, bool ck1, double vin, bool rrl_en = false, bool rrl_run = false) {
         model->tick = 0;
         model->en = en;
         model->ck1 = ck1;
         model->vin = vin;
+        model->rrl_en = rrl_en;
+        model->rrl_run = rrl_run;
         model->eval();
         model->tick = 1;
         model->eval();
@@ -95,19 +99,44 @@ class Bench {
 
 bool clock_high(long step) { return step % CHOP_STEPS < CHOP_STEPS / 2; }
 
+bool flag_plusarg(VerilatedContext& context, const std::string& name) {
+    const double value = real_plusarg(context, name);
+    if (value != 0.0 && value != 1.0) stop("stimulus +" + name + "= must be 0 or 1");
+    return value == 1.0;
+}
+
 // WAKE-UP
 // EN is high from 0, low at t_off and high again at t_on; t_off = 0 keeps it low until t_on.
+// With rrl_en, RRL_EN is high throughout and RRL_RUN rises at t_run and falls with EN.
 void wakeup(VerilatedContext& context, Bench& bench) {
     const double vin = real_plusarg(context, "vin");
     const long off = steps(real_plusarg(context, "t_off"));
     const long on = steps(real_plusarg(context, "t_on"));
     const long last = steps(real_plusarg(context, "t_stop"));
+    const bool rrl_en = flag_plusarg(context, "rrl_en");
+    const long run = steps(real_plusarg(context, "t_run"));
     if (off < 0 || on < off || last <= on) stop("wakeup needs 0 <= t_off <= t_on < t_stop");
+    if (run < on) stop("wakeup needs t_run >= t_on");
 
     for (long k = 0; k <= last; k++) {
         const bool en = k < off || k >= on;
-        bench.step(en, clock_high(k), vin);
+        bench.step(en, clock_high(k), vin, rrl_en, rrl_en && en && k >= run);
         bench.write({k * STEP, bench.out(), en ? 1.0 : 0.0, bench.ready() ? 1.0 : 0.0});
+    }
+}
+
+// STEP
+// EN is high from 0, and the input steps from vin to vin_after at t_step.
+void input_step(VerilatedContext& context, Bench& bench) {
+    const double before = real_plusarg(context, "vin");
+    const double after = real_plusarg(context, "vin_after");
+    const long at = steps(real_plusarg(context, "t_step"));
+    const long last = steps(real_plusarg(context, "t_stop"));
+    if (at < 0 || last <= at) stop("step needs 0 <= t_step < t_stop");
+
+    for (long k = 0; k <= last; k++) {
+        bench.step(true, clock_high(k), k < at ? before : after);
+        bench.write({k * STEP, bench.out()});
     }
 }
 
@@ -139,10 +168,12 @@ int main(int argc, char** argv) {
     Bench bench(*context, text_plusarg(*context, "record"));
     if (scenario == "wakeup")
         wakeup(*context, bench);
+    else if (scenario == "step")
+        input_step(*context, bench);
     else if (scenario == "sine")
         sine(*context, bench);
     else
-        stop("unknown scenario '" + scenario + "', expected wakeup or sine");
+        stop("unknown scenario '" + scenario + "', expected wakeup, step or sine");
     bench.finish();
     return 0;
 }

@@ -6,6 +6,8 @@ module sucra_model (
     input  logic en,
     input  logic ck1,
     input  real  vin,
+    input  logic rrl_en = 1'b0,
+    input  logic rrl_run = 1'b0,
     output real  out,
     output logic ready
 );
@@ -17,8 +19,10 @@ module sucra_model (
 
     // PARAMETERS
     real vref, tau_bias, t_ready, t_recover, y_recover, tau_release;
-    real gain, poly2, poly3, f_slow, f_fast, slew_rise, slew_fall;
-    real clamp_high, clamp_low, ripple, offset;
+    real gain, poly2, poly3, f_slow, f_fast, t_zero, slew_rise;
+    real clamp_high, clamp_low, ripple, triangle, offset;
+    real a_rrl;
+    bit  has_rrl;
 
     function automatic bit is_digit(byte character);
         return character >= "0" && character <= "9";
@@ -74,6 +78,11 @@ module sucra_model (
         return value;
     endfunction
 
+    function automatic bit given(string name);
+        string text;
+        return $value$plusargs({name, "=%s"}, text) != 0;
+    endfunction
+
     function automatic void require_positive(string name, real value);
         if (!(value > 0.0))
             $fatal(1, "sucra_model: parameter %s must be positive, got %g", name, value);
@@ -94,6 +103,11 @@ module sucra_model (
     logic chopping;
     int   chop_steps;
 
+    // RIPPLE-REDUCTION LOOP
+    real chopped_offset;
+    real residual;
+    real residual_decay;
+
     // READ PARAMETERS
     initial begin
         vref = read_parameter("vref");
@@ -107,19 +121,25 @@ module sucra_model (
         poly3 = read_parameter("poly3");
         f_slow = read_parameter("f_slow");
         f_fast = read_parameter("f_fast");
+        t_zero = read_parameter("t_zero");
         slew_rise = read_parameter("slew_rise");
-        slew_fall = read_parameter("slew_fall");
         clamp_high = read_parameter("clamp_high");
         clamp_low = read_parameter("clamp_low");
         ripple = read_parameter("ripple");
+        triangle = read_parameter("triangle");
         offset = read_parameter("offset");
+
+        // The RRL's factor comes from its own bench, so a model without it runs with the RRL off.
+        has_rrl = given("a_rrl");
+        a_rrl = has_rrl ? read_parameter("a_rrl") : 0.0;
 
         require_positive("tau_bias", tau_bias);
         require_positive("tau_release", tau_release);
         require_positive("f_slow", f_slow);
         require_positive("f_fast", f_fast);
         require_positive("slew_rise", slew_rise);
-        require_positive("slew_fall", slew_fall);
+        if (has_rrl && !(a_rrl > 0.0 && a_rrl < 1.0))
+            $fatal(1, "sucra_model: parameter a_rrl must lie between 0 and 1, got %g", a_rrl);
         if (t_ready < 0.0 || t_recover < 0.0 || ripple < 0.0)
             $fatal(1, "sucra_model: t_ready, t_recover and ripple must not be negative");
         if (!(clamp_low < clamp_high))
@@ -129,14 +149,20 @@ module sucra_model (
         ready_steps = longint'(t_ready / STEP);
         takeover_steps = longint'((t_ready + t_recover) / STEP);
 
-        // Power-up state, with OUT resting at its lower clamp.
+        // The triangle is the chopped offset through the dominant pole, whose square-wave response
+        // has a peak-to-peak of 2 gain tanh(pi f_slow T / 2) per volt.
+        chopped_offset = triangle / (2.0 * gain * $tanh(0.5 * TWO_PI * f_slow * CHOP_PERIOD / 2.0));
+        residual_decay = has_rrl ? $exp($ln(1.0 - a_rrl) * STEP / CHOP_PERIOD) : 1.0;
+
+        // Power-up state, with OUT released at VSS.
         bias = 0.0;
         enabled_steps = 0;
-        output_level = clamp_low;
+        output_level = -vref;
         slow_state = y_recover;
         ck1_before = 1'b0;
         chopping = 1'b0;
         chop_steps = 0;
+        residual = 1.0;
     end
 
     // BIAS
@@ -158,28 +184,55 @@ module sucra_model (
 
     assign loop_has_output = en && enabled_steps >= takeover_steps;
 
-    // OUTPUT HELD
+    // OUTPUT RELEASED
+    // The output stage is off, so the load takes OUT toward VSS.
     real released;
 
-    always_comb begin
-        released = output_level + STEP * (-vref - output_level) / tau_release;
-        if (released < clamp_low)
-            released = clamp_low;
-    end
+    assign released = output_level + STEP * (-vref - output_level) / tau_release;
+
+    // RIPPLE-REDUCTION LOOP
+    // The residual is the share of the chopped offset that the correction has not yet removed. It falls
+    // by 1 - a_rrl each chop period while RRL_RUN is high, holds while it is low or EN is low, and
+    // returns to one while RRL_EN is low, when Ci is reset.
+    logic converging;
+    real  baseband;
+
+    assign converging = en && rrl_en && rrl_run;
+
+    always_ff @(posedge tick)
+        if (!rrl_en)
+            residual <= 1.0;
+        else if (converging)
+            residual <= residual * residual_decay;
+
+    always_ff @(posedge tick)
+        if (rrl_en && !has_rrl)
+            $fatal(1, "sucra_model: rrl_en is high but the parameter a_rrl is missing (+a_rrl=value)");
+
+    // The correction e = -chopped_offset (1 - residual) is chopped with the offset, and a chopped term
+    // that changes leaves -(T/4) de/dt in the period average at the first stage, an input term here.
+    assign baseband = converging ? -0.25 * chopped_offset * residual * $ln(1.0 - a_rrl) : 0.0;
 
     // LOOP
-    real input_level, target, change, driven;
+    // The slow state winds no further than the output's clamps. The zero adds t_zero times the slow
+    // state's rate to what the output stage follows.
+    real input_level, target, slow_next, aim, change, driven;
 
     always_comb begin
-        input_level = vin + offset;
+        input_level = vin + offset + baseband;
         target = gain * input_level + poly2 * input_level * input_level
                  + poly3 * input_level * input_level * input_level;
 
-        change = STEP * TWO_PI * f_fast * bias * (slow_state - output_level);
+        slow_next = slow_state + STEP * TWO_PI * f_slow * bias * (target - slow_state);
+        if (slow_next > clamp_high)
+            slow_next = clamp_high;
+        if (slow_next < clamp_low)
+            slow_next = clamp_low;
+        aim = slow_state + t_zero * (slow_next - slow_state) / STEP;
+
+        change = STEP * TWO_PI * f_fast * bias * (aim - output_level);
         if (change > STEP * slew_rise)
             change = STEP * slew_rise;
-        if (change < -STEP * slew_fall)
-            change = -STEP * slew_fall;
 
         driven = output_level + change;
         if (driven > clamp_high)
@@ -190,7 +243,7 @@ module sucra_model (
 
     always_ff @(posedge tick)
         if (loop_has_output)
-            slow_state <= slow_state + STEP * TWO_PI * f_slow * bias * (target - slow_state);
+            slow_state <= slow_next;
         else
             slow_state <= y_recover;
 
@@ -209,14 +262,14 @@ module sucra_model (
         end
     end
 
-    real phase, triangle;
+    real phase, wave;
 
     always_comb begin
         phase = real'(chop_steps) / CHOP_STEPS;
-        triangle = ripple * (phase < 0.5 ? 2.0 * phase - 0.5 : 1.5 - 2.0 * phase);
+        wave = residual * ripple * (phase < 0.5 ? 2.0 * phase - 0.5 : 1.5 - 2.0 * phase);
     end
 
     // The released output carries no ripple, since the chopped stages are off.
-    assign out = loop_has_output && chopping ? output_level + triangle : output_level;
+    assign out = loop_has_output && chopping ? output_level + wave : output_level;
 
 endmodule

@@ -530,37 +530,117 @@ CURVE_STEP = 0.25e-3
 SINE_FREQUENCY = 100.0
 MODEL_PARAMS = "model.params"
 
-# Windows of the step deck's clamps and edges, which step at 100 and 150 us.
-STEP_WINDOWS = {"high": (90e-6, 100e-6), "fall": (100e-6, 150e-6), "low": (140e-6, 150e-6),
-                "rise": (150e-6, 300e-6)}
+# Windows of the step deck's clamps, which step at 100 and 250 us, and how far OUT may move within one.
+STEP_WINDOWS = {"high": (90e-6, 100e-6), "low": (240e-6, 250e-6)}
+CLAMP_SPREAD = 10e-3
+
+# The loop takes OUT from VSS at READY with its integrator held, not wound, so the rise there is the
+# output's slew. It is read over windows short against the fast pole.
+TAKEOVER_SPAN = 5e-6
+SLEW_WIDTH = 0.25e-6
+
+# The offset bench's window for the triangle, whole chop periods.
+TRIANGLE_WINDOW = (300e-6, 400e-6)
+
+# The period averages of transistors and model are compared over the first 200 us after EN.
+TRACE_SPAN = 200e-6
+
+# The other sign of the wake-up, and sucra_ctrl's output delay under d_cosim after a CK1 edge.
+NEGATIVE_INPUT = -5e-3
+LOGIC_DELAY = 10e-9
+
+# The RRL's factor comes from the recipe of its offset bench, and its wake-up from a copy of its deck,
+# once each exists.
+RRL_FACTOR = "offset_rrl"
+RRL_WAKEUP = ROOT / "benches" / "wakeup_rrl.sp"
 
 
 def model(bench):
     values = block_parameters(bench)
     _write_figures(bench, values)
 
-    # TRANSISTOR WAKE-UP
+    # TRANSISTOR WAKE-UPS
+    # Icarus starts only once in an ngspice process, so the wake-ups after the first run on copies of
+    # their decks with EN driven directly, at the CK1 edge where sucra_ctrl raised it.
     transistor = Bench("model_wakeup", "wakeup", session=bench.session)
-    record = wakeup(transistor)
-    t_transistor = transistor.figures["t_wake_us"] * 1e-6
+    records = {"": wakeup(transistor)}
     if transistor.figures["code"] != bench.figures["code"]:
         raise SimulationError("the wake-up deck trimmed to another code than the block benches")
+    edge = math.floor(records[""]["t_enable"] / PERIOD) * PERIOD + LOGIC_DELAY
+    records["_negative"] = _driven_wakeup(bench, "model_wakeup_negative", ROOT / "benches" / "wakeup.sp",
+                                          NEGATIVE_INPUT, _enable_source(edge))
+    stimuli = {"": {}, "_negative": {}}
+    if RRL_WAKEUP.exists():
+        if "a_rrl" not in values:
+            raise SimulationError(f"{RRL_WAKEUP.name} exists, but no {RRL_FACTOR} recipe gave the model its a_rrl")
+        run_edge = edge + behaviour.RUN_EDGE * PERIOD
+        records["_rrl"] = _driven_wakeup(bench, "model_wakeup_rrl", RRL_WAKEUP, float(records[""]["vin"]),
+                                         _enable_source(edge) + _rrl_sources(edge / 2.0, run_edge))
+        stimuli["_rrl"] = {"rrl_en": 1, "t_run": run_edge}
+    else:
+        print(f"model: no {RRL_WAKEUP.name} yet, so the wake-up with the RRL on is not compared", file=sys.stderr)
 
-    # MODEL WAKE-UP AND SINE
+    # MODEL WAKE-UPS AND SINE
+    # The macro starts powered down, as in the transistor benches, and EN rises where it did there.
     model_values = _model_params(bench, values)
     binary = behaviour.build(bench.folder / "verilator")
-
-    # The macro starts powered down, as in the transistor bench, and EN rises where it did there.
-    run = behaviour.run(binary, model_values, "wakeup", bench.folder, vin=float(record["vin"]),
-                        t_off=0.0, t_on=float(record["t_enable"]), t_stop=float(record["t_enable"]) + 400e-6)
-    t_model = measure.wake_time(run["t"], run["out"], float(record["t_enable"]), period=PERIOD)
+    for case, record in records.items():
+        t_enable = float(record["t_enable"])
+        run = behaviour.run(binary, model_values, "wakeup", bench.folder / f"model_wakeup{case}",
+                            vin=float(record["vin"]), t_off=0.0, t_on=t_enable,
+                            t_stop=t_enable + 400e-6 + behaviour.STEP, **stimuli[case])
+        t_transistor = measure.wake_time(record["t"], record["s"], t_enable, period=PERIOD)
+        t_model = measure.wake_time(run["t"], run["out"], t_enable, period=PERIOD)
+        bench.figures[f"t_wake{case}_transistor_us"] = t_transistor * 1e6
+        bench.figures[f"t_wake{case}_model_us"] = t_model * 1e6
+        bench.figures[f"wake_error{case}_pct"] = 100.0 * abs(t_model - t_transistor) / t_transistor
+        bench.figures[f"rms_error{case}_mv"] = 1e3 * parameters.average_difference_rms(
+            record["t"], record["s"], run["t"], run["out"], t_enable, t_enable + TRACE_SPAN, period=PERIOD)
+        np.savez(bench.folder / f"model{case}.npz", t=record["t"], s=record["s"], t_model=run["t"],
+                 s_model=run["out"], t_enable=t_enable, vin=record["vin"])
     sine = behaviour.run(binary, model_values, "sine", bench.folder)
-    bench.figures["t_wake_transistor_us"] = t_transistor * 1e6
-    bench.figures["t_wake_model_us"] = t_model * 1e6
-    bench.figures["wake_error_pct"] = 100.0 * abs(t_model - t_transistor) / t_transistor
     bench.figures["thd_dbc"] = measure.thd_dbc(sine["t"], sine["out"], SINE_FREQUENCY)
-    np.savez(bench.folder / "model.npz", t=record["t"], s=record["s"], t_model=run["t"], s_model=run["out"],
-             t_enable=record["t_enable"])
+
+
+def _enable_source(edge):
+    # en0 lets the tester's trim hold EN high, as in the decks without logic.
+    return [".param en0=0", f"Ven en_src 0 pwl(0 {{en0}} {edge:.9g} {{en0}} {edge + 1e-9:.9g} {{vdd}})"]
+
+
+def _rrl_sources(reset_end, run_edge):
+    # RRL_EN stays low for the first part of the power-down, which clears Ci, and RRL_RUN rises at the
+    # CK1 edge where sucra_ctrl would raise it.
+    return [f"Vrrl_en rrl_en_src 0 pwl(0 0 {reset_end:.9g} 0 {reset_end + 1e-9:.9g} {{vdd}})",
+            f"Vrrl_run rrl_run_src 0 pwl(0 0 {run_edge:.9g} 0 {run_edge + 1e-9:.9g} {{vdd}})"]
+
+
+def _driven_deck(deck, sources):
+    """The text of a deck with its include of sucra_ctrl replaced by the given lines."""
+    lines = Path(deck).read_text().splitlines()
+    replaced = _without_logic(lines[1:])
+    if replaced == lines[1:]:
+        raise SimulationError(f"{Path(deck).name} includes no {LOGIC_DECK.name} to replace")
+    body = []
+    for line in replaced:
+        body += sources if line == TESTER_EN else [line]
+    return "\n".join([lines[0], *body]) + "\n"
+
+
+def _driven_wakeup(bench, name, deck, vin, sources):
+    """A wake-up on a copy of a deck with sucra_ctrl replaced by the given sources."""
+    copy = bench.folder / f"{name}.sp"
+    copy.write_text(_driven_deck(deck, sources))
+
+    driven = Bench(name, copy, session=bench.session)
+    driven.trim()
+    if driven.figures["code"] != bench.figures["code"]:
+        raise SimulationError(f"the copy of {deck.name} trimmed to another code than the block benches")
+    driven.set(vin=f"{vin:g}")
+    driven.run()
+    t = driven.time()
+    s = driven.voltage("out") - driven.voltage("vref")
+    t_enable = measure.rising_edge(t, driven.voltage("en"), 0.5 * driven.vdd)
+    return {"t": t, "s": s, "t_enable": t_enable, "vin": vin}
 
 
 # LOGIC
@@ -589,7 +669,7 @@ def block_parameters(bench):
         response = bench.voltage("out") - bench.voltage("vref")
         np.savez(bench.folder / f"closed_loop_phase{phase}.npz", frequency=frequency, response=response)
         poles.append(parameters.closed_loop(frequency, response))
-    for name in ("f3db", "peaking_db", "f_slow", "f_fast"):
+    for name in ("f3db", "peaking_db", "f_slow", "f_fast", "t_zero"):
         values[name] = float(np.mean([entry[name] for entry in poles]))
     if values["peaking_db"] > 0.0:
         raise SimulationError(f"the loop at gain 100 peaks by {values['peaking_db']:.3g} dB, "
@@ -606,7 +686,7 @@ def block_parameters(bench):
     x[1], y[1] = x[1][1:], y[1][1:]
     values.update(parameters.static_curve(np.concatenate(x), np.concatenate(y), CURVE_SPAN))
 
-    # START-UP AND RECOVERY
+    # START-UP, RECOVERY AND SLEW
     startup_bench = Bench("model_startup", "startup", session=bench.session)
     result = startup_bench.trim()
     t, current, reference = bias_reference(startup_bench, result.i_trim)
@@ -614,11 +694,14 @@ def block_parameters(bench):
     values["tau_bias"] = parameters.bias_time_constant(t, current, START_EN, reference)
     t_ready = parameters.crossing(t, startup_bench.voltage("xsucra.xamp.ready"), startup_bench.vdd / 2, START_EN)
     values["t_ready"] = t_ready - START_EN
-    taken = parameters.recovery(t, s, t_ready, 1.0 / (2.0 * np.pi * values["f_slow"]))
+    tau_slow = 1.0 / (2.0 * np.pi * values["f_slow"])
+    taken = parameters.recovery(t, s, t_ready, tau_slow, lead=values["t_zero"] / tau_slow)
     values["t_recover"] = taken["t_leave"] - t_ready
     values["y_recover"] = taken["y_recover"]
+    values["slew_rise"] = parameters.slew(t, s, t_ready, t_ready + TAKEOVER_SPAN, "rise", width=SLEW_WIDTH)
+    np.savez(bench.folder / "model_startup.npz", t=t, s=s, t_ready=t_ready, t_enable=START_EN)
 
-    # LARGE STEPS AND RELEASE
+    # CLAMPS AND RELEASE
     step = Bench("model_step", "step", session=bench.session)
     step.trim()
     step.run()
@@ -628,10 +711,8 @@ def block_parameters(bench):
     s = out - vref
     t_release = measure_param(step, "t_release")
     values["vref"] = measure.window_mean(t, vref, t_release - 50e-6, t_release)
-    values["clamp_high"] = measure.window_mean(t, s, *STEP_WINDOWS["high"])
-    values["clamp_low"] = measure.window_mean(t, s, *STEP_WINDOWS["low"])
-    values["slew_fall"] = parameters.slew(t, s, *STEP_WINDOWS["fall"], "fall")
-    values["slew_rise"] = parameters.slew(t, s, *STEP_WINDOWS["rise"], "rise")
+    values["clamp_high"] = parameters.plateau(t, s, *STEP_WINDOWS["high"], CLAMP_SPREAD)
+    values["clamp_low"] = parameters.plateau(t, s, *STEP_WINDOWS["low"], CLAMP_SPREAD)
     values["tau_release"] = parameters.release(t, out, t_release + 2e-6, t_release + 30e-6)
 
     # RIPPLE AND RESIDUAL OFFSET
@@ -640,10 +721,25 @@ def block_parameters(bench):
     chopped.run()
     t = chopped.time()
     s = chopped.voltage("out") - chopped.voltage("vref")
-    values["ripple"] = measure.ripple(t, s, 300e-6, 400e-6, period=PERIOD)
-    values["offset"] = measure.window_mean(t, s, 300e-6, 400e-6) / values["gain"]
+    values["ripple"] = measure.ripple(t, s, *TRIANGLE_WINDOW, period=PERIOD)
+    values["triangle"] = parameters.triangle(t, s, *TRIANGLE_WINDOW, period=PERIOD)
+    values["offset"] = measure.window_mean(t, s, *TRIANGLE_WINDOW) / values["gain"]
+    parts = [bench, startup_bench, step, chopped]
 
-    codes = {part.figures["code"] for part in (bench, startup_bench, step, chopped)}
+    # RIPPLE-REDUCTION LOOP
+    if RRL_FACTOR in RECIPES:
+        deck, recipe = RECIPES[RRL_FACTOR]
+        converging = Bench(f"model_{RRL_FACTOR}", deck, session=bench.session)
+        recipe(converging)
+        if "a_rrl" not in converging.figures:
+            raise SimulationError(f"the {RRL_FACTOR} recipe printed no a_rrl")
+        values["a_rrl"] = converging.figures["a_rrl"]
+        parts.append(converging)
+    else:
+        print(f"model: no {RRL_FACTOR} recipe yet, so the model has no a_rrl and runs with the RRL off",
+              file=sys.stderr)
+
+    codes = {part.figures["code"] for part in parts}
     if len(codes) != 1:
         raise SimulationError(f"the block benches trimmed to different codes {sorted(codes)}")
     return values
@@ -651,20 +747,60 @@ def block_parameters(bench):
 
 def _model_params(bench, values):
     """The model's parameters, also written to the bench's folder for the datasheet and the logic bench."""
-    chosen = {name: values[name] for name in behaviour.PARAMETERS}
+    chosen = {name: values[name] for name in behaviour.PARAMETERS + behaviour.OPTIONAL if name in values}
     behaviour.write_params(bench.folder / MODEL_PARAMS, chosen)
     return chosen
 
 
 def _write_figures(bench, values):
     scales = {"f3db": ("f3db_khz", 1e-3), "f_slow": ("f_slow_khz", 1e-3), "f_fast": ("f_fast_khz", 1e-3),
-              "tau_bias": ("tau_bias_us", 1e6), "t_ready": ("t_ready_us", 1e6),
+              "t_zero": ("t_zero_us", 1e6), "tau_bias": ("tau_bias_us", 1e6), "t_ready": ("t_ready_us", 1e6),
               "t_recover": ("t_recover_us", 1e6), "tau_release": ("tau_release_us", 1e6),
-              "slew_rise": ("slew_rise_v_us", 1e-6), "slew_fall": ("slew_fall_v_us", 1e-6),
-              "ripple": ("ripple_mv", 1e3), "offset": ("offset_uv", 1e6)}
+              "slew_rise": ("slew_rise_v_us", 1e-6), "ripple": ("ripple_mv", 1e3),
+              "triangle": ("triangle_mv", 1e3), "offset": ("offset_uv", 1e6)}
     for name, value in values.items():
         label, scale = scales.get(name, (name, 1.0))
         bench.figures[label] = value * scale
+
+
+# DISTORTION
+# A 100 Hz, 5 mV sine at the bridge, read over two whole signal periods after the wake-up.
+THD_AMPLITUDE = 5e-3
+THD_WINDOW = (0.5e-3, 20.5e-3)
+THD_SAMPLE = 1e-6
+
+
+def thd(bench):
+    bench.trim()
+    bench.set(amplitude=f"{THD_AMPLITUDE:g}", frequency=f"{SINE_FREQUENCY:g}", t_stop=f"{THD_WINDOW[1]:g}")
+    bench.run()
+    t = bench.time()
+    s = bench.voltage("out") - bench.voltage("vref")
+
+    # The sine must reach the pins, or a missing input would read as no distortion.
+    difference = bench.voltage("inp") - bench.voltage("inn")
+    applied, = measure.tone_amplitudes(t, difference, [SINE_FREQUENCY], *THD_WINDOW, period=None)
+    if abs(applied - THD_AMPLITUDE) > 0.02 * THD_AMPLITUDE:
+        raise SimulationError(f"the input carries {applied * 1e3:.4g} mV at {SINE_FREQUENCY:g} Hz, "
+                              f"not {THD_AMPLITUDE * 1e3:g} mV")
+
+    # PERIOD AVERAGES
+    # Sampled uniformly over whole signal periods, as the FFT needs.
+    tg, average = measure.period_average(t, s, period=PERIOD)
+    count = round((THD_WINDOW[1] - THD_WINDOW[0]) / THD_SAMPLE)
+    grid = THD_WINDOW[0] + THD_SAMPLE * np.arange(count)
+    sampled = np.interp(grid, tg, average)
+
+    # FIGURES
+    harmonics = [k * SINE_FREQUENCY for k in (1, 2, 3)]
+    fundamental, second, third = measure.tone_amplitudes(t, s, harmonics, *THD_WINDOW, period=PERIOD)
+    bench.figures["thd_dbc"] = measure.thd_dbc(grid, sampled, SINE_FREQUENCY)
+    bench.figures["h2_dbc"] = 20.0 * math.log10(second / fundamental)
+    bench.figures["h3_dbc"] = 20.0 * math.log10(third / fundamental)
+    bench.figures["gain"] = fundamental / applied
+    np.savez(bench.folder / "thd.npz", t=grid, average=sampled, vdd=bench.vdd,
+             temp=float(_environment("SIGNOFF_TEMP")), corner=_environment("SIGNOFF_CORNER"),
+             process=_environment("SIGNOFF_PROCESS"), **bench.figures)
 
 
 def measure_param(bench, name):
@@ -689,7 +825,7 @@ RECIPES = {"offset": ("offset", offset), "offset_long_gap": ("offset", offset_lo
            "wakeup_ramp": ("wakeup_ramp", wakeup_ramp), "psrr": ("psrr", psrr),
            "psrr_tone_1k": ("psrr_tone", functools.partial(psrr_tone, frequency=1e3)),
            "psrr_tone_20k1": ("psrr_tone", functools.partial(psrr_tone, frequency=20.1e3)),
-           "model": ("closed_loop", model), "logic": ("closed_loop", logic_benches)}
+           "model": ("closed_loop", model), "logic": ("closed_loop", logic_benches), "thd": ("thd", thd)}
 
 
 def main(argv):

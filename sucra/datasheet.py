@@ -58,8 +58,8 @@ RANGE = (
 
 PARAMETER_UNITS = {
     "vref": "V", "tau_bias": "s", "t_ready": "s", "t_recover": "s", "y_recover": "V", "tau_release": "s",
-    "gain": "", "poly2": "1/V", "poly3": "1/V2", "f_slow": "Hz", "f_fast": "Hz", "slew_rise": "V/s",
-    "slew_fall": "V/s", "clamp_high": "V", "clamp_low": "V", "ripple": "V", "offset": "V",
+    "gain": "", "poly2": "1/V", "poly3": "1/V2", "f_slow": "Hz", "f_fast": "Hz", "t_zero": "s", "slew_rise": "V/s",
+    "clamp_high": "V", "clamp_low": "V", "ripple": "V", "triangle": "V", "offset": "V", "a_rrl": "",
 }
 
 

@@ -13,19 +13,28 @@ BINARY = "sucra_model_run"
 BUILD_JOBS = 1
 STEP = 10e-9
 
+CHOP_PERIOD = 50e-6
+
 # Every parameter the model reads, in the order of the parameter files.
 PARAMETERS = (
     "vref", "tau_bias", "t_ready", "t_recover", "y_recover", "tau_release",
-    "gain", "poly2", "poly3", "f_slow", "f_fast", "slew_rise", "slew_fall",
-    "clamp_high", "clamp_low", "ripple", "offset",
+    "gain", "poly2", "poly3", "f_slow", "f_fast", "t_zero", "slew_rise",
+    "clamp_high", "clamp_low", "ripple", "triangle", "offset",
 )
+
+# Parameters that a file may leave out. Without a_rrl the model runs with the RRL off.
+OPTIONAL = ("a_rrl",)
+
+# RRL_RUN rises at the second CK1 edge after EN.
+RUN_EDGE = 2
 
 # Stimulus of each scenario with its defaults. None is filled in from the parameters.
 SCENARIOS = {
-    "wakeup": {"vin": 5e-3, "t_off": 50e-6, "t_on": 100e-6, "t_stop": None},
+    "wakeup": {"vin": 5e-3, "t_off": 50e-6, "t_on": 100e-6, "t_stop": None, "rrl_en": 0, "t_run": None},
+    "step": {"vin": 20e-3, "vin_after": 2e-3, "t_step": 200e-6, "t_stop": 300e-6},
     "sine": {"frequency": 100.0, "amplitude": None, "t_settle": 20e-3, "t_record": 200e-3, "sample": 1e-6},
 }
-COLUMNS = {"wakeup": ("t", "out", "en", "ready"), "sine": ("t", "out")}
+COLUMNS = {"wakeup": ("t", "out", "en", "ready"), "step": ("t", "out"), "sine": ("t", "out")}
 
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 _ROWS = re.compile(r"record rows = (\d+) columns = (\d+)")
@@ -51,7 +60,7 @@ def _value(name, value):
 
 def _check_names(names, where):
     missing = [name for name in PARAMETERS if name not in names]
-    unknown = [name for name in names if name not in PARAMETERS]
+    unknown = [name for name in names if name not in PARAMETERS + OPTIONAL]
     if missing:
         raise ModelError(f"{where} lacks {', '.join(missing)}")
     if unknown:
@@ -77,12 +86,12 @@ def read_params(path):
         except ModelError as error:
             raise ModelError(f"{path}:{number}: {error}") from None
     _check_names(params, str(path))
-    return {name: params[name] for name in PARAMETERS}
+    return {name: params[name] for name in PARAMETERS + OPTIONAL if name in params}
 
 
 def write_params(path, params):
     _check_names(params, "the parameters")
-    lines = [f"{name} = {_value(name, params[name])!r}" for name in PARAMETERS]
+    lines = [f"{name} = {_value(name, params[name])!r}" for name in PARAMETERS + OPTIONAL if name in params]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -124,6 +133,8 @@ def _stimulus(scenario, params, given):
     # Defaults drawn from other values.
     if scenario == "wakeup" and stimulus["t_stop"] is None:
         stimulus["t_stop"] = _value("t_on", stimulus["t_on"]) + 400e-6
+    if scenario == "wakeup" and stimulus["t_run"] is None:
+        stimulus["t_run"] = _value("t_on", stimulus["t_on"]) + RUN_EDGE * CHOP_PERIOD
     if scenario == "sine" and stimulus["amplitude"] is None:
         if "gain" not in params:
             raise ModelError("the sine's default amplitude needs the gain parameter")
@@ -132,7 +143,7 @@ def _stimulus(scenario, params, given):
 
 
 def _expected_rows(scenario, stimulus):
-    if scenario == "wakeup":
+    if scenario in ("wakeup", "step"):
         return round(stimulus["t_stop"] / STEP) + 1
     length = round(stimulus["t_record"] / STEP)
     stride = round(stimulus["sample"] / STEP)

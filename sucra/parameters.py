@@ -2,17 +2,21 @@ import math
 
 import numpy as np
 
-from sucra.measure import (MeasureError, _array, _number, _positive, _series, _spectrum, settle_time,
-                           window_mean)
+from sucra.measure import (GRID_STEP, MeasureError, _array, _number, _period_means, _positive, _series,
+                           _spectrum, ripple, settle_time, window_mean)
 
 
 # LOOP AT GAIN 100
-# How far above the fitted band a pole too far to show in it is sought.
-FAR = 10.0
+# The poles and zero are fitted up to this multiple of the -3 dB frequency, far enough for a fast pole
+# near 20 times the slow one to show, and short of the feed-through near unity gain.
+BAND = 30.0
+
+# Sanathanan-Koerner passes of the fit, each weighted by the last denominator.
+PASSES = 8
 
 
 def closed_loop(freq, response):
-    """-3 dB frequency, peaking and the two real poles of a closed-loop response."""
+    """-3 dB frequency, peaking, the two real poles and the zero's time constant of a closed-loop response."""
     freq, response = _spectrum(freq, "response", response)
 
     # Normalised to the lowest frequency, which lies far below the band.
@@ -29,47 +33,37 @@ def closed_loop(freq, response):
     f3db = math.exp(math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1])))
     peaking = 20.0 * math.log10(max(1.0, float(magnitude.max())))
 
-    slow, fast = _real_poles(freq, response, 3.0 * f3db)
-    return {"f3db": f3db, "peaking_db": peaking, "f_slow": slow, "f_fast": fast}
+    slow, fast, t_zero = _poles_and_zero(freq, response, BAND * f3db)
+    return {"f3db": f3db, "peaking_db": peaking, "f_slow": slow, "f_fast": fast, "t_zero": t_zero}
 
 
-def _real_poles(freq, response, highest):
-    """Two real poles fitted to the response up to the given frequency."""
-    # 1/H = (1 + j f (1/a + 1/b) - f^2 / (a b)) / G is linear in its three coefficients.
+def _poles_and_zero(freq, response, highest):
+    """Two real poles and a zero fitted to the response up to the given frequency."""
+    # H (1 + a1 s + a2 s^2) = b0 + b1 s with s = j f is linear in its four coefficients.
     inside = freq <= highest
-    if np.count_nonzero(inside) < 5:
-        raise MeasureError(f"fewer than 5 points of the response lie below {highest:g} Hz")
-    f = freq[inside]
-    inverse = 1.0 / response[inside]
-    zero = np.zeros(f.size)
-    rows = np.concatenate((np.column_stack((np.ones(f.size), zero, -f * f)),
-                           np.column_stack((zero, f, zero))))
-    right = np.concatenate((np.real(inverse), np.imag(inverse)))
-    (level, first, second), *_ = np.linalg.lstsq(rows, right, rcond=None)
-    first, second = first / level, second / level
-    if first <= 0.0:
-        raise MeasureError("the fitted response has no pole in the band")
-    if second <= 0.0:
-        # The second pole lies too far above the band to show in it, so it is sought higher up
-        # with the first pole divided out.
-        slow = 1.0 / first
-        return float(slow), _far_pole(freq, response * (1.0 + 1j * freq / slow), FAR * highest)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"fewer than 8 points of the response lie below {highest:g} Hz")
+    s = 1j * freq[inside]
+    h = response[inside]
+    weight = np.ones(s.size)
+    for _ in range(PASSES):
+        rows = np.column_stack((s * h, s * s * h, -np.ones(s.size), -s)) * weight[:, None]
+        right = -h * weight
+        (first, second, level, lead), *_ = np.linalg.lstsq(
+            np.vstack((rows.real, rows.imag)), np.concatenate((right.real, right.imag)), rcond=None)
+        weight = 1.0 / np.abs(1.0 + first * s + second * s * s)
+
+    # POLES
+    if first <= 0.0 or second <= 0.0:
+        raise MeasureError(f"the fitted response has no two stable poles below {highest:g} Hz")
     discriminant = first * first - 4.0 * second
     if discriminant < 0.0:
         raise MeasureError("the loop peaks: its two poles are complex, which the model's real poles can't represent")
     root = math.sqrt(discriminant)
-    return float(2.0 / (first + root)), float(2.0 / (first - root))
 
-
-def _far_pole(freq, response, highest):
-    # 1/H = (1 + j f / b) / G, so the imaginary part over the real part is f / b.
-    inside = freq <= highest
-    f = freq[inside]
-    inverse = 1.0 / response[inside]
-    slope = float(np.dot(f, np.imag(inverse) / np.real(inverse)) / np.dot(f, f))
-    if slope <= 0.0:
-        raise MeasureError(f"no second pole shows below {highest:g} Hz")
-    return 1.0 / slope
+    # ZERO
+    # b1 / b0 is 1 / f_zero in Hz, so a zero far above the band gives a time constant near zero.
+    return float(2.0 / (first + root)), float(2.0 / (first - root)), float(lead / level / (2.0 * math.pi))
 
 
 # STATIC CURVE
@@ -115,6 +109,20 @@ def slew(t, s, start, stop, sense, width=1e-6):
     return value
 
 
+def plateau(t, s, start, stop, spread):
+    """Mean of a level that the output holds within the given spread over the window."""
+    t, s = _series("t", t, s=s)
+    spread = _positive("spread", spread)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"fewer than 10 points between {start:g} and {stop:g}")
+    moved = float(np.ptp(s[inside]))
+    if moved > spread:
+        raise MeasureError(f"the output moves by {moved * 1e3:.3g} mV between {start:g} and {stop:g}, "
+                           f"more than {spread * 1e3:.3g} mV, so it holds no level there")
+    return window_mean(t, s, start, stop)
+
+
 def release(t, out, start, stop):
     """Time constant of the released output's decay toward VSS, from a log-linear fit."""
     t, out = _series("t", t, out=out)
@@ -147,10 +155,13 @@ def bias_time_constant(t, current, t_enable, final):
     return settle_time(t, current, t_enable, final, tol=0.05) / math.log(20.0)
 
 
-def recovery(t, s, t_ready, tau_slow, margin=0.05, span=(25e-6, 75e-6)):
+def recovery(t, s, t_ready, tau_slow, lead=0.0, margin=0.05, span=(25e-6, 75e-6)):
     """When the loop takes OUT from the lower clamp, and its slow state at that moment."""
     t, s = _series("t", t, s=s)
     tau_slow = _positive("tau_slow", tau_slow)
+    lead = _number("lead", lead)
+    if not lead < 1.0:
+        raise MeasureError(f"the zero lies at or below the slow pole (lead {lead:g}), so no slow state leads the tail")
     after = t >= t_ready
     if np.count_nonzero(after) < 10:
         raise MeasureError(f"the record ends before READY at {t_ready:g}")
@@ -162,9 +173,104 @@ def recovery(t, s, t_ready, tau_slow, margin=0.05, span=(25e-6, 75e-6)):
     if leave + span[1] > t[-1]:
         raise MeasureError(f"the record ends before the tail {span[1]:g} after the loop takes OUT")
 
-    # The tail decays with the slow pole, and its amplitude extrapolated back to the moment of leaving is the state.
+    # The tail decays with the slow pole, and its amplitude extrapolated back to the moment of leaving
+    # gives the state. A zero carries the share lead = t_zero / tau_slow of the state past the slow pole,
+    # so the tail holds only 1 - lead of it.
     final = window_mean(t, s, t[-1] - 10e-6, t[-1])
     inside = (t >= leave + span[0]) & (t <= leave + span[1])
     basis = np.exp(-(t[inside] - leave) / tau_slow)
     amplitude = float(np.dot(basis, s[inside] - final) / np.dot(basis, basis))
-    return {"t_leave": leave, "y_recover": final + amplitude, "final": final}
+    return {"t_leave": leave, "y_recover": final + amplitude / (1.0 - lead), "final": final}
+
+
+# RIPPLE
+# The model's triangle is lowest at each CK1 rising edge, at whole periods from zero, and highest
+# half a period later.
+
+def triangle(t, s, start, stop, period=50e-6):
+    """Signed peak-to-peak of the triangle that best fits the output, positive when it rises while CK1 is high."""
+    t, s = _series("t", t, s=s)
+    period = _positive("period", period)
+    inside = (t >= start) & (t <= stop)
+    if stop - start < period or np.count_nonzero(inside) < 20:
+        raise MeasureError(f"the window {start:g} to {stop:g} holds no whole period of record")
+
+    # Least squares of a constant and the unit triangle, weighted by each sample's share of time,
+    # since the simulator's steps are not uniform.
+    t, s = t[inside], s[inside]
+    weight = np.gradient(t)
+    phase = np.mod(t / period, 1.0)
+    shape = np.where(phase < 0.5, 2.0 * phase - 0.5, 1.5 - 2.0 * phase)
+    columns = np.column_stack((np.ones(t.size), shape)) * np.sqrt(weight)[:, None]
+    (_, height), *_ = np.linalg.lstsq(columns, s * np.sqrt(weight), rcond=None)
+    return float(height)
+
+
+def ripple_per_period(t, s, start, count, period=50e-6):
+    """Peak-to-peak of the output within each of count whole periods from start."""
+    count = int(count)
+    if count < 1:
+        raise MeasureError(f"count must be at least 1, got {count}")
+    return np.array([ripple(t, s, start + k * period, start + (k + 1) * period, period=period)
+                     for k in range(count)])
+
+
+# A factor within this distance of 0 or 1 lies at the end of the search, where the fit has no minimum.
+FACTOR_EDGE = 1e-3
+
+
+def rrl_factor(ripples):
+    """Per-period factor a of a ripple that falls as floor + height (1 - a)^n over the periods n = 0, 1, ..."""
+    ripples = _array("ripples", ripples)
+    if ripples.size < 5:
+        raise MeasureError(f"the fit of a floor, a height and a factor needs at least 5 periods, got {ripples.size}")
+    if np.any(ripples < 0.0):
+        raise MeasureError("a peak-to-peak ripple is negative")
+    n = np.arange(ripples.size)
+
+    def fit(factor):
+        basis = np.column_stack((np.ones(n.size), (1.0 - factor) ** n))
+        (floor, height), *_ = np.linalg.lstsq(basis, ripples, rcond=None)
+        residual = ripples - basis @ np.array([floor, height])
+        return float(np.dot(residual, residual)), float(floor), float(height)
+
+    # A coarse scan, then golden sections around its best point.
+    grid = np.linspace(FACTOR_EDGE, 1.0 - FACTOR_EDGE, 999)
+    errors = [fit(factor)[0] for factor in grid]
+    best = int(np.argmin(errors))
+    if best == 0:
+        raise MeasureError("the ripple does not fall from period to period")
+    if best == grid.size - 1:
+        raise MeasureError("the ripple falls to its floor within one period, so no factor can be told")
+    low, high = grid[best - 1], grid[best + 1]
+    golden = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(60):
+        left = high - golden * (high - low)
+        right = low + golden * (high - low)
+        if fit(left)[0] <= fit(right)[0]:
+            high = right
+        else:
+            low = left
+    factor = 0.5 * (low + high)
+    _, floor, height = fit(factor)
+    if height <= 0.0:
+        raise MeasureError("the ripple does not fall from period to period")
+    return {"a": factor, "height": height, "floor": floor}
+
+
+# TRACES
+
+def average_difference_rms(t, s, t_other, s_other, start, stop, period=50e-6):
+    """RMS difference of the period averages of two records over a window."""
+    t, s = _series("t", t, s=s)
+    t_other, s_other = _series("t_other", t_other, s_other=s_other)
+    period = _positive("period", period)
+    if not start < stop:
+        raise MeasureError(f"window start {start:g} is not before stop {stop:g}")
+    for name, axis in (("t", t), ("t_other", t_other)):
+        if start - period < axis[0] or stop > axis[-1]:
+            raise MeasureError(f"{name} does not hold {start - period:g} to {stop:g}, "
+                               "which the period averages of the window need")
+    grid = np.arange(start, stop, GRID_STEP)
+    difference = _period_means(t, s, grid, period) - _period_means(t_other, s_other, grid, period)
+    return float(np.sqrt(np.mean(difference * difference)))

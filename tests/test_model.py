@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sucra import measure, model
+from sucra import measure, model, parameters
 from sucra.model import ModelError
 
 EXAMPLE_PARAMS = Path(__file__).resolve().parent / "cases" / "model_example.params"
@@ -62,42 +62,48 @@ def test_ready_rises_after_t_ready_and_falls_with_en(wakeup, params):
 
 @pytest.mark.parametrize("t_off", [T_OFF, 0.0])
 def test_output_is_released_until_the_loop_takes_it(binary, params, tmp_path, t_off):
-    record = model.run(binary, params, "wakeup", tmp_path, vin=VIN, t_off=t_off, t_on=T_ON)
+    # EN stays low long enough for OUT to fall past the lower clamp of the driven output.
+    t_on = 200e-6
+    record = model.run(binary, params, "wakeup", tmp_path, vin=VIN, t_off=t_off, t_on=t_on)
     t, out = record["t"], record["out"]
-    vref, tau, clamp_low = params["vref"], params["tau_release"], params["clamp_low"]
+    vref, tau = params["vref"], params["tau_release"]
 
-    # At power-up OUT rests at its lower clamp.
-    assert np.all(out[t < takeover(params) - 2 * STEP] == clamp_low)
+    # At power-up OUT rests at VSS.
+    assert np.all(out[t < takeover(params) - 2 * STEP] == -vref)
 
     # From EN low until READY + t_recover it decays toward VSS through the load,
     # by 1 - STEP / tau_release a step in forward Euler.
-    released = (t >= t_off) & (t < T_ON + takeover(params) - 2 * STEP)
+    released = (t >= t_off) & (t < t_on + takeover(params) - 2 * STEP)
     decay = out[released]
     steps = np.arange(decay.size)
-    expected = np.maximum(clamp_low, -vref + (decay[0] + vref) * (1.0 - STEP / tau) ** steps)
+    expected = -vref + (decay[0] + vref) * (1.0 - STEP / tau) ** steps
     assert np.all(np.diff(decay) <= 0.0)
-    assert np.all(decay >= clamp_low)
     assert decay == pytest.approx(expected, abs=1e-9)
+    assert decay[-1] < params["clamp_low"]
 
     # Then the loop lifts it.
-    lifted = np.interp(T_ON + takeover(params) + 5e-6, t, out)
+    lifted = np.interp(t_on + takeover(params) + 5e-6, t, out)
     assert lifted > decay[-1] + 0.3
 
 
 @pytest.mark.parametrize("tau_bias", [1.2e-6, 20e-6])
-def test_loop_takes_out_from_y_recover_at_every_wakeup(binary, params, tmp_path, tau_bias):
-    # With a fast output pole and no slew limit OUT follows the slow state, which
-    # starts from y_recover at each takeover and moves at a rate scaled by the bias.
-    params.update(tau_bias=tau_bias, f_slow=1e3, f_fast=5e6, slew_rise=1e9, ripple=0.0)
+@pytest.mark.parametrize("t_zero", [0.0, 3e-6])
+def test_loop_takes_out_from_y_recover_at_every_wakeup(binary, params, tmp_path, tau_bias, t_zero):
+    # With a fast output pole and no slew limit OUT follows the slow state, which starts from
+    # y_recover at each takeover and moves at a rate scaled by the bias. The zero adds t_zero
+    # times that rate, which leaves 1 - t_zero w of the state's distance in the tail.
+    params.update(tau_bias=tau_bias, f_slow=1e3, f_fast=5e6, t_zero=t_zero, slew_rise=1e9, ripple=0.0)
     record = model.run(binary, params, "wakeup", tmp_path, vin=VIN, t_off=T_OFF, t_on=T_ON)
     target = static_curve(params, VIN)
     start = takeover(params)
     stop = start + 20e-6
     bias_integral = stop - start - tau_bias * (math.exp(-start / tau_bias) - math.exp(-stop / tau_bias))
-    slow = target + (params["y_recover"] - target) * math.exp(-2 * math.pi * params["f_slow"] * bias_integral)
+    rate = 2 * math.pi * params["f_slow"]
+    share = 1 - t_zero * rate * (1 - math.exp(-stop / tau_bias))
+    expected = target + share * (params["y_recover"] - target) * math.exp(-rate * bias_integral)
     for t_enable in (0.0, T_ON):
         out = np.interp(t_enable + stop, record["t"], record["out"])
-        assert out == pytest.approx(slow, abs=2e-4)
+        assert out == pytest.approx(expected, abs=2e-4)
 
 
 # SETTLING AND STATIC GAIN
@@ -123,14 +129,52 @@ def test_static_gain_in_a_long_run(binary, params, tmp_path, vin):
 
 
 @pytest.mark.parametrize("vin, clamp", [(20e-3, "clamp_high"), (-20e-3, "clamp_low")])
-def test_output_slews_and_clamps(binary, params, tmp_path, vin, clamp):
+def test_output_clamps(binary, params, tmp_path, vin, clamp):
     params["ripple"] = 0.0
     record = model.run(binary, params, "wakeup", tmp_path, vin=vin, t_off=0.0, t_on=T_ON)
-    t, out = record["t"], record["out"]
-    assert out[-1] == params[clamp]
+    out = record["out"]
+    assert out[-1] == pytest.approx(params[clamp], abs=1e-12)
     assert np.max(out) <= params["clamp_high"]
-    assert np.min(out) >= params["clamp_low"]
-    assert np.max(np.diff(out)) == pytest.approx(params["slew_rise"] * STEP, rel=1e-6)
+    assert np.min(out[record["t"] > T_ON + takeover(params)]) >= params["clamp_low"]
+
+
+@pytest.mark.parametrize("slew", [0.05e6, 0.2e6])
+def test_only_the_rise_is_slew_limited(binary, params, tmp_path, slew):
+    params.update(ripple=0.0, slew_rise=slew)
+    record = model.run(binary, params, "wakeup", tmp_path, vin=VIN, t_off=0.0, t_on=T_ON)
+    out = record["out"]
+
+    # The takeover rises from VSS at the slew limit. Its step onto the lower clamp is the clamp's.
+    change = np.diff(out)[out[:-1] >= params["clamp_low"]]
+    assert np.max(change) == pytest.approx(slew * STEP, rel=1e-6)
+
+    # A zero of 10 us moves what the output stage follows by two thirds of an input step at once. The
+    # output falls after it at the fast pole's rate and rises at the slew limit.
+    params["t_zero"] = 10e-6
+    for before, after in ((VIN, -VIN), (-VIN, VIN)):
+        record = model.run(binary, params, "step", tmp_path, vin=before, vin_after=after, t_step=200e-6,
+                           t_stop=220e-6)
+        change = np.diff(record["out"])[record["t"][:-1] >= 200e-6]
+        if after < before:
+            assert -np.min(change) > 4 * slew * STEP
+        else:
+            assert np.max(change) == pytest.approx(slew * STEP, rel=1e-6)
+
+
+@pytest.mark.parametrize("vin, vin_after", [(20e-3, 2e-3), (-20e-3, -2e-3)])
+def test_slow_state_winds_no_further_than_the_clamps(binary, params, tmp_path, vin, vin_after):
+    # Leaving the clamp at once, the output follows the slow pole from the clamp toward the new target.
+    params.update(ripple=0.0, slew_rise=1e9, f_fast=5e6, t_zero=0.0, poly3=0.0)
+    record = model.run(binary, params, "step", tmp_path, vin=vin, vin_after=vin_after, t_step=200e-6,
+                       t_stop=260e-6)
+    t, out = record["t"], record["out"]
+    clamp = params["clamp_high"] if vin > 0 else params["clamp_low"]
+    target = static_curve(params, vin_after)
+    assert np.interp(199e-6, t, out) == pytest.approx(clamp, abs=1e-9)
+    rate = 2 * math.pi * params["f_slow"]
+    for after in (5e-6, 30e-6):
+        expected = target + (clamp - target) * math.exp(-rate * after)
+        assert np.interp(200e-6 + after, t, out) == pytest.approx(expected, abs=2e-3)
 
 
 # RIPPLE
@@ -152,6 +196,80 @@ def test_ripple_follows_the_parameter_and_ck1(binary, params, tmp_path, ripple):
         assert np.argmax(period) == steps // 2
 
 
+# RIPPLE-REDUCTION LOOP
+# The factor a_rrl is passed here as a test value; the model bench reads it from the RRL's own bench.
+T_RUN = T_ON + 2 * PERIOD
+
+# The correction's effect on the period average has died out this long after RRL_RUN at a_rrl of 0.15.
+T_CONVERGED = 3e-3
+
+
+def rrl_run(binary, params, folder, factor, rrl_en=1, t_run=T_RUN, t_stop=T_ON + 800e-6):
+    params["a_rrl"] = factor
+    return model.run(binary, params, "wakeup", folder, vin=VIN, t_off=0.0, t_on=T_ON, t_stop=t_stop,
+                     rrl_en=rrl_en, t_run=t_run)
+
+
+@pytest.mark.parametrize("factor", [0.15, 0.3])
+def test_rrl_ripple_falls_by_the_factor_each_period(binary, params, tmp_path, factor):
+    # RRL_RUN rises once the wake-up has settled, and without a triangle no baseband term moves the output.
+    params["triangle"] = 0.0
+    t_run = T_ON + 10 * PERIOD
+    record = rrl_run(binary, params, tmp_path, factor, t_run=t_run, t_stop=t_run + 10 * PERIOD)
+    t, out = record["t"], record["out"]
+    ripples = parameters.ripple_per_period(t, out, t_run, 8, period=PERIOD)
+    assert ripples[1:] / ripples[:-1] == pytest.approx(np.full(7, 1 - factor), rel=1e-3)
+    assert parameters.rrl_factor(ripples)["a"] == pytest.approx(factor, rel=1e-3)
+
+    # Before RRL_RUN the whole ripple stands.
+    assert measure.ripple(t, out, t_run - PERIOD, t_run) == pytest.approx(params["ripple"], rel=1e-3)
+
+
+@pytest.mark.parametrize("triangle", [0.06, -0.03])
+def test_rrl_moves_the_period_average_by_its_baseband_term(binary, params, tmp_path, triangle):
+    # The term -(T/4) de/dt integrates to (T/4) times the chopped offset the correction removes, and the
+    # loop's gain at DC passes that area on to the output whatever its poles.
+    params.update(ripple=0.0, triangle=triangle, poly2=0.0, poly3=0.0)
+    t_stop = T_RUN + T_CONVERGED
+    off = model.run(binary, params, "wakeup", tmp_path / "off", vin=VIN, t_off=0.0, t_on=T_ON, t_stop=t_stop)
+    areas, peaks = [], []
+    for factor in (0.15, 0.3):
+        record = rrl_run(binary, params, tmp_path / f"on{factor}", factor, t_stop=t_stop)
+        moved = record["out"] - off["out"]
+        areas.append(np.sum(moved) * STEP)
+        peaks.append(np.max(np.abs(moved)))
+        assert np.all(moved[record["t"] < T_RUN] == 0.0)
+    chopped = triangle / (2 * params["gain"] * math.tanh(math.pi * params["f_slow"] * PERIOD / 2))
+    expected = params["gain"] * PERIOD / 4 * chopped
+    assert areas == pytest.approx([expected, expected], rel=0.01)
+    assert peaks[1] > 1.5 * peaks[0]
+
+
+def test_rrl_en_low_is_the_model_without_rrl(binary, params, tmp_path):
+    without = model.run(binary, params, "wakeup", tmp_path / "off", vin=VIN, t_off=0.0, t_on=T_ON,
+                        t_stop=T_ON + 800e-6)
+    record = rrl_run(binary, params, tmp_path / "low", 0.15, rrl_en=0)
+    assert np.array_equal(record["out"], without["out"])
+
+
+def test_rrl_needs_its_factor(binary, params, tmp_path):
+    with pytest.raises(ModelError, match="a_rrl is missing"):
+        model.run(binary, params, "wakeup", tmp_path, rrl_en=1)
+
+
+@pytest.mark.parametrize("factor", [0.0, 1.0, -0.2, 1.5])
+def test_rrl_factor_must_lie_between_0_and_1(binary, params, tmp_path, factor):
+    with pytest.raises(ModelError, match="a_rrl must lie between 0 and 1"):
+        rrl_run(binary, params, tmp_path, factor)
+
+
+@pytest.mark.parametrize("stimulus, message", [({"rrl_en": 2}, "must be 0 or 1"), ({"t_run": 50e-6}, "t_run >= t_on")])
+def test_rrl_stimulus_is_checked(binary, params, tmp_path, stimulus, message):
+    params["a_rrl"] = 0.15
+    with pytest.raises(ModelError, match=message):
+        model.run(binary, params, "wakeup", tmp_path, **{"rrl_en": 1, **stimulus})
+
+
 # PARAMETERS IN THE MODEL
 
 @pytest.mark.parametrize("name", ["vref", "tau_bias", "offset"])
@@ -168,7 +286,7 @@ def test_garbled_parameter_stops_the_run(binary, params, tmp_path, text):
         model.run(binary, params, "wakeup", tmp_path)
 
 
-@pytest.mark.parametrize("name", ["tau_release", "f_fast", "slew_fall"])
+@pytest.mark.parametrize("name", ["tau_release", "f_fast", "slew_rise"])
 def test_rate_parameters_must_be_positive(binary, params, tmp_path, name):
     params[name] = -params[name]
     with pytest.raises(ModelError, match=f"parameter {name} must be positive"):
@@ -215,6 +333,15 @@ def test_read_params_rejects_garbled_files(tmp_path, edit, message):
         model.read_params(path)
 
 
+def test_params_round_trip_with_the_rrl_factor(params, tmp_path):
+    path = tmp_path / "model.params"
+    model.write_params(path, {**params, "a_rrl": 0.15})
+    read = model.read_params(path)
+    assert read["a_rrl"] == 0.15
+    assert list(read) == [*model.PARAMETERS, "a_rrl"]
+    assert "a_rrl" not in model.read_params(EXAMPLE_PARAMS)
+
+
 def test_read_params_skips_comments(tmp_path):
     path = tmp_path / "model.params"
     path.write_text("# corner tt\n\n" + EXAMPLE_PARAMS.read_text().replace("\n", "  # from a bench\n", 1))
@@ -234,8 +361,8 @@ def test_write_params_rejects_bad_values(params, tmp_path, name, value):
 
 
 def test_write_params_needs_every_name(params, tmp_path):
-    del params["slew_fall"]
-    with pytest.raises(ModelError, match="lacks slew_fall"):
+    del params["t_zero"]
+    with pytest.raises(ModelError, match="lacks t_zero"):
         model.write_params(tmp_path / "model.params", params)
 
 
@@ -243,7 +370,7 @@ def test_write_params_needs_every_name(params, tmp_path):
 
 def test_run_rejects_unknown_scenario_and_stimulus(binary, params, tmp_path):
     with pytest.raises(ModelError, match="unknown scenario"):
-        model.run(binary, params, "step", tmp_path)
+        model.run(binary, params, "ramp", tmp_path)
     with pytest.raises(ModelError, match="takes no frequency"):
         model.run(binary, params, "wakeup", tmp_path, frequency=100.0)
 

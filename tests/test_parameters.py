@@ -7,9 +7,10 @@ from sucra import parameters
 from sucra.measure import MeasureError
 
 
-def two_poles(freq, slow, fast, gain=-100.0):
+def two_poles(freq, slow, fast, gain=-100.0, zero=None):
     s = 1j * freq
-    return gain / ((1 + s / slow) * (1 + s / fast))
+    lead = 1.0 if zero is None else 1 + s / zero
+    return gain * lead / ((1 + s / slow) * (1 + s / fast))
 
 
 FREQ = np.logspace(2, 6, 161)
@@ -17,12 +18,26 @@ FREQ = np.logspace(2, 6, 161)
 
 # LOOP AT GAIN 100
 
-@pytest.mark.parametrize("slow, fast", [(10e3, 650e3), (8e3, 40e3), (12e3, 2e6)])
+@pytest.mark.parametrize("slow, fast", [(10e3, 650e3), (8e3, 40e3), (12e3, 200e3)])
 def test_closed_loop_finds_both_poles(slow, fast):
     found = parameters.closed_loop(FREQ, two_poles(FREQ, slow, fast))
-    assert found["f_slow"] == pytest.approx(slow, rel=0.01)
-    assert found["f_fast"] == pytest.approx(fast, rel=0.03)
+    assert found["f_slow"] == pytest.approx(slow, rel=1e-3)
+    assert found["f_fast"] == pytest.approx(fast, rel=1e-3)
+    assert found["t_zero"] == pytest.approx(0.0, abs=1e-10)
     assert found["peaking_db"] == 0.0
+
+
+@pytest.mark.parametrize("slow, fast, zero", [(4.6e3, 190e3, 170e3), (10e3, 200e3, 360e3), (5e3, 60e3, 30e3)])
+def test_closed_loop_fits_a_loop_shaped_by_a_zero(slow, fast, zero):
+    found = parameters.closed_loop(FREQ, two_poles(FREQ, slow, fast, zero=zero))
+    assert found["f_slow"] == pytest.approx(slow, rel=1e-3)
+    assert found["f_fast"] == pytest.approx(fast, rel=1e-3)
+    assert found["t_zero"] == pytest.approx(1 / (2 * math.pi * zero), rel=1e-3)
+
+
+def test_closed_loop_keeps_the_sign_of_a_right_half_plane_zero():
+    found = parameters.closed_loop(FREQ, two_poles(FREQ, 10e3, 200e3, zero=-150e3))
+    assert found["t_zero"] == pytest.approx(-1 / (2 * math.pi * 150e3), rel=1e-3)
 
 
 def test_closed_loop_three_db_frequency_with_a_far_pole():
@@ -30,15 +45,15 @@ def test_closed_loop_three_db_frequency_with_a_far_pole():
     assert found["f3db"] == pytest.approx(10e3, rel=0.005)
 
 
-def test_far_pole_with_the_first_divided_out():
-    freq = np.logspace(1, 6, 201)
-    residual = two_poles(freq, 2.5e3, 700e3) * (1 + 1j * freq / 2.5e3)
-    assert parameters._far_pole(freq, residual, 75e3) == pytest.approx(700e3, rel=1e-6)
+def test_closed_loop_fails_when_no_second_pole_shows():
+    with pytest.raises(MeasureError, match="no two stable poles"):
+        parameters.closed_loop(FREQ, -100.0 / (1 + 1j * FREQ / 10e3))
 
 
-def test_far_pole_fails_when_none_shows():
-    with pytest.raises(MeasureError, match="no second pole"):
-        parameters._far_pole(FREQ, np.full(FREQ.size, -100.0 + 0j), 1e5)
+def test_closed_loop_needs_points_in_its_band():
+    freq = np.logspace(2, 6, 9)
+    with pytest.raises(MeasureError, match="fewer than 8 points"):
+        parameters.closed_loop(freq, two_poles(freq, 10e3, 200e3))
 
 
 def test_closed_loop_rejects_a_peaking_loop():
@@ -111,6 +126,21 @@ def test_slew_rejects_an_unknown_sense():
         parameters.slew(t, s, 10e-6, 55e-6, "up")
 
 
+@pytest.mark.parametrize("level", [0.86, -0.89])
+def test_plateau_is_the_mean_of_a_held_level(level):
+    t = np.linspace(0.0, 100e-6, 1001)
+    s = level + 2e-3 * np.sin(2 * math.pi * t / 50e-6)
+    assert parameters.plateau(t, s, 50e-6, 100e-6, 10e-3) == pytest.approx(level, abs=1e-5)
+
+
+def test_plateau_fails_on_an_output_still_moving():
+    t = np.linspace(0.0, 100e-6, 1001)
+    s = -0.89 + 0.3 * np.exp(-t / 20e-6)
+    assert parameters.plateau(t, s, 90e-6, 100e-6, 10e-3) == pytest.approx(-0.887, abs=1e-3)
+    with pytest.raises(MeasureError, match="holds no level"):
+        parameters.plateau(t, s, 40e-6, 50e-6, 10e-3)
+
+
 def test_release_time_constant():
     t = np.linspace(0.0, 40e-6, 2001)
     out = 1.4 * np.exp(-t / 16e-6)
@@ -155,6 +185,23 @@ def test_recovery_finds_when_and_where_the_loop_takes_over(state, final):
     assert found["y_recover"] == pytest.approx(state, abs=2e-3)
 
 
+def test_recovery_with_a_zero_returns_the_slow_state():
+    # The output's tail carries 1 - lead of the slow state's distance from the final value.
+    tau, lead, state, final, leave = 15.6e-6, 0.2, 0.3, 0.5, 22e-6
+    t = np.linspace(0.0, 160e-6, 16001)
+    tail = final + (1 - lead) * (state - final) * np.exp(-(t - leave) / tau)
+    s = np.where(t <= leave, -0.89, tail)
+    found = parameters.recovery(t, s, 18e-6, tau, lead=lead)
+    assert found["y_recover"] == pytest.approx(state, abs=2e-3)
+    assert parameters.recovery(t, s, 18e-6, tau)["y_recover"] == pytest.approx(final + 0.8 * (state - final), abs=2e-3)
+
+
+def test_recovery_rejects_a_zero_below_the_slow_pole():
+    t = np.linspace(0.0, 160e-6, 1601)
+    with pytest.raises(MeasureError, match="at or below the slow pole"):
+        parameters.recovery(t, np.where(t < 22e-6, -0.89, 0.0), 18e-6, 15e-6, lead=1.2)
+
+
 def test_recovery_needs_the_tail_in_the_record():
     t = np.linspace(0.0, 60e-6, 601)
     s = np.where(t < 22e-6, -0.89, 0.0)
@@ -162,8 +209,106 @@ def test_recovery_needs_the_tail_in_the_record():
         parameters.recovery(t, s, 18e-6, 15e-6)
 
 
-def test_closed_loop_finds_a_far_second_pole():
-    freq = np.logspace(1, 6, 201)
-    found = parameters.closed_loop(freq, two_poles(freq, 2.5e3, 700e3))
-    assert found["f_slow"] == pytest.approx(2.5e3, rel=0.01)
-    assert found["f_fast"] == pytest.approx(700e3, rel=0.1)
+
+
+# RIPPLE
+
+def chopped_record(height, spikes=0.0, level=0.2, periods=4, step=20e-9):
+    # Uneven steps, as a simulator takes them, with spikes of alternating sign at every chop edge.
+    t = np.cumsum(np.tile([step, 3 * step], round(periods * 50e-6 / (4 * step)) + 1))
+    t = np.concatenate(([0.0], t[t <= periods * 50e-6]))
+    phase = np.mod(t / 50e-6, 1.0)
+    s = level + height * np.where(phase < 0.5, 2 * phase - 0.5, 1.5 - 2 * phase)
+    edge = np.minimum(phase, np.abs(phase - 0.5))
+    s += spikes * np.where(edge < 0.01, np.where(phase < 0.25, -1.0, 1.0), 0.0)
+    return t, s
+
+
+@pytest.mark.parametrize("height", [0.03, -0.06])
+def test_triangle_keeps_its_height_and_sign(height):
+    t, s = chopped_record(height)
+    assert parameters.triangle(t, s, 50e-6, 150e-6) == pytest.approx(height, rel=1e-3)
+
+
+def test_triangle_is_not_the_spikes():
+    # Spikes 0.5 us long lift the peak-to-peak by more than twice their height, the fit by a fifth of it.
+    t, s = chopped_record(0.01, spikes=0.012)
+    assert measure_ripple(t, s) > 0.033
+    assert parameters.triangle(t, s, 50e-6, 150e-6) == pytest.approx(0.01, abs=0.0025)
+
+
+def test_triangle_needs_a_whole_period():
+    t, s = chopped_record(0.03)
+    with pytest.raises(MeasureError, match="no whole period"):
+        parameters.triangle(t, s, 50e-6, 80e-6)
+
+
+def measure_ripple(t, s):
+    from sucra import measure
+    return measure.ripple(t, s, 50e-6, 150e-6)
+
+
+def test_ripple_per_period_follows_a_falling_triangle():
+    # Each period runs from its lowest point to half a period on, where the height has fallen by sqrt(0.85).
+    t = np.linspace(0.0, 300e-6, 30001)
+    phase = np.mod(t / 50e-6, 1.0)
+    s = 0.08 * 0.85 ** (t / 50e-6) * np.where(phase < 0.5, 2 * phase - 0.5, 1.5 - 2 * phase)
+    found = parameters.ripple_per_period(t, s, 0.0, 6)
+    assert found == pytest.approx(0.04 * (1 + math.sqrt(0.85)) * 0.85 ** np.arange(6), rel=1e-6)
+    assert parameters.rrl_factor(found)["a"] == pytest.approx(0.15, rel=1e-4)
+
+
+@pytest.mark.parametrize("factor, floor", [(0.15, 0.004), (0.3, 0.0), (0.08, 0.01)])
+def test_rrl_factor_recovers_the_per_period_factor(factor, floor):
+    ripples = floor + 0.09 * (1 - factor) ** np.arange(24)
+    found = parameters.rrl_factor(ripples)
+    assert found["a"] == pytest.approx(factor, rel=1e-4)
+    assert found["floor"] == pytest.approx(floor, abs=1e-6)
+    assert found["height"] == pytest.approx(0.09, rel=1e-4)
+
+
+def test_rrl_factor_rejects_a_rising_ripple():
+    with pytest.raises(MeasureError, match="does not fall"):
+        parameters.rrl_factor((0.004 + 0.09 * 0.85 ** np.arange(24))[::-1])
+
+
+def test_rrl_factor_rejects_a_ripple_that_falls_at_once():
+    with pytest.raises(MeasureError, match="within one period"):
+        parameters.rrl_factor([0.09] + [0.004] * 10)
+
+
+@pytest.mark.parametrize("ripples, message", [([0.09, 0.08, 0.07], "at least 5"), (None, "missing"),
+                                              (["a"] * 6, "not numeric"), ([0.1, 0.09, -0.08, 0.07, 0.06], "negative"),
+                                              ([0.1, 0.09, np.nan, 0.07, 0.06], "NaN")])
+def test_rrl_factor_rejects_garbled_input(ripples, message):
+    with pytest.raises(MeasureError, match=message):
+        parameters.rrl_factor(ripples)
+
+
+# TRACES
+
+def test_average_difference_of_two_records():
+    # A constant step of 10 mV, and a sine that the period average removes.
+    t = np.linspace(0.0, 400e-6, 20001)
+    other = np.linspace(0.0, 400e-6, 8001)
+    s = 0.5 * (1 - np.exp(-t / 16e-6))
+    moved = 0.5 * (1 - np.exp(-other / 16e-6)) + 0.01 + 0.2 * np.sin(2 * math.pi * other / 50e-6)
+    found = parameters.average_difference_rms(t, s, other, moved, 100e-6, 300e-6)
+    assert found == pytest.approx(0.01, rel=1e-3)
+    assert parameters.average_difference_rms(other, moved, t, s, 100e-6, 300e-6) == pytest.approx(found)
+
+
+def test_average_difference_weighs_the_window_only():
+    t = np.linspace(0.0, 400e-6, 40001)
+    late = np.where(t > 250e-6, 0.02, 0.0)
+    assert parameters.average_difference_rms(t, late, t, 0 * t, 100e-6, 200e-6) == 0.0
+    found = parameters.average_difference_rms(t, late, t, 0 * t, 300e-6, 400e-6 - 1e-9)
+    assert found == pytest.approx(0.02, rel=1e-3)
+
+
+def test_average_difference_needs_a_period_before_the_window():
+    t = np.linspace(0.0, 400e-6, 4001)
+    with pytest.raises(MeasureError, match="need"):
+        parameters.average_difference_rms(t, 0 * t, t, 0 * t, 20e-6, 200e-6)
+    with pytest.raises(MeasureError, match="not before"):
+        parameters.average_difference_rms(t, 0 * t, t, 0 * t, 200e-6, 100e-6)

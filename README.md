@@ -154,7 +154,8 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `make test` | pytest, `make antenna`, `signoff run` on both configurations and the pending list |
 | `make psrr-tone` | the supply-tone transients at tt, outside CI, recorded in `doc/psrr_tone.md` |
 | `make wakeup-curve` | wake-up against input from -8 to +8 mV at tt and at ss, 1.62 V, 105 C, outside CI, in `doc/wakeup_input.md` |
-| `make model` | the model bench at tt (block benches, transistor wake-up, Verilator model) and its plot of both wake-ups |
+| `make model` | the model bench at tt (block benches, transistor wake-ups, Verilator model) and its plot of the wake-ups |
+| `make thd` | the transistors' distortion of a 100 Hz sine at tt and at ff, 1.62 V, 105 C, outside CI, recorded in `doc/thd.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (run `make test` first) |
 
 ## Pins
@@ -214,24 +215,30 @@ The logic bench (`python3 -m sucra.bench logic`) first runs the model's block be
 `model/sucra_model.sv` is a real-number model of the macro at one corner, run in Verilator at a fixed 10 ns step with `model/harness.cpp`. Its sections follow the amplifier.
 
 - The bias current rises after EN with its start-up time constant, and READY follows after its delay.
-- Until READY plus a recovery time, OUT is released and decays through the load toward VSS.
-- The loop then takes OUT with its slow state at the level where the transistor loop takes it. The slow state settles toward the static curve gain v + poly2 v^2 + poly3 v^3 through the slower closed-loop pole, and OUT follows it through the faster pole within the slew limits and swing clamps.
+- Until READY plus a recovery time, the output stage is off and OUT is released, decaying through the load toward VSS.
+- The loop then takes OUT with its slow state at the level where the transistor loop takes it. The slow state settles toward the static curve gain v + poly2 v^2 + poly3 v^3 through the slower closed-loop pole and winds no further than the swing clamps. OUT follows it through the faster pole, with the closed loop's zero adding t_zero times the slow state's rate, within the swing clamps and a rising slew limit.
 - The chop ripple is a 20 kHz triangle from CK1's rising edge, and the residual offset adds to the input.
+- With RRL_EN high and RRL_RUN high the ripple falls by 1 - a_rrl each chop period, and the converging correction adds its baseband term -(T/4) de/dt to the input. RRL_EN low resets the correction, and with both ports left at 0 the model is the amplifier without the RRL.
 
-The model bench (`python3 -m sucra.bench model`) takes every parameter from block benches at the corner, then runs the transistor wakeup bench and the model's wake-up with the same EN time and input.
+The model bench (`python3 -m sucra.bench model`) takes every parameter from block benches at the corner, then runs the transistor wake-ups and the model's wake-ups with the same EN time and input.
 
 | parameters | bench | measurement |
 |---|---|---|
-| f_slow, f_fast | `closed_loop`, .ac at gain 100, choppers held in each phase | two real poles fitted to the closed-loop response up to 3 times its -3 dB frequency |
+| f_slow, f_fast, t_zero | `closed_loop`, .ac at gain 100, choppers held in each phase | two real poles and a zero fitted to the closed-loop response up to 30 times its -3 dB frequency |
 | gain, poly2, poly3 | `closed_loop`, .dc of the bridge input | cubic fit within 0.6 V of output |
 | tau_bias, t_ready | `startup`, EN step | IBTEST's 95% time over ln 20, and READY at VDD/2 |
-| t_recover, y_recover | `startup`, the same run at zero input | the last moment after READY at which OUT sits at its lowest level, and the slow tail fitted back to that moment |
-| clamp_high, clamp_low, slew_rise, slew_fall, tau_release, vref | `step`, input steps into both clamps, then 5 mV from VSS, then EN falls | clamp means, fastest change over 1 us, log-linear decay of the released OUT |
-| ripple, offset | `offset` | largest peak-to-peak within a period, and the mean over 300 to 400 us |
+| t_recover, y_recover, slew_rise | `startup`, the same run at zero input | the last moment after READY at which OUT sits at its lowest level, the slow tail fitted back to that moment, and the fastest rise over 0.25 us as the loop takes OUT from VSS with its integrator held |
+| clamp_high, clamp_low, tau_release, vref | `step`, input steps into both clamps, then 5 mV, then EN falls | clamp means, log-linear decay of the released OUT |
+| ripple, triangle, offset | `offset` | largest peak-to-peak within a period, the signed height of the best-fitting triangle, and the mean over 300 to 400 us |
+| a_rrl | `offset_rrl`, once its recipe exists | the per-period factor of the ripple's decay |
 
-It prints `wake_error_pct` = 100 |t_model - t_transistor| / t_transistor and `thd_dbc` from a 200 ms model record of a 100 Hz, 1 Vpp output (FFT over 20 whole periods, harmonics 2 to 10). The recovery is measured rather than taken from the large step, because the holds on X1 and X2 release the loop near the state of a zero input, while a step from a wound-up loop starts it at VSS and settles far later (`doc/failures.md`).
+The slew limit is read where OUT leaves VSS with the integrator unwound, since the slope of a step out of a clamp is the dominant pole's. No step at gain 100 makes OUT fall without winding the loop, so the fall has no limit beyond the poles.
 
-`make model` runs the model bench at tt and plots both wake-ups in `build/runs/model/model_wakeup_tt.png`. The datasheet's plot below is the same from the last sign-off run.
+It prints `wake_error_pct` = 100 |t_model - t_transistor| / t_transistor, `rms_error_mv`, the RMS difference of the two period-averaged traces over the first 200 us after EN, the same two figures at -5 mV (`wake_error_negative_pct`, `rms_error_negative_mv`), and `thd_dbc` from a 200 ms model record of a 100 Hz, 1 Vpp output (FFT over 20 whole periods, harmonics 2 to 10). The -5 mV wake-up runs on a copy of the wakeup deck with EN driven at the CK1 edge where sucra_ctrl raised it, since Icarus starts only once in an ngspice process. Once `benches/wakeup_rrl.sp` exists, a copy of it with EN, RRL_EN and RRL_RUN driven directly gives `wake_error_rrl_pct` and `rms_error_rrl_mv`. The recovery is measured rather than taken from the large step, because the holds on X1 and X2 release the loop near the state of a zero input, while a step from a wound-up loop starts it at VSS and settles far later (`doc/failures.md`).
+
+The model's THD is the static part of the distortion, from a cubic swept with the choppers held. `make thd` runs a 20 ms transient of a 100 Hz, 5 mV sine on the transistors at tt and at ff, 1.62 V, 105 C, outside CI, and records the period-averaged THD in `doc/thd.md`.
+
+`make model` runs the model bench at tt and plots the wake-ups of both signs in `build/runs/model/model_wakeup_tt.png`. The datasheet's plot below is the same from the last sign-off run.
 
 ![Wake-up of transistors and model at tt](doc/datasheet_wakeup.png)
 

@@ -726,10 +726,10 @@ TRACE_SPAN = 200e-6
 NEGATIVE_INPUT = -5e-3
 LOGIC_DELAY = 10e-9
 
-# The RRL's factor comes from the recipe of its offset bench, and its wake-up from a copy of its deck,
-# once each exists.
-RRL_FACTOR = "offset_rrl"
-RRL_WAKEUP = ROOT / "benches" / "wakeup_rrl.sp"
+# The RRL's factor comes from its own bench, whose deck drives EN and the loop's pins directly, and its
+# wake-up from reset from a copy of the wakeup deck with the loop selected.
+RRL_FACTOR = "rrl_factor"
+WAKEUP_DECK = ROOT / "benches" / "wakeup.sp"
 
 
 def model(bench):
@@ -744,18 +744,12 @@ def model(bench):
     if transistor.figures["code"] != bench.figures["code"]:
         raise SimulationError("the wake-up deck trimmed to another code than the block benches")
     edge = math.floor(records[""]["t_enable"] / PERIOD) * PERIOD + LOGIC_DELAY
-    records["_negative"] = _driven_wakeup(bench, "model_wakeup_negative", ROOT / "benches" / "wakeup.sp",
-                                          NEGATIVE_INPUT, _enable_source(edge))
-    stimuli = {"": {}, "_negative": {}}
-    if RRL_WAKEUP.exists():
-        if "a_rrl" not in values:
-            raise SimulationError(f"{RRL_WAKEUP.name} exists, but no {RRL_FACTOR} recipe gave the model its a_rrl")
-        run_edge = edge + behaviour.RUN_EDGE * PERIOD
-        records["_rrl"] = _driven_wakeup(bench, "model_wakeup_rrl", RRL_WAKEUP, float(records[""]["vin"]),
-                                         _enable_source(edge) + _rrl_sources(edge / 2.0, run_edge))
-        stimuli["_rrl"] = {"rrl_en": 1, "t_run": run_edge}
-    else:
-        print(f"model: no {RRL_WAKEUP.name} yet, so the wake-up with the RRL on is not compared", file=sys.stderr)
+    records["_negative"] = _driven_wakeup(bench, "model_wakeup_negative", WAKEUP_DECK, NEGATIVE_INPUT,
+                                          _enable_source(edge) + RRL_OFF)
+    run_edge = edge + behaviour.RUN_EDGE * PERIOD
+    records["_rrl"] = _driven_wakeup(bench, "model_wakeup_rrl", WAKEUP_DECK, float(records[""]["vin"]),
+                                     _enable_source(edge) + _rrl_sources(edge / 2.0, run_edge))
+    stimuli = {"": {}, "_negative": {}, "_rrl": {"rrl_en": 1, "t_run": run_edge}}
 
     # MODEL WAKE-UPS AND SINE
     # The macro starts powered down, as in the transistor benches, and EN rises where it did there.
@@ -784,6 +778,9 @@ def _enable_source(edge):
     return [".param en0=0", f"Ven en_src 0 pwl(0 {{en0}} {edge:.9g} {{en0}} {edge + 1e-9:.9g} {{vdd}})"]
 
 
+RRL_OFF = ["Vrrl_en rrl_en_src 0 0", "Vrrl_run rrl_run_src 0 0"]
+
+
 def _rrl_sources(reset_end, run_edge):
     # RRL_EN stays low for the first part of the power-down, which clears Ci, and RRL_RUN rises at the
     # CK1 edge where sucra_ctrl would raise it.
@@ -794,12 +791,16 @@ def _rrl_sources(reset_end, run_edge):
 def _driven_deck(deck, sources):
     """The text of a deck with its include of sucra_ctrl replaced by the given lines."""
     lines = Path(deck).read_text().splitlines()
-    replaced = _without_logic(lines[1:])
-    if replaced == lines[1:]:
+    body, found = [], False
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and _project_path(match.group(1)) == LOGIC_DECK:
+            body += sources
+            found = True
+        else:
+            body.append(line)
+    if not found:
         raise SimulationError(f"{Path(deck).name} includes no {LOGIC_DECK.name} to replace")
-    body = []
-    for line in replaced:
-        body += sources if line == TESTER_EN else [line]
     return "\n".join([lines[0], *body]) + "\n"
 
 
@@ -909,17 +910,11 @@ def block_parameters(bench):
     parts = [bench, startup_bench, step, chopped]
 
     # RIPPLE-REDUCTION LOOP
-    if RRL_FACTOR in RECIPES:
-        deck, recipe = RECIPES[RRL_FACTOR]
-        converging = Bench(f"model_{RRL_FACTOR}", deck, session=bench.session)
-        recipe(converging)
-        if "a_rrl" not in converging.figures:
-            raise SimulationError(f"the {RRL_FACTOR} recipe printed no a_rrl")
-        values["a_rrl"] = converging.figures["a_rrl"]
-        parts.append(converging)
-    else:
-        print(f"model: no {RRL_FACTOR} recipe yet, so the model has no a_rrl and runs with the RRL off",
-              file=sys.stderr)
+    deck, recipe = RECIPES[RRL_FACTOR]
+    converging = Bench(f"model_{RRL_FACTOR}", deck, session=bench.session)
+    recipe(converging)
+    values["a_rrl"] = converging.figures["a_rrl"]
+    parts.append(converging)
 
     codes = {part.figures["code"] for part in parts}
     if len(codes) != 1:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from sucra.measure import (GRID_STEP, MeasureError, _array, _number, _period_means, _positive, _series,
-                           _spectrum, ripple, settle_time, window_mean)
+                           _spectrum, settle_time, window_mean)
 
 
 # LOOP AT GAIN 100
@@ -204,58 +204,6 @@ def triangle(t, s, start, stop, period=50e-6):
     columns = np.column_stack((np.ones(t.size), shape)) * np.sqrt(weight)[:, None]
     (_, height), *_ = np.linalg.lstsq(columns, s * np.sqrt(weight), rcond=None)
     return float(height)
-
-
-def ripple_per_period(t, s, start, count, period=50e-6):
-    """Peak-to-peak of the output within each of count whole periods from start."""
-    count = int(count)
-    if count < 1:
-        raise MeasureError(f"count must be at least 1, got {count}")
-    return np.array([ripple(t, s, start + k * period, start + (k + 1) * period, period=period)
-                     for k in range(count)])
-
-
-# A factor within this distance of 0 or 1 lies at the end of the search, where the fit has no minimum.
-FACTOR_EDGE = 1e-3
-
-
-def rrl_factor(ripples):
-    """Per-period factor a of a ripple that falls as floor + height (1 - a)^n over the periods n = 0, 1, ..."""
-    ripples = _array("ripples", ripples)
-    if ripples.size < 5:
-        raise MeasureError(f"the fit of a floor, a height and a factor needs at least 5 periods, got {ripples.size}")
-    if np.any(ripples < 0.0):
-        raise MeasureError("a peak-to-peak ripple is negative")
-    n = np.arange(ripples.size)
-
-    def fit(factor):
-        basis = np.column_stack((np.ones(n.size), (1.0 - factor) ** n))
-        (floor, height), *_ = np.linalg.lstsq(basis, ripples, rcond=None)
-        residual = ripples - basis @ np.array([floor, height])
-        return float(np.dot(residual, residual)), float(floor), float(height)
-
-    # A coarse scan, then golden sections around its best point.
-    grid = np.linspace(FACTOR_EDGE, 1.0 - FACTOR_EDGE, 999)
-    errors = [fit(factor)[0] for factor in grid]
-    best = int(np.argmin(errors))
-    if best == 0:
-        raise MeasureError("the ripple does not fall from period to period")
-    if best == grid.size - 1:
-        raise MeasureError("the ripple falls to its floor within one period, so no factor can be told")
-    low, high = grid[best - 1], grid[best + 1]
-    golden = (math.sqrt(5.0) - 1.0) / 2.0
-    for _ in range(60):
-        left = high - golden * (high - low)
-        right = low + golden * (high - low)
-        if fit(left)[0] <= fit(right)[0]:
-            high = right
-        else:
-            low = left
-    factor = 0.5 * (low + high)
-    _, floor, height = fit(factor)
-    if height <= 0.0:
-        raise MeasureError("the ripple does not fall from period to period")
-    return {"a": factor, "height": height, "floor": floor}
 
 
 # TRACES

@@ -217,9 +217,9 @@ def test_rrl_ripple_falls_by_the_factor_each_period(binary, params, tmp_path, fa
     t_run = T_ON + 10 * PERIOD
     record = rrl_run(binary, params, tmp_path, factor, t_run=t_run, t_stop=t_run + 10 * PERIOD)
     t, out = record["t"], record["out"]
-    ripples = parameters.ripple_per_period(t, out, t_run, 8, period=PERIOD)
+    ripples = measure.ripple_per_period(t, out, t_run, 8, period=PERIOD)
     assert ripples[1:] / ripples[:-1] == pytest.approx(np.full(7, 1 - factor), rel=1e-3)
-    assert parameters.rrl_factor(ripples)["a"] == pytest.approx(factor, rel=1e-3)
+    assert measure.decay_factor(ripples, 1e-6) == pytest.approx(factor, rel=1e-3)
 
     # Before RRL_RUN the whole ripple stands.
     assert measure.ripple(t, out, t_run - PERIOD, t_run) == pytest.approx(params["ripple"], rel=1e-3)

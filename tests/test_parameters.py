@@ -248,43 +248,6 @@ def measure_ripple(t, s):
     return measure.ripple(t, s, 50e-6, 150e-6)
 
 
-def test_ripple_per_period_follows_a_falling_triangle():
-    # Each period runs from its lowest point to half a period on, where the height has fallen by sqrt(0.85).
-    t = np.linspace(0.0, 300e-6, 30001)
-    phase = np.mod(t / 50e-6, 1.0)
-    s = 0.08 * 0.85 ** (t / 50e-6) * np.where(phase < 0.5, 2 * phase - 0.5, 1.5 - 2 * phase)
-    found = parameters.ripple_per_period(t, s, 0.0, 6)
-    assert found == pytest.approx(0.04 * (1 + math.sqrt(0.85)) * 0.85 ** np.arange(6), rel=1e-6)
-    assert parameters.rrl_factor(found)["a"] == pytest.approx(0.15, rel=1e-4)
-
-
-@pytest.mark.parametrize("factor, floor", [(0.15, 0.004), (0.3, 0.0), (0.08, 0.01)])
-def test_rrl_factor_recovers_the_per_period_factor(factor, floor):
-    ripples = floor + 0.09 * (1 - factor) ** np.arange(24)
-    found = parameters.rrl_factor(ripples)
-    assert found["a"] == pytest.approx(factor, rel=1e-4)
-    assert found["floor"] == pytest.approx(floor, abs=1e-6)
-    assert found["height"] == pytest.approx(0.09, rel=1e-4)
-
-
-def test_rrl_factor_rejects_a_rising_ripple():
-    with pytest.raises(MeasureError, match="does not fall"):
-        parameters.rrl_factor((0.004 + 0.09 * 0.85 ** np.arange(24))[::-1])
-
-
-def test_rrl_factor_rejects_a_ripple_that_falls_at_once():
-    with pytest.raises(MeasureError, match="within one period"):
-        parameters.rrl_factor([0.09] + [0.004] * 10)
-
-
-@pytest.mark.parametrize("ripples, message", [([0.09, 0.08, 0.07], "at least 5"), (None, "missing"),
-                                              (["a"] * 6, "not numeric"), ([0.1, 0.09, -0.08, 0.07, 0.06], "negative"),
-                                              ([0.1, 0.09, np.nan, 0.07, 0.06], "NaN")])
-def test_rrl_factor_rejects_garbled_input(ripples, message):
-    with pytest.raises(MeasureError, match=message):
-        parameters.rrl_factor(ripples)
-
-
 # TRACES
 
 def test_average_difference_of_two_records():

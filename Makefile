@@ -15,7 +15,7 @@ SAMPLES ?= 10
 JOBS ?= $(shell nproc)
 
 .PHONY: all netlist sim trim corners mc crossings wakeup-curve test layout lvs pex antenna model datasheet sizing \
-  sizing-check layout-png psrr-tone held-state thd model-fault
+  sizing-check layout-png psrr-tone held-state thd model-fault couplings
 
 all: netlist
 
@@ -103,6 +103,7 @@ test: netlist layout
 	@mkdir -p build/signoff
 	@{ echo "commit $$(git rev-parse --short HEAD)"; echo "date $$(date -u '+%Y-%m-%d %H:%M UTC')"; } >build/signoff/run.txt
 	@status=0; $(MAKE) --no-print-directory antenna || status=1; \
+	$(PYTHON) -m sucra.couplings || status=1; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -130,6 +131,11 @@ lvs pex: layout netlist
 antenna: layout netlist
 	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml || exit 1; done
 	$(PYTHON) -m sucra.antenna $(DRAWN)
+
+# CLOCK COUPLINGS
+# Each chop clock couples to the four input gate nodes of the extracted core within 10% of each other.
+couplings: antenna
+	$(PYTHON) -m sucra.couplings
 
 layout-png: pex
 	klayout -zz -rd gds=build/extracted/sucra_core.gds -rd png=doc/sucra_core_layout.png -r layout/sucra_core_png.py

@@ -208,23 +208,23 @@ The landing with the drawn core, the model and the logic was run outside CI on t
    * - D6
      - The model's slew limits were the dominant pole's slope on a wound-up step, and only the crossing time was compared.
      - medium
-     - MODEL_D6
+     - Until READY the model's OUT is released and decays toward VSS through the load, as the transistors' does. The rise slew is read on the start-up bench, where the loop takes OUT from VSS with its integrator held rather than wound (3.8, 2.4 and 2.6 V/us at tt, ss_cold and ff_hot on the extracted core), and the fall has no slew limit, since no step at gain 100 makes OUT fall without winding the loop. The model bench prints the RMS difference of the two period-average traces over the first 200 us and the wake-up at -5 mV from a copy of the deck with EN driven directly.
      - model bench figures at every corner
    * - D7
      - The model's THD came from a cubic fitted with the choppers held, and missed the chopper's dynamic second harmonic.
      - low
-     - MODEL_D7
+     - ``make thd`` runs a 20 ms transient of a 100 Hz, 5 mV sine at tt and at ff, 1.62 V, 105 C on the extracted core and records its period-averaged THD (-81.3 and -80.7 dBc). The datasheet gives the model's THD as the static part beside them.
      - ``make thd`` (``doc/thd.md``); datasheet
    * - D8
      - sucra_ctrl released RST_N asynchronously, and the settling count judged the period after VALID rose.
      - medium
-     - LOGIC_D8
-     - row ``logic_bench``; flow figures; ``tests/test_logic.py``
+     - RST_N clears a two-register synchroniser on CK1 at once, and every other register leaves reset at its second edge, with RST_N a false path in the flow. The settling count judges every VALID-high period from the one that ends at VALID's rise, with ss_cold's parameters and inputs of +1, -1, +5 and -5 mV. The VALID fault now gives 98 mismatches and 40 unsettled periods there. The flow prints register-to-register setup and hold slack.
+     - rows ``logic_bench`` and ``logic_settling``; planted faults ``valid_from_request`` on both; flow figures; ``tests/test_logic.py``
    * - D9
      - With Cm1 at twice its area the model bench stopped at ss_cold, since two real poles cannot represent a loop shaped by a zero.
      - medium
-     - MODEL_D9
-     - MODEL_D9_TEST
+     - The closed loop is fitted with two real poles and a zero up to 30 times its -3 dB frequency. ``make model-fault`` runs the model bench on the tree and on a copy with the Cm1 patch at ss_cold, tt and ff_hot, and the model's wake-up moves with the transistors' (+80.9 against +82.5 us at ss_cold, within 0.84%). It runs outside CI, because a sign-off fault must fail its row and the model row holds under this fault, as it should.
+     - ``make model-fault`` (``doc/model_fault.md``); planted fault ``tests/faults/cm1_twice_area.patch`` on row ``wakeup``
    * - D10
      - The input devices had 24 fingers in the schematic and 20 drawn, 13 instances had generated names, no internal net was labelled and the ports lay inside the cell.
      - low
@@ -313,13 +313,13 @@ The landing with the honest start-up row, the raised first stage and the wake-up
    * - E2
      - The wakeup bench loaded the program with vvp but not the library through which ngspice starts Icarus.
      - low
-     - LOGIC_E2
-     - LOGIC_E2_TEST
+     - Before the run the bench opens the chain through which d_cosim starts Icarus (ngspice's ivlng.so, Icarus's libvvp.so and ivlng.vpi) in a child process and runs the program through it, and stops with a clear message when any of them fails.
+     - ``tests/test_wakeup.py`` (a made-up library folder, a library that does not load, a shim without libvvp, a program that libvvp cannot run)
    * - E3
      - The drawn input sources were larger than the schematic's, and CKA1 and CKA2 coupled unequally to the four gate nodes.
      - low
-     - LAYOUT_E3
-     - LAYOUT_E3_TEST
+     - The schematic's input devices take the drawn source junctions (185.6 um2). The chopper clocks no longer drop across the pair rows, and CHB mirrors CHA strip for strip, so every clock couples to the four gate nodes within 5.5% (CKA1 1.30 to 1.34 fF, was 1.33 to 2.45 fF).
+     - ``python3 -m sucra.couplings`` on the extracted core in ``make test`` (fails on a spread over 10%); ``tests/test_couplings.py``
    * - E4
      - OUT rises 0.18 V for about 2 us after EN and jumps 0.2 V above VREF at READY, and no document says so.
      - low

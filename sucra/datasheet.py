@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from sucra import held_state, measure, model as behaviour, plot, psrr, rrl_plot
+from sucra import held_state, measure, model as behaviour, plot, psrr, rrl_plot, thd
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sucra.toml"
@@ -21,6 +21,7 @@ CORNERS = ("ss_cold", "tt", "ff_hot")
 TONE_RECORD = ROOT / "doc" / "psrr_tone.md"
 CURVE_RECORD = ROOT / "doc" / "wakeup_input.md"
 HELD_RECORD = ROOT / "doc" / "held_state.md"
+THD_RECORD = ROOT / "doc" / "thd.md"
 RRL_FIGURES = ("offset_rrl.", "wakeup_rrl.", "rrl_factor.", "noise_rrl.")
 
 # Own rows of the psrr bench, and the disturbance each names.
@@ -391,6 +392,21 @@ def wakeup_start_lines(found):
             "![Start of the wake-up](datasheet_wakeup_start.png)"]
 
 
+def thd_lines(values, record):
+    model = corner_values(values, "thd")
+    lines = ["", "## Distortion", "",
+             "The thd row above is the model's, from its closed-loop static curve swept with the choppers held, so "
+             f"it is the static part of the distortion ({' / '.join(model)} dBc at ss_cold / tt / ff_hot). "
+             "The transistors' distortion of a 100 Hz, 5 mV sine, period-averaged as the ADC sees it, includes "
+             "the choppers' dynamic harmonics."]
+    if record is None:
+        return lines + ["", "The transistors' distortion has not been recorded (`make thd`)."]
+    note, rows = record
+    return lines + ["", "From `doc/thd.md`, written by `make thd` on the extracted core outside CI:", "",
+                    "| corner | process | VDD | temperature | gain | second harmonic | third harmonic | THD |",
+                    "|---|---|---|---|---|---|---|---|"] + rows
+
+
 def rrl_lines(rows, table, record):
     lines = ["", "## Ripple-reduction mode", "",
              "With RRL_EN high, the loop senses the chop triangle at OUT through Cs from OUT and VREF, demodulates it "
@@ -485,6 +501,9 @@ def write(run, core_report, output, pictures):
     # RIPPLE-REDUCTION MODE
     lines += rrl_lines(rows, table, held_state.read_record(HELD_RECORD))
 
+    # DISTORTION
+    lines += thd_lines(values, thd.read_record(THD_RECORD))
+
     # REJECTION
     lines += rejection_lines(values, extracted, psrr.read_record(TONE_RECORD))
 
@@ -528,7 +547,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write(args.run, args.core, args.output, args.output.parent)
-    except (DatasheetError, psrr.RecordError, held_state.HeldStateError, rrl_plot.PlotError, measure.MeasureError,
+    except (DatasheetError, psrr.RecordError, thd.RecordError, held_state.HeldStateError, rrl_plot.PlotError,
+            measure.MeasureError,
             behaviour.ModelError, KeyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

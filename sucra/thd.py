@@ -64,6 +64,21 @@ def write_record(run, output):
     output.write_text("\n".join(lines) + "\n")
 
 
+def read_record(path):
+    """The commit line and table rows of a written record, or None where none has been written."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    note = next((line for line in lines if line.startswith("This file is written by `make thd`")), None)
+    if note is None:
+        raise RecordError(f"{path} does not say which run wrote it")
+    rows = [line for line in lines if line.startswith("|")][2:]
+    if len(rows) != len(POINTS) or any(line.count("|") != 9 for line in rows):
+        raise RecordError(f"{path} holds {len(rows)} table rows, not {len(POINTS)} of eight cells")
+    return note, rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sucra.thd")
     parser.add_argument("run", type=Path)

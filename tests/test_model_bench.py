@@ -222,3 +222,27 @@ def test_fault_record_rejects_a_garbled_figure(fault_runs, tmp_path):
     log.write_text(log.read_text().replace("wake_error_pct = 0.5", "wake_error_pct = 0.5.1"))
     with pytest.raises(RecordError, match="is not a figure"):
         model_fault.write_record(clean, fault, tmp_path / "model_fault.md")
+
+
+# THD RECORD FOR THE DATASHEET
+
+def test_thd_record_is_read_back(tmp_path):
+    note = "This file is written by `make thd` (sucra/thd.py) from runs at commit abc."
+    table = ["| corner | process | VDD | temperature | gain | second harmonic | third harmonic | THD |",
+             "|---|---|---|---|---|---|---|---|",
+             "| tt | tt | 1.8 V | 27 C | 100.02 | -82.0 dBc | -89.9 dBc | -81.3 dBc |",
+             "| ff_hot | ff | 1.62 V | 105 C | 99.96 | -83.8 dBc | -84.0 dBc | -80.7 dBc |"]
+    path = tmp_path / "thd.md"
+    path.write_text("\n".join(["# Distortion", "", note, ""] + table) + "\n")
+    found_note, rows = thd.read_record(path)
+    assert found_note == note
+    assert rows == table[2:]
+    assert thd.read_record(tmp_path / "none.md") is None
+
+    # One row short, or no line saying which run wrote it, fails.
+    path.write_text("\n".join(["# Distortion", "", note, ""] + table[:3]) + "\n")
+    with pytest.raises(thd.RecordError):
+        thd.read_record(path)
+    path.write_text("\n".join(["# Distortion", ""] + table) + "\n")
+    with pytest.raises(thd.RecordError):
+        thd.read_record(path)

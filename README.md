@@ -142,7 +142,7 @@ python3 -m pip install pytest numpy matplotlib && make sim
 make test
 ```
 
-`make test` runs pytest, then `make antenna`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It is what CI runs through `.ci/run`.
+`make test` runs pytest, then `make antenna` and the clock couplings of the extracted core, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It is what CI runs through `.ci/run`.
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -159,11 +159,13 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `make layout`, `make lvs`, `make pex` | draw sucra_core with `layout/sucra_core.tcl`, then LVS and the C-only extraction (`signoff extract`) |
 | `make layout-png` | the layout plot in `doc/sucra_core_layout.png` |
 | `make antenna` | Magic's antennacheck on the GDS of every drawn block (DRAWN in the Makefile), failing on a violation or on a check that does not finish |
-| `make test` | pytest, `make antenna`, `signoff run` on both configurations and the pending list |
+| `make test` | pytest, `make antenna`, the clock couplings, `signoff run` on both configurations and the pending list |
 | `make psrr-tone` | the supply-tone transients at tt, outside CI, recorded in `doc/psrr_tone.md` |
 | `make wakeup-curve` | wake-up against input from -8 to +8 mV at tt and at ss, 1.62 V, 105 C, outside CI, in `doc/wakeup_input.md` |
 | `make model` | the model bench at tt (block benches, transistor wake-ups, Verilator model) and its plot of the wake-ups |
 | `make thd` | the transistors' distortion of a 100 Hz sine at tt and at ff, 1.62 V, 105 C, outside CI, recorded in `doc/thd.md` |
+| `make model-fault` | the model bench on the tree and under the planted Cm1 fault at ss_cold, tt and ff_hot, outside CI, recorded in `doc/model_fault.md` |
+| `make couplings` | the chop clocks' coupling to the four input gate nodes of the extracted core, failing on a spread over 10% |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (run `make test` first) |
 
 ## Pins
@@ -243,15 +245,15 @@ The model bench (`python3 -m sucra.bench model`) takes every parameter from bloc
 | t_recover, y_recover, slew_rise | `startup`, the same run at zero input | the last moment after READY at which OUT sits at its lowest level, the slow tail fitted back to that moment, and the fastest rise over 0.25 us as the loop takes OUT from VSS with its integrator held |
 | clamp_high, clamp_low, tau_release, vref | `step`, input steps into both clamps, then 5 mV, then EN falls | clamp means, log-linear decay of the released OUT |
 | ripple, triangle, offset | `offset` | largest peak-to-peak within a period, the signed height of the best-fitting triangle, and the mean over 300 to 400 us |
-| a_rrl | `offset_rrl`, once its recipe exists | the per-period factor of the ripple's decay |
+| a_rrl | `rrl_factor`, the loop from reset against 20 nA of chopped offset with EN and the loop's pins driven directly | the per-period factor of the ripple's decay over 10 periods |
 
 The slew limit is read where OUT leaves VSS with the integrator unwound, since the slope of a step out of a clamp is the dominant pole's. No step at gain 100 makes OUT fall without winding the loop, so the fall has no limit beyond the poles.
 
-It prints `wake_error_pct` = 100 |t_model - t_transistor| / t_transistor, `rms_error_mv`, the RMS difference of the two period-averaged traces over the first 200 us after EN, the same two figures at -5 mV (`wake_error_negative_pct`, `rms_error_negative_mv`), and `thd_dbc` from a 200 ms model record of a 100 Hz, 1 Vpp output (FFT over 20 whole periods, harmonics 2 to 10). The -5 mV wake-up runs on a copy of the wakeup deck with EN driven at the CK1 edge where sucra_ctrl raised it, since Icarus starts only once in an ngspice process. Once `benches/wakeup_rrl.sp` exists, a copy of it with EN, RRL_EN and RRL_RUN driven directly gives `wake_error_rrl_pct` and `rms_error_rrl_mv`. The recovery is measured rather than taken from the large step, because the holds on X1 and X2 release the loop near the state of a zero input, while a step from a wound-up loop starts it at VSS and settles far later (`doc/failures.md`).
+It prints `wake_error_pct` = 100 |t_model - t_transistor| / t_transistor, `rms_error_mv`, the RMS difference of the two period-averaged traces over the first 200 us after EN, the same two figures at -5 mV (`wake_error_negative_pct`, `rms_error_negative_mv`), and `thd_dbc` from a 200 ms model record of a 100 Hz, 1 Vpp output (FFT over 20 whole periods, harmonics 2 to 10). The -5 mV wake-up runs on a copy of the wakeup deck with EN driven at the CK1 edge where sucra_ctrl raised it, since Icarus starts only once in an ngspice process. A third copy with the loop selected from reset, RRL_EN raised in the power-down and RRL_RUN at the second CK1 edge after EN, gives `wake_error_rrl_pct` and `rms_error_rrl_mv`. The recovery is measured rather than taken from the large step, because the holds on X1 and X2 release the loop near the state of a zero input, while a step from a wound-up loop starts it at VSS and settles far later (`doc/failures.md`).
 
 The model's THD is the static part of the distortion, from a cubic swept with the choppers held. `make thd` runs a 20 ms transient of a 100 Hz, 5 mV sine on the transistors at tt and at ff, 1.62 V, 105 C, outside CI, and records the period-averaged THD in `doc/thd.md`.
 
-`make model` runs the model bench at tt and plots the wake-ups of both signs in `build/runs/model/model_wakeup_tt.png`. The datasheet's plot below is the same from the last sign-off run.
+`make model` runs the model bench at tt and plots the wake-ups of both signs in `build/runs/model/model_wakeup_tt.png`. The datasheet's plot below is the same from the last sign-off run. `make model-fault` runs the model bench at ss_cold, tt and ff_hot on the tree and on a copy with the planted Cm1 fault, outside CI, and records in `doc/model_fault.md` that the model's wake-up moves with the transistors' (+80.9 against +82.5 us at ss_cold).
 
 ![Wake-up of transistors and model at tt](doc/datasheet_wakeup.png)
 

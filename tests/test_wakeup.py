@@ -48,7 +48,8 @@ class WakeBench:
 
     def voltage(self, node):
         vectors = {"out": VDD / 2 + self.output, "vref": np.full_like(self.t, VDD / 2),
-                   "vdd_pin": np.full_like(self.t, VDD), "en": self.en, "valid": self.valid}
+                   "vdd_pin": np.full_like(self.t, VDD), "en": self.en, "valid": self.valid,
+                   "xsucra.xamp.ready": edge(self.t, T_ENABLE + 15e-6)}
         if node not in vectors:
             raise SimulationError(f"no vector 'v({node})'")
         return vectors[node]

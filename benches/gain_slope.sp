@@ -17,5 +17,6 @@ Vrrl_en rrl_en_src 0 0
 Vrrl_run rrl_run_src 0 0
 
 .save v(OUT) v(VREF) i(Vtester)
-.tran 20n 800u 0 250n
+* Window means are what the bench reads, so the step may grow to 1 us between the clock's edges.
+.tran 20n 800u 0 1u
 .end

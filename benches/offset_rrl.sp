@@ -23,5 +23,7 @@ Vrrl_we rrl_we_src 0 pwl(0 0 110u 0 110.01u {vdd} 160u {vdd} 160.01u 0)
 .include benches/sucra_ctrl.spice
 
 .save v(OUT) v(VREF) v(EN) v(RRL_RUN) v(xsucra.xamp.corrp) v(xsucra.xamp.corrn) i(Vtester)
-.tran 20n 1705u 0 250n
+* The step may grow to 1 us between the clock's edges, which the edges themselves set: on samples 1
+* and 2 at tt, ripple and offset agree with a 250 ns step within 0.05%.
+.tran 20n 1705u 0 1u
 .end

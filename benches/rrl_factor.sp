@@ -21,5 +21,7 @@ Vrrl_en rrl_en_src 0 {vdd}
 Vrrl_run rrl_run_src 0 pwl(0 0 {t_run} 0 {t_run + 10n} {vdd})
 
 .save v(OUT) v(VREF) v(xsucra.xamp.corrp) v(xsucra.xamp.corrn) i(Vtester)
-.tran 20n {t_stop} 0 250n
+* Peaks of a triangle and a held level are what the bench reads, so the step may grow to 1 us
+* between the clock's edges.
+.tran 20n {t_stop} 0 1u
 .end

@@ -66,6 +66,10 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Port C's range at ss_cold.** With a 100 nA tail and 0.5/20 um devices, a chopped offset of 40 nA, 4 sigma, needed a gate difference of 120 mV at ss_cold, where the pair's incremental gm had fallen. The ripple fell by 0.15 in the first period and by only 0.07 per period after ten, and 11.6 mV were left 300 us after the second wake-up. A 200 nA tail on 0.42/20 um devices keeps that offset within a fifth of the range, the loop falls by 0.19 to 0.27 per period at the three corners, and Cs went from 14 to 12 um a side to keep a under 0.3 at ff_hot.
 - **A supply current that port C does not change.** The noise bench with the loop selected first checked that RRL_EN raised the supply current, but port C draws its tail from the folding nodes, whose PMOS sources are fixed, so the supply moved by 1.6 nA and the check failed on a working circuit. The bench now reads port C's gate-to-source voltage at the operating point, 661 mV with the tail running against 265 mV without it at tt.
 
+## Gain over the mismatch run
+
+- **gain_mc at sample 8.** With port C and the loop's leaf in the netlist, the fixed-seed mismatch run draws new samples, and sample 8 gives a gain of 101.09 against the own row's 101 (attempt 1). The row reads the final value over the 5 mV input, so residual offset enters it. Its gain slope from +5 and -5 mV in one transient is 100.71, and its offset 18.9 uV adds 0.38%. The kit's Vt mismatch of 3.36 mV um gives 0.17 mV on each 392 um2 tail, 0.23% of its current at Vov 0.15 V and 0.32% on the ratio, which sets the gain, against 0.08% for the divider's ratio. Halving it takes four times the tail area, which at L = 20 um, the kit's longest, means series stacks of the tails in the core and its drawing. The row stays pending with its figure.
+
 ## Model
 
 - **Recovery taken from a large step.** The step bench's rise from VSS at gain 100 is a plain exponential of 15.8 us after a 7 us delay at tt, because the loop has wound X1 to its rail. It leaves 0.14 V of error 38 us after OUT leaves VSS, where the wake-up leaves 0.012 V. A model whose slow state starts at VSS would therefore settle far too late. The holds on X1 and X2 start the loop's slow state near VREF + 0.3 V at tt whatever the input, so the model takes that state, and the moment the loop takes OUT, from the start-up bench's run at zero input.

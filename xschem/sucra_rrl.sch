@@ -362,8 +362,8 @@ C {lab_pin.sym} 1040 230 0 0 {name=l166 lab=XN}
 C {lab_pin.sym} 1000 200 0 1 {name=l167 lab=CLEARB}
 C {lab_pin.sym} 1040 200 0 0 {name=l168 lab=VDD}
 T {CONTROL} -1100 -550 0 0 0.3 0.3 {}
-T {CLEAR from RRL_EN, RUN phases from the CHO clocks and RRL_RUN} -1100 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1100 -400 0 0 {name=MPCLR L=0.15 W=0.84 nf=1 mult=1
+T {CLEAR from RRL_EN, RUN phases from the CHO clocks and RRL_RUN; 0.5 um gates, since a 0.15 um PMOS leaks 90 nA/um off at ff and 105 C} -1100 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -400 0 0 {name=MPCLR L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -371,7 +371,7 @@ C {lab_pin.sym} -1080 -430 0 0 {name=l169 lab=VDD}
 C {lab_pin.sym} -1080 -370 0 0 {name=l170 lab=CLEAR}
 C {lab_pin.sym} -1120 -400 0 1 {name=l171 lab=RRL_EN}
 C {lab_pin.sym} -1080 -400 0 0 {name=l172 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -1100 -300 0 0 {name=MNCLR L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -1100 -300 0 0 {name=MNCLR L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -379,7 +379,7 @@ C {lab_pin.sym} -1080 -330 0 0 {name=l173 lab=CLEAR}
 C {lab_pin.sym} -1080 -270 0 0 {name=l174 lab=VSS}
 C {lab_pin.sym} -1120 -300 0 1 {name=l175 lab=RRL_EN}
 C {lab_pin.sym} -1080 -300 0 0 {name=l176 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -900 -400 0 0 {name=MPCLRB L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -900 -400 0 0 {name=MPCLRB L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -387,7 +387,7 @@ C {lab_pin.sym} -880 -430 0 0 {name=l177 lab=VDD}
 C {lab_pin.sym} -880 -370 0 0 {name=l178 lab=CLEARB}
 C {lab_pin.sym} -920 -400 0 1 {name=l179 lab=CLEAR}
 C {lab_pin.sym} -880 -400 0 0 {name=l180 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -900 -300 0 0 {name=MNCLRB L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -900 -300 0 0 {name=MNCLRB L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -395,7 +395,7 @@ C {lab_pin.sym} -880 -330 0 0 {name=l181 lab=CLEARB}
 C {lab_pin.sym} -880 -270 0 0 {name=l182 lab=VSS}
 C {lab_pin.sym} -920 -300 0 1 {name=l183 lab=CLEAR}
 C {lab_pin.sym} -880 -300 0 0 {name=l184 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -700 -400 0 0 {name=MPTIE L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -700 -400 0 0 {name=MPTIE L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -403,7 +403,7 @@ C {lab_pin.sym} -680 -430 0 0 {name=l185 lab=VDD}
 C {lab_pin.sym} -680 -370 0 0 {name=l186 lab=TIE}
 C {lab_pin.sym} -720 -400 0 1 {name=l187 lab=RRL_RUN}
 C {lab_pin.sym} -680 -400 0 0 {name=l188 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -700 -300 0 0 {name=MNTIE L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -700 -300 0 0 {name=MNTIE L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -411,7 +411,7 @@ C {lab_pin.sym} -680 -330 0 0 {name=l189 lab=TIE}
 C {lab_pin.sym} -680 -270 0 0 {name=l190 lab=VSS}
 C {lab_pin.sym} -720 -300 0 1 {name=l191 lab=RRL_RUN}
 C {lab_pin.sym} -680 -300 0 0 {name=l192 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -1100 -150 0 0 {name=MPRUN1A L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -150 0 0 {name=MPRUN1A L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -419,7 +419,7 @@ C {lab_pin.sym} -1080 -180 0 0 {name=l193 lab=VDD}
 C {lab_pin.sym} -1080 -120 0 0 {name=l194 lab=RUN1B}
 C {lab_pin.sym} -1120 -150 0 1 {name=l195 lab=CKO1}
 C {lab_pin.sym} -1080 -150 0 0 {name=l196 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -980 -150 0 0 {name=MPRUN1B L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -980 -150 0 0 {name=MPRUN1B L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -427,7 +427,7 @@ C {lab_pin.sym} -960 -180 0 0 {name=l197 lab=VDD}
 C {lab_pin.sym} -960 -120 0 0 {name=l198 lab=RUN1B}
 C {lab_pin.sym} -1000 -150 0 1 {name=l199 lab=RRL_RUN}
 C {lab_pin.sym} -960 -150 0 0 {name=l200 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -1100 -50 0 0 {name=MNRUN1A L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -1100 -50 0 0 {name=MNRUN1A L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -435,7 +435,7 @@ C {lab_pin.sym} -1080 -80 0 0 {name=l201 lab=RUN1B}
 C {lab_pin.sym} -1080 -20 0 0 {name=l202 lab=RUN1_STACK}
 C {lab_pin.sym} -1120 -50 0 1 {name=l203 lab=CKO1}
 C {lab_pin.sym} -1080 -50 0 0 {name=l204 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -1100 50 0 0 {name=MNRUN1B L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -1100 50 0 0 {name=MNRUN1B L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -443,7 +443,7 @@ C {lab_pin.sym} -1080 20 0 0 {name=l205 lab=RUN1_STACK}
 C {lab_pin.sym} -1080 80 0 0 {name=l206 lab=VSS}
 C {lab_pin.sym} -1120 50 0 1 {name=l207 lab=RRL_RUN}
 C {lab_pin.sym} -1080 50 0 0 {name=l208 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -150 0 0 {name=MPRUN1 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -800 -150 0 0 {name=MPRUN1 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -451,7 +451,7 @@ C {lab_pin.sym} -780 -180 0 0 {name=l209 lab=VDD}
 C {lab_pin.sym} -780 -120 0 0 {name=l210 lab=RUN1}
 C {lab_pin.sym} -820 -150 0 1 {name=l211 lab=RUN1B}
 C {lab_pin.sym} -780 -150 0 0 {name=l212 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -50 0 0 {name=MNRUN1 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -800 -50 0 0 {name=MNRUN1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -459,7 +459,7 @@ C {lab_pin.sym} -780 -80 0 0 {name=l213 lab=RUN1}
 C {lab_pin.sym} -780 -20 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} -820 -50 0 1 {name=l215 lab=RUN1B}
 C {lab_pin.sym} -780 -50 0 0 {name=l216 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -1100 200 0 0 {name=MPRUN2A L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -1100 200 0 0 {name=MPRUN2A L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -467,7 +467,7 @@ C {lab_pin.sym} -1080 170 0 0 {name=l217 lab=VDD}
 C {lab_pin.sym} -1080 230 0 0 {name=l218 lab=RUN2B}
 C {lab_pin.sym} -1120 200 0 1 {name=l219 lab=CKO2}
 C {lab_pin.sym} -1080 200 0 0 {name=l220 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -980 200 0 0 {name=MPRUN2B L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -980 200 0 0 {name=MPRUN2B L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -475,7 +475,7 @@ C {lab_pin.sym} -960 170 0 0 {name=l221 lab=VDD}
 C {lab_pin.sym} -960 230 0 0 {name=l222 lab=RUN2B}
 C {lab_pin.sym} -1000 200 0 1 {name=l223 lab=RRL_RUN}
 C {lab_pin.sym} -960 200 0 0 {name=l224 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -1100 300 0 0 {name=MNRUN2A L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -1100 300 0 0 {name=MNRUN2A L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -483,7 +483,7 @@ C {lab_pin.sym} -1080 270 0 0 {name=l225 lab=RUN2B}
 C {lab_pin.sym} -1080 330 0 0 {name=l226 lab=RUN2_STACK}
 C {lab_pin.sym} -1120 300 0 1 {name=l227 lab=CKO2}
 C {lab_pin.sym} -1080 300 0 0 {name=l228 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -1100 400 0 0 {name=MNRUN2B L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -1100 400 0 0 {name=MNRUN2B L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -491,7 +491,7 @@ C {lab_pin.sym} -1080 370 0 0 {name=l229 lab=RUN2_STACK}
 C {lab_pin.sym} -1080 430 0 0 {name=l230 lab=VSS}
 C {lab_pin.sym} -1120 400 0 1 {name=l231 lab=RRL_RUN}
 C {lab_pin.sym} -1080 400 0 0 {name=l232 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -800 200 0 0 {name=MPRUN2 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -800 200 0 0 {name=MPRUN2 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -499,7 +499,7 @@ C {lab_pin.sym} -780 170 0 0 {name=l233 lab=VDD}
 C {lab_pin.sym} -780 230 0 0 {name=l234 lab=RUN2}
 C {lab_pin.sym} -820 200 0 1 {name=l235 lab=RUN2B}
 C {lab_pin.sym} -780 200 0 0 {name=l236 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -800 300 0 0 {name=MNRUN2 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -800 300 0 0 {name=MNRUN2 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -64,6 +64,7 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 
 - **lvt NMOS longer than 20 um.** Port C's pair was first drawn at 1/40 um, which the kit's combined models cannot bin ('could not find a valid modelname'). Their lvt NMOS stops at 20.2 um, so the pair is 0.42/20 um.
 - **Port C's range at ss_cold.** With a 100 nA tail and 0.5/20 um devices, a chopped offset of 40 nA, 4 sigma, needed a gate difference of 120 mV at ss_cold, where the pair's incremental gm had fallen. The ripple fell by 0.15 in the first period and by only 0.07 per period after ten, and 11.6 mV were left 300 us after the second wake-up. A 200 nA tail on 0.42/20 um devices keeps that offset within a fifth of the range, the loop falls by 0.19 to 0.27 per period at the three corners, and Cs went from 14 to 12 um a side to keep a under 0.3 at ff_hot.
+- **Leakage of the loop's logic in power-down.** The first sign-off run gave 249 nA of power-down current at ff_hot, against 24 nA before the loop, on the stretch row's 200 nA and the loop's budget of 10 nA. Three inverters of the leaf each leaked 75 nA through an off 0.84/0.15 um pfet_01v8, about 90 nA per um at ff and 105 C. The leaf's inverters and NAND gates now have 0.5 um gates, and its power-down current at ff_hot is under 2 nA in an operating point (17 nA for the whole macro).
 - **A supply current that port C does not change.** The noise bench with the loop selected first checked that RRL_EN raised the supply current, but port C draws its tail from the folding nodes, whose PMOS sources are fixed, so the supply moved by 1.6 nA and the check failed on a working circuit. The bench now reads port C's gate-to-source voltage at the operating point, 661 mV with the tail running against 265 mV without it at tt.
 
 ## Gain over the mismatch run

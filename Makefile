@@ -98,16 +98,19 @@ sizing-check: netlist
 	diff -u sucra/operating_points.py build/sizing/operating_points.py
 
 # SIGN-OFF
+# pytest runs beside sign-off, on the core that sign-off leaves free, and its verdict joins the others.
 test: netlist layout
-	$(PYTHON) -m pytest -q
 	@mkdir -p build/signoff
 	@{ echo "commit $$(git rev-parse --short HEAD)"; echo "date $$(date -u '+%Y-%m-%d %H:%M UTC')"; } >build/signoff/run.txt
-	@status=0; $(MAKE) --no-print-directory antenna || status=1; \
+	@status=0; $(PYTHON) -m pytest -q >build/signoff/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory antenna || status=1; \
 	$(PYTHON) -m sucra.couplings || status=1; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; \
+	wait $$tests || status=1; \
+	echo "== pytest"; cat build/signoff/pytest.log; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # LAYOUT

@@ -325,3 +325,43 @@ The landing with the honest start-up row, the raised first stage and the wake-up
      - low
      - No circuit change. The datasheet's wake-up section shows and names both.
      - ``doc/datasheet.md``, wake-up section
+
+Review of the plan for the top cell
+-----------------------------------
+
+A separate review read the plan for the drawn macro by hand calculation. The top cell is not drawn yet, so most fixes wait for it and their rows stand in ``signoff/pending`` under ``sucra_macro``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A second wake-up with sucra_ctrl under d_cosim in one ngspice process fails or sleeps, so +5 and -5 mV could not share a session.
+     - high
+     - The gain_slope bench takes +5 and then -5 mV in one transient with EN driven directly.
+     - own row ``gain_slope_mc``
+   * - M2
+     - With FB landed on VREF the macro's wake-up row still passes.
+     - medium
+     - Own row gain_macro_drawn with the top cell.
+     - not built yet (``sucra_macro`` in ``signoff/pending``)
+   * - M3
+     - No figure sees the top cell's wiring of X1 and the chopper clocks.
+     - medium
+     - Own row ripple_edges_macro and a planted top-cell fault with the top cell.
+     - not built yet (``sucra_macro`` in ``signoff/pending``)
+   * - M4
+     - A plain LEF makes each pin the whole net.
+     - medium
+     - An abstract written with ``lef write -hide``.
+     - not built yet (``sucra_macro`` in ``signoff/pending``)
+   * - M5
+     - The offset bench's window catches the loop after four or five periods, mid-convergence.
+     - low
+     - Figures with the loop on come from offset_rrl, 300 to 400 us after a wake-up from the held state that follows 1 ms of running.
+     - own rows ``ripple_rrl_mc`` and ``offset_rrl_mc``

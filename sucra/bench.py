@@ -829,7 +829,8 @@ LOGIC_SEED = 1
 
 
 def logic_benches(bench):
-    _model_params(bench, block_parameters(bench))
+    # The logic bench drives no RRL port of the model, so it runs no bench of the loop.
+    _model_params(bench, block_parameters(bench, rrl=False))
     path = bench.folder / MODEL_PARAMS
     bench.figures["unknown_outputs"] = logic.reset_test(bench.folder / "reset")
     counts = logic.logic_bench(path, bench.folder / "logic", seed=LOGIC_SEED)
@@ -838,7 +839,7 @@ def logic_benches(bench):
     bench.figures["failures"] = counts.failures
 
 
-def block_parameters(bench):
+def block_parameters(bench, rrl=True):
     """Every parameter of the model, from block benches at this corner."""
     bench.trim()
     values = {}
@@ -910,11 +911,12 @@ def block_parameters(bench):
     parts = [bench, startup_bench, step, chopped]
 
     # RIPPLE-REDUCTION LOOP
-    deck, recipe = RECIPES[RRL_FACTOR]
-    converging = Bench(f"model_{RRL_FACTOR}", deck, session=bench.session)
-    recipe(converging)
-    values["a_rrl"] = converging.figures["a_rrl"]
-    parts.append(converging)
+    if rrl:
+        deck, recipe = RECIPES[RRL_FACTOR]
+        converging = Bench(f"model_{RRL_FACTOR}", deck, session=bench.session)
+        recipe(converging)
+        values["a_rrl"] = converging.figures["a_rrl"]
+        parts.append(converging)
 
     codes = {part.figures["code"] for part in parts}
     if len(codes) != 1:

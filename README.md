@@ -31,58 +31,110 @@ A ripple-reduction loop is a mode beyond the specification. With RRL_EN low, suc
 
 ## Results
 
-Every transistor figure below comes from the extracted layout of sucra_core (Magic's C-only extraction) with the other four leaves as schematics (xschem netlists with junction areas and estimated wire loads). All figures are from one `make test` on commit f7f35b5 on 2026-12-22, whose `signoff run signoff/sucra.toml` is the run from which `make datasheet` wrote `doc/datasheet.md`. Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs.
+Every transistor figure below comes from the extracted layout of sucra_core (Magic's C-only extraction) with the other five leaves as schematics (xschem netlists with junction areas and estimated wire loads). All figures are from one `make test` on commit 3e0bed5 on 2026-12-22, whose `signoff run signoff/sucra.toml` is the run from which `make datasheet` wrote `doc/datasheet.md`. Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The ripple-reduction loop is off (RRL_EN low) in every row of this table, and its own rows are in the section on the mode. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| residual offset, no mismatch | at most 150 uV | 0.5 uV | 2.8 uV | 1.2 uV | offset |
-| residual offset, mismatch run at tt | at most 150 uV | 32.0 uV worst | | | offset |
-| chop ripple, mismatch run at tt | at most 150 mV | 54.2 mV worst | | | offset |
-| chop ripple without mismatch (own row) | at most 5 mV | 1.5 mV | 1.2 mV | 2.3 mV | offset |
-| residual offset with a 1 us gap, mismatch run at tt | at most 150 uV | 34.5 uV worst | | | offset_long_gap |
-| follower phase margin | at least 50 deg | 72.7 deg | 66.6 deg | 70.5 deg | follower |
-| follower unity-gain frequency | | 861 kHz | 758 kHz | 900 kHz | follower |
-| wake-up to 0.5%, +5 mV | at most 200 us | 127.6 us | 148.3 us | 112.8 us | wakeup |
-| wake-up to 0.5%, -5 mV (own row) | at most 200 us | 129.3 us | 152.4 us | 113.3 us | wakeup_negative |
-| gain | 99 to 101 at tt, 98 to 102 | 100.00 | 99.96 | 100.00 | wakeup |
-| gain, mismatch run at tt | 99 to 101 | 99.69 to 100.88 | | | wakeup |
-| gain at 1.62 V | 99 to 101 at ff_hot | | | 99.83 | wakeup |
-| VALID after the wake-up, t_valid - t_wake, +5 mV (own row) | at least 0 us | 72.4 us | 51.7 us | 87.2 us | wakeup |
-| VALID after the wake-up, t_valid - t_wake, -5 mV (own row) | at least 0 us | 70.7 us | 47.6 us | 86.7 us | wakeup_negative |
-| residual offset at 1.62 V, mismatch run | at most 150 uV at ff_hot | | | 33.6 uV worst | offset |
+| residual offset, no mismatch | at most 150 uV | 1.0 uV | 3.9 uV | 0.7 uV | offset |
+| residual offset, mismatch run at tt | at most 150 uV | 20.1 uV worst | | | offset |
+| chop ripple, mismatch run at tt | at most 150 mV | 81.6 mV worst | | | offset |
+| chop ripple without mismatch (own row) | at most 5 mV | 1.30 mV | 1.02 mV | 1.54 mV | offset |
+| residual offset with a 1 us gap, mismatch run at tt | at most 150 uV | 20.2 uV worst | | | offset_long_gap |
+| follower phase margin | at least 50 deg | 72.6 deg | 66.5 deg | 70.3 deg | follower |
+| follower unity-gain frequency | | 861 kHz | 758 kHz | 899 kHz | follower |
+| wake-up to 0.5%, +5 mV | at most 200 us | 127.9 us | 148.4 us | 113.0 us | wakeup |
+| wake-up to 0.5%, -5 mV (own row) | at most 200 us | 129.1 us | 152.2 us | 112.9 us | wakeup_negative |
+| gain | 99 to 101 at tt, 98 to 102 | 100.00 | 99.94 | 100.02 | wakeup |
+| gain, mismatch run at tt (own row, pending) | 99 to 101 | 99.24 to 101.09, missed at sample 8 | | | wakeup |
+| gain slope from +5 and -5 mV, mismatch run at tt (own row) | 99 to 101 | 99.40 to 100.71 | | | gain_slope |
+| gain at 1.62 V | 99 to 101 at ff_hot | | | 99.82 | wakeup |
+| VALID after the wake-up, t_valid - t_wake, +5 mV (own row) | at least 0 us | 72.1 us | 51.6 us | 87.0 us | wakeup |
+| VALID after the wake-up, t_valid - t_wake, -5 mV (own row) | at least 0 us | 70.9 us | 47.8 us | 87.1 us | wakeup_negative |
+| residual offset at 1.62 V, mismatch run | at most 150 uV at ff_hot | | | 24.3 uV worst | offset |
 | input noise at 20 kHz | at most 80 nV/rtHz | 54.8 | 51.1 | 60.4 | noise |
 | input noise at 20 kHz, ss, 1.62 V, 105 C (own row) | at most 80 nV/rtHz | | 64.8 | | noise |
 | bias current after trim | within 6% | 0.21% (code 8) | 1.14% (code 11) | 2.44% (code 5) | trim |
 | bias start-up | at most 20 us | 2.91 us | 4.59 us | 2.31 us | startup |
-| wake-up after a 1 ms supply ramp, from VDD final | at most 200 us | 65.7 us | 77.2 us | 59.8 us | wakeup_ramp |
+| wake-up after a 1 ms supply ramp, from VDD final | at most 200 us | 65.7 us | 77.3 us | 60.0 us | wakeup_ramp |
 | enabled power | at most 300 uW at tt | 164 uW | 122 uW | 211 uW | wakeup |
-| power-down current (stretch) | at most 200 nA at ff_hot | 1.0 nA | 0.5 nA | 23.7 nA | wakeup |
-| model wake-up against transistors | within 15% | 0.4% (128.1 against 127.6 us) | 0.1% (148.1 against 148.3 us) | 1.1% (114.0 against 112.8 us) | model |
+| power-down current (stretch) | at most 200 nA at ff_hot | 1.1 nA | 0.7 nA | 24.1 nA | wakeup |
+| model wake-up against transistors | within 15% | 0.13% | 0.35% | 0.64% | model |
 | THD from the model (stretch) | at most -60 dBc | -98.5 dBc | -90.9 dBc | -105.8 dBc | model |
 
 The startup bench holds IBTEST at VDD/2 through the tester in every case. Each case is timed, from the EN edge or from VDD reaching its final value, to within 5% of the current 200 to 300 us after EN in a long EN-high run at the same corner and supply. That current must lie within 30% of the tester's trimmed reading at 27 C, so a bias that never starts or settles in a wrong state fails the bench. The bias is PTAT, and the current settles 22.1% under the trimmed reading at ss_cold and 22.5% over it at ff_hot. In the 20 us and 1 ms supply ramps VREF and the tester ramp with VDD, and IBTEST is already within 5% when VDD becomes final, except at ss_cold after the 20 us ramp (0.87 us).
 
-The logic rows run once, at tt, in the same sign-off run.
+The gain of the wakeup bench is the final value over the 5 mV input, so a sample's residual offset enters it. Sample 8 of the mismatch run has a gain slope of 100.71, inside the band, and 18.9 uV of offset, which takes its gain to 101.09. The slope's error is mostly the ratio of the first stage's tails (doc/failures.md), so the own row gain_mc stays pending with its figure.
+
+The logic rows run once, the reference and the reset test at tt and the settling count at ss_cold, in the same sign-off run.
 
 | row | limit | figure | bench |
 |---|---|---|---|
-| self-checking bench of sucra_ctrl around the model, failures | 0 | 0 | logic (Verilator) |
+| self-checking bench of sucra_ctrl around the model, failures | 0 | 0 | logic (Verilator), tt |
+| VALID-high periods outside 0.5% of final, from the one that ends at VALID's rise, +-1 and +-5 mV (own row) | 0 | 0 | logic (Verilator), ss_cold |
 | outputs unknown after reset | 0 | 0 | logic (Icarus) |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 39996 ns | flow (OpenROAD) |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.115 ns | flow (OpenROAD) |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 39996 ns (register to register 49996 ns) | flow (OpenROAD) |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.171 ns (register to register 0.170 ns) | flow (OpenROAD) |
 | routing DRC and antenna violations | 0 | 0 | flow (OpenROAD) |
 
-`signoff run` ends in SIGNOFF PASS for both `signoff/sucra.toml` and `signoff/sucra_core.toml`. `signoff/pending` holds a 'tool:' row that names `make antenna` in place of the antenna rules that sign-off does not run on analog blocks, and one row for each leaf that is not drawn yet and for the ripple-reduction loop, whose locked limits wait for their layouts. None of them touches the verdict. Its four planted faults are caught: Cm2 returned to X2 fails the phase margin, Cm1 at twice its area fails the wake-up at ss_cold, a demodulator drain on the wrong folding node fails LVS, and VALID counted from the first synchroniser register fails the logic bench.
+`signoff run` ends in SIGNOFF OPEN for `signoff/sucra.toml`, because gain_mc is missed and pending, and in SIGNOFF PASS for `signoff/sucra_core.toml`. `signoff/pending` also holds a 'tool:' row that names `make antenna` in place of the antenna rules that sign-off does not run on analog blocks, and one row for each leaf that is not drawn yet and for the top cell, whose locked limits wait for their layouts. Its six planted faults are caught: Cm2 returned to X2 fails the phase margin, Cm1 at twice its area fails the wake-up at ss_cold, a demodulator drain on the wrong folding node fails LVS, port C's drains swapped fail the loop's factor, and VALID counted from the first synchroniser register fails both the logic bench and its settling count.
 
-The specification's crossings and a 30-sample mismatch run were run on the extracted core outside CI, and `doc/crossings.md` records them. Every row held at every crossing, with noise at ss, 1.62 V and 105 C the noisiest (64.8 nV/rtHz) and -5 mV there the slowest wake-up (152.5 us). Over the 30 samples one gain fell to 98.98, under the own row's 99, because that sample's 39 uV of offset enters the gain figure. One 500 us transient of the whole macro at tt takes about 14 s of CPU time.
+The specification's crossings and a 30-sample mismatch run were last run on the extracted core before the loop was added, and `doc/crossings.md` records them. One 500 us transient of the whole macro at tt takes about 14 s of CPU time.
 
 ## Wake-up
 
-At EN the bias starts with a boost current, which charges the large gate lines of the first stage. The boost ends on a first ramp, and READY rises on a second ramp about 6 us later, so the PMOS source gate line and the 17 pF mirror gate have settled when the holds release. Until READY, X2 is held at VDD, so the output stage is off and OUT is released, and X1 is held through 194 kOhm to VSS, where the cascode current that the triode NMOS side leaves sets it a little above VSS. From there the loop starts near the state of a zero input, and inputs of either sign wake alike (127.6 and 129.3 us at tt, 148.3 and 152.4 us at ss_cold).
+At EN the bias starts with a boost current, which charges the large gate lines of the first stage. The boost ends on a first ramp, and READY rises on a second ramp about 6 us later, so the PMOS source gate line and the 17 pF mirror gate have settled when the holds release. Until READY, X2 is held at VDD, so the output stage is off and OUT is released, and X1 is held through 194 kOhm to VSS, where the cascode current that the triode NMOS side leaves sets it a little above VSS. From there the loop starts near the state of a zero input, and inputs of either sign wake alike (127.9 and 129.1 us at tt, 148.4 and 152.2 us at ss_cold). Between EN and READY, OUT first rises by about 0.2 V as the divider pulls it before A3's sink is biased, and at READY it jumps above VREF before the loop settles it. No row judges either, since the ADC waits for VALID, and the datasheet's section on the start of the wake-up gives both from the sign-off run.
 
 `make wakeup-curve` runs the wakeup bench over inputs from -8 to +8 mV at tt and at ss, 1.62 V, 105 C, outside CI, and writes `doc/wakeup_input.md` and its plot. The slowest point is -8 mV at ss, 1.62 V, 105 C, 198.9 us, where OUT must reach 0.8 V below VREF = 0.81 V, at the edge of its swing. Within the specification's 5 mV the slowest is 165.5 us, at -1 mV there.
 
 ![Wake-up against input](doc/datasheet_wakeup_input.png)
+
+## Ripple-reduction mode
+
+The residual offset of the chopped devices leaves the folding nodes as a DC current, which the output chopper turns into a square wave and the Type II network into a triangle at OUT. Over the mismatch run at tt that triangle reaches 81.6 mV peak to peak. The ADC averages whole periods, so it costs no accuracy, but it takes swing. The ripple-reduction loop follows section 2.3 of Low-Noise Chopper-Stabilized Multi-Path Operational Amplifier with Nested Miller Compensation for High-Precision Sensors (Kim et al.), with the capacitive sensing of A chopper current-feedback instrumentation amplifier with a 1 mHz 1/f noise corner and an AC-coupled ripple reduction loop (Wu, Makinwa and Huijsing), and nulls that current where it is still DC.
+
+- **Sense.** Cs of 0.58 pF (17 um MIM) from OUT and another from VREF feed the loop's chopper CHR, which switches on the CHO phases, so the triangle's slope becomes a DC current of Cs Ios / Cm.
+- **Integrate.** Two single-ended integrators, one per side, hold their inputs at VREF and integrate that current on Ci of 10 pF each, a metal3 and a metal4 MIM stacked on one footprint. Their input pairs are 20/10 um lvt PMOS, since twice their offset difference is left as ripple, with 200 nA tails mirrored from IBP1.
+- **Inject.** Port C in sucra_core is a 0.42/20 um nfet_01v8_lvt pair with a 200 nA tail from IBN1, drains on FOLD1 and FOLD2. Its gm of about 0.8 uS is 2% of gm1, and 4 sigma of the chopped offset current (42 nA) stays within a fifth of its range.
+- **Factor.** The ripple falls by the factor a = Gc Cs / (Ci Cm fchop) each period. The rrl_factor bench runs the loop from reset against 20 nA of chopped offset and fits a from the decay: 0.187, 0.245 and 0.277 at ss_cold, tt and ff_hot, where the design equation with the same run's Gc and Cm gives 0.27 to 0.35. The loop's bandwidth is therefore under 1 kHz at every corner.
+
+### Operation
+
+| step | what happens |
+|---|---|
+| RRL_EN written 1 while EN is low | CLEAR falls; Ci keeps whatever it holds, zero after a reset |
+| EN rises | port C's tail runs with the bias and applies the held correction at once |
+| READY rises | each Ci node's isolation switch closes onto its integrator |
+| second CK1 edge after EN | RRL_RUN rises, the Cs plates leave VREF and CHR closes |
+| EN falls | RRL_RUN falls with it and the isolation switches open, so Ci holds the correction through the power-down |
+| RRL_EN written 0 | CLEAR ties both plates of each Ci to VREF, and port C's tail stops |
+
+While RRL_RUN is low, the Cs plates on the CHR side sit at VREF, so they follow OUT - VREF and dump nothing into Ci when CHR closes. With RRL_EN low the mode costs nothing, and every row above holds as the specification's amplifier.
+
+### Figures
+
+From the same sign-off run as the table above, on the extracted core with the loop's leaf as a schematic:
+
+| row | limit | figure | bench |
+|---|---|---|---|
+| chop ripple with the loop, 300 to 400 us after a wake-up from the held state, mismatch run at tt (own row) | at most 30 mV | 10.9 mV worst (2.1 mV least) | offset_rrl |
+| residual offset with the loop, same window, mismatch run at tt (own row) | at most 150 uV | 20.3 uV worst | offset_rrl |
+| every wake-up with the loop, from reset and held, +5 and -5 mV, and the recovery from an overload (own row) | at most 200 us | 141.5 us at tt, 163.9 us at ss_cold, 114.9 us at ff_hot | wakeup_rrl |
+| the same over the mismatch run at tt (own row) | at most 200 us | 140.0 to 142.8 us | wakeup_rrl |
+| VALID after every wake-up with the loop, mismatch run at tt (own row) | at least 0 us | 63.8 us least | wakeup_rrl |
+| per-period factor a from reset against 20 nA of chopped offset (own row) | at least 0.15 | 0.245 at tt, 0.187 at ss_cold, 0.277 at ff_hot | rrl_factor |
+| input noise at 20 kHz with port C running (own row) | at most 80 nV/rtHz | 55.1 at tt, 51.4 at ss_cold, 60.8 at ff_hot | noise_rrl |
+| model wake-up with the loop from reset against transistors (no row) | | 0.11% at tt, 0.13% at ss_cold, 0.05% at ff_hot | model |
+
+- A chop period of the sample with the most ripple without the loop, with the loop off and on, is in `doc/datasheet_rrl_ripple.png`, made by `make datasheet` from the sign-off run.
+- The wake-ups from reset include the loop's convergence, whose changing correction leaves -(T/4) dE/dt at X1 and moves the period average. Every one settled with VALID still 63.8 us or more later, so VALID keeps its four periods.
+- The planted fault of the mode swaps port C's drains in the core's drawing, which turns the loop's sign. The rrl_factor row then reads -0.26 at tt, and in a recorded run of offset_rrl on two mismatch samples the ripple grew to 476 and 511 mV.
+- The noise bench with the loop selected holds the leaf's CLEAR high, so Ci sits at its reset level while port C's tail runs, and checks port C's gate-to-source voltage, since Ci has no DC path otherwise.
+
+### Held state
+
+`make held-state` holds a correction of 20 nA through 10 ms of power-down at ff, 1.98 V, 105 C and records in `doc/held_state.md` a hand calculation from the kit's junction parameters beside the bench. Each 0.42 um switch diffusion on a Ci node leaks about 2 pA there. Counting no cancellation between n and p diffusions, one side's correction could move by 5.5 nA, so the budget of 0.7 nA holds while the leakage of the two matched sides differs by less than 13%. The bench, where the kit gives both sides the same leakage, moved the correction by 0.052 nA. The kit models no mismatch of junction leakage, so no bench can show more.
+
+![Chop ripple with the loop off and on](doc/datasheet_rrl_ripple.png)
 
 ## Supply and common-mode rejection
 
@@ -114,18 +166,18 @@ At 1 kHz the chopped amplifier gives 93.7 dB, against 94.2 dB from the .ac with 
 
 ## Layout
 
-The input stage sucra_core is drawn by `layout/sucra_core.tcl` with the kit's Magic device generators, and the size table at the top of the script holds every size. The four input devices are split into four units of six fingers each on two rows, ABBA along each row and mirrored between rows with both ports interleaved, and the tails sit in rows of their own above and below with the same centre. The PMOS source stacks and the NMOS mirror stacks are interleaved alike, and the choppers sit beside the pairs with the same wiring for both sides. Each PMOS bias diode is one unit of four fingers in the middle of its row, with an n-tap across its gate side. The hold resistor RHOLD is ten segments of 19 um from the kit's generator, joined in series right of the mirror rows, away from the matched and clock tracks. Every instance is named after its schematic device, and the internal nets are labelled. `signoff run signoff/sucra_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and the follower's phase margin on the extracted core (66.6 degrees at ss_cold, the worst corner). Its area is 45,883 um2 and its wiring adds 4,677 fF (from that run).
+The input stage sucra_core is drawn by `layout/sucra_core.tcl` with the kit's Magic device generators, and the size table at the top of the script holds every size. The four input devices are split into four units of six fingers each on two rows, ABBA along each row and mirrored between rows with both ports interleaved, and the tails sit in rows of their own above and below with the same centre. The PMOS source stacks and the NMOS mirror stacks are interleaved alike, and the choppers sit beside the pairs with the same wiring for both sides. Each PMOS bias diode is one unit of four fingers in the middle of its row, with an n-tap across its gate side. The hold resistor RHOLD is ten segments of 19 um from the kit's generator, joined in series right of the mirror rows, away from the matched and clock tracks. Port C of the ripple-reduction loop sits in a row of its own between the upper tail row and the PMOS well, its two devices mirrored about the pairs' axis with their drains facing inwards, so FOLD1 and FOLD2 carry the same added wiring, and its tail and switch beside them. Every instance is named after its schematic device, and the internal nets are labelled. `signoff run signoff/sucra_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and the follower's phase margin on the extracted core (66.5 degrees at ss_cold, the worst corner). Its area is 47,342 um2 and its wiring adds 4,744 fF (from that run).
 
 Every port is a labelled pin on the cell's boundary, with the clocks on the south and north edges and the inputs and X1 on the west and east edges.
 
 | edge | pins on metal3 | pins on metal4 |
 |---|---|---|
 | west | X1 | INP, INN |
-| east | | FB, VREF |
+| east | CORRP, CORRN, RRL_EN | FB, VREF |
 | south | VSS, ENB, CKO1, IBN1, CKO2, READYB, READY | CKA1, CKA1B, CKA2B, CKA2 |
 | north | VDD, EN, CKO1B, IBP1, CKO2B | |
 
-Tracks end at their last connection, and the two nets of a chopped or matched pair share one length. The pins that reach only gates (the clocks, EN, ENB and READYB) hop over metal4 beside their track, so that the wiring beyond the hop does not count in the gates' antenna ratio. Sign-off runs no antenna rules on analog blocks, so `make antenna` runs Magic's antennacheck on the GDS that `signoff extract` writes for every drawn block, and finds no violation on sucra_core. The static EN and ENB tracks lie between the chop clocks and the cascode bias lines VCP and VCN. The chop ripple without mismatch on the extracted core (own row ripple_edges, at most 5 mV) is 1.54 mV at tt, 1.18 mV at ss_cold and 2.27 mV at ff_hot, from `signoff sim signoff/sucra.toml offset --samples 0` at each corner, against 0.60 mV on the schematic at tt.
+Tracks end at their last connection, and the two nets of a chopped or matched pair share one length. The input choppers' clocks leave the clock channel beyond the choppers' supply trunks and run on metal4 to the south edge, away from the gate trunks, and CHB mirrors CHA strip for strip, so each chop clock couples to the four input gate nodes within 5.5% of each other (`make couplings`, from the extracted core). The pins that reach only gates (the clocks, EN, ENB and READYB) hop over metal4 beside their track, so that the wiring beyond the hop does not count in the gates' antenna ratio. Sign-off runs no antenna rules on analog blocks, so `make antenna` runs Magic's antennacheck on the GDS that `signoff extract` writes for every drawn block, and finds no violation on sucra_core. The static EN and ENB tracks lie between the chop clocks and the cascode bias lines VCP and VCN. The chop ripple without mismatch on the extracted core (own row ripple_edges, at most 5 mV) is 1.30 mV at tt, 1.02 mV at ss_cold and 1.54 mV at ff_hot in the sign-off run of commit 3e0bed5.
 
 ![Layout of sucra_core](doc/sucra_core_layout.png)
 

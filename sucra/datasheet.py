@@ -338,9 +338,10 @@ def curve_lines(path):
 
 
 # WAKE-UP BEFORE THE LOOP TAKES OUT
-# The early rise is read up to 1 us before READY, away from READY's own edge.
+# The early rise is read up to 1 us before READY, away from READY's own edge, and the jump at READY
+# within 2 us of it, before the loop's own rise toward the final value.
 READY_GUARD = 1e-6
-AFTER_READY = 10e-6
+AFTER_READY = 2e-6
 
 
 def wakeup_start(t, s, ready, t_enable):
@@ -388,7 +389,7 @@ def wakeup_start_lines(found):
             f"- OUT rises by {found['rise']:.2f} V in the first {found['t_rise'] * 1e6:.1f} us after EN, "
             "as the divider pulls it before A3's sink is biased.",
             f"- At READY, OUT jumps to {found['peak']:.2f} V above VREF, {found['t_peak'] * 1e6:.1f} us after EN, "
-            "and then falls to its input as the loop settles.", "",
+            "falls back within a microsecond, and then rises to its final value as the loop settles.", "",
             "![Start of the wake-up](datasheet_wakeup_start.png)"]
 
 

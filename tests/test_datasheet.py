@@ -141,7 +141,7 @@ def start_record(rise, peak, t_ready=14e-6):
     bump = (t >= t_enable) & (t < t_enable + t_ready)
     s[bump] += rise * np.exp(-((t[bump] - t_enable - 2e-6) / 1e-6) ** 2)
     late = t >= t_enable + t_ready
-    s[late] = peak * np.exp(-(t[late] - t_enable - t_ready - 3e-6) ** 2 / 4e-12) + 0.005
+    s[late] = peak * np.exp(-(t[late] - t_enable - t_ready - 1e-6) ** 2 / 1e-13) + 0.005
     return t, s, ready, t_enable
 
 
@@ -154,7 +154,7 @@ def test_wakeup_start_reads_both_steps(rise, peak):
     assert found["rise"] == pytest.approx(rise * (1 - np.exp(-4)), rel=1e-3)
     assert found["t_rise"] == pytest.approx(2e-6, abs=2e-8)
     assert found["peak"] == pytest.approx(peak + 0.005, rel=1e-3)
-    assert found["t_peak"] == pytest.approx(17e-6, abs=2e-8)
+    assert found["t_peak"] == pytest.approx(15e-6, abs=2e-8)
 
 
 def test_wakeup_start_without_ready_fails():

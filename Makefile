@@ -49,7 +49,7 @@ mc: netlist
 	@mkdir -p build/runs
 	set -o pipefail; signoff sim signoff/sucra.toml offset wakeup gain_slope offset_rrl wakeup_rrl --corner tt \
 	  --samples $(SAMPLES) -j $(JOBS) --out build/runs/mc | tee build/runs/mc.log
-	$(PYTHON) -m sucra.rrl_plot build/runs/mc/spec doc/datasheet_rrl_ripple.png
+	$(PYTHON) -m sucra.rrl_plot build/runs/mc/spec build/runs/mc/rrl_ripple.png
 
 # CROSSINGS
 # Each bench once at every crossing of the specification's ranges, outside CI.

@@ -108,7 +108,7 @@ The residual offset of the chopped devices leaves the folding nodes as a DC curr
 | EN falls | RRL_RUN falls with it and the isolation switches open, so Ci holds the correction through the power-down |
 | RRL_EN written 0 | CLEAR ties both plates of each Ci to VREF, and port C's tail stops |
 
-While RRL_RUN is low, the Cs plates on the CHR side sit at VREF, so they follow OUT - VREF and dump nothing into Ci when CHR closes. With RRL_EN low the mode costs nothing, and every row above holds as the specification's amplifier.
+While RRL_RUN is low, the Cs plates on the CHR side sit at VREF, so they follow OUT - VREF and dump nothing into Ci when CHR closes. With RRL_EN low the leaf draws no current beyond leakage, and every row above holds as the specification's amplifier.
 
 ### Figures
 
@@ -127,7 +127,7 @@ From the same sign-off run as the table above, on the extracted core with the lo
 
 - A chop period of the sample with the most ripple without the loop, with the loop off and on, is in `doc/datasheet_rrl_ripple.png`, made by `make datasheet` from the sign-off run.
 - The wake-ups from reset include the loop's convergence, whose changing correction leaves -(T/4) dE/dt at X1 and moves the period average. Every one settled with VALID still 63.8 us or more later, so VALID keeps its four periods.
-- The planted fault of the mode swaps port C's drains in the core's drawing, which turns the loop's sign. The rrl_factor row then reads -0.26 at tt, and in a recorded run of offset_rrl on two mismatch samples the ripple grew to 476 and 511 mV.
+- The planted fault of the mode swaps port C's drains in the core's drawing, which turns the loop's sign. Sign-off's fault run sees the rrl_factor row fail at every corner. On a patched copy before Cs and Ci were enlarged, rrl_factor read -0.26 at tt and offset_rrl's ripple grew to 476 and 511 mV on two mismatch samples.
 - The noise bench with the loop selected holds the leaf's CLEAR high, so Ci sits at its reset level while port C's tail runs, and checks port C's gate-to-source voltage, since Ci has no DC path otherwise.
 
 ### Held state
@@ -204,7 +204,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `make sim` | wake-up bench at tt and its plot |
 | `make trim CORNER=ss` | the tester's trim at one process corner (tt, ss or ff) |
 | `make corners` | every bench at ss_cold, tt and ff_hot, logged to `build/runs/corners.log` |
-| `make mc SAMPLES=30` | the offset, wakeup, gain_slope, offset_rrl and wakeup_rrl benches over a fixed-seed mismatch run at tt (10 samples by default), and the ripple plot `doc/datasheet_rrl_ripple.png` |
+| `make mc SAMPLES=30` | the offset, wakeup, gain_slope, offset_rrl and wakeup_rrl benches over a fixed-seed mismatch run at tt (10 samples by default), and the ripple plot of its worst sample in `build/runs/mc/rrl_ripple.png` |
 | `make held-state` | the loop's correction through 10 ms of power-down at ff, 1.98 V, 105 C, outside CI, beside the hand calculation from the kit's junction parameters, in `doc/held_state.md` |
 | `make crossings` | every bench once at the specification's crossings, outside CI (`doc/crossings.md`) |
 | `make sizing`, `make sizing-check` | regenerate `sucra/operating_points.py` from the follower bench at each corner and print the solved network, or check that the committed table is current |

@@ -162,12 +162,13 @@ def _schematic_leaves(netlist):
     return paths
 
 
-def _without_logic(lines):
+def _without_logic(lines, sources=TESTER_EN):
+    """The lines with the include of sucra_ctrl replaced by the given sources, the tester's by default."""
     out = []
     for line in lines:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if match and _project_path(match.group(1)) == LOGIC_DECK:
-            out += TESTER_EN
+            out += sources
         else:
             out.append(line)
     return out
@@ -283,19 +284,20 @@ def held_state(bench):
     difference = bench.voltage("xsucra.xamp.corrp") - bench.voltage("xsucra.xamp.corrn")
     down = measure_param(bench, "t_down")
     up = measure_param(bench, "t_up")
-    before = measure.window_mean(t, difference, down - PERIOD, down)
-    after = measure.window_mean(t, difference, up + HELD_READ - 10e-6, up + HELD_READ)
+    held = (down - PERIOD, down)
+    restored = (up + HELD_READ - 10e-6, up + HELD_READ)
+    before = measure.window_mean(t, difference, *held)
+    after = measure.window_mean(t, difference, *restored)
 
     # The loop balances the 2 i_offset of chopped offset, so that over the gate difference is Gc.
-    transconductance = 2.0 * measure_param(bench, "i_offset") / abs(before)
+    transconductance = rrl_sizing.transconductance(2.0 * measure_param(bench, "i_offset"), before)
     bench.figures["gc_us"] = transconductance * 1e6
     bench.figures["vdiff_before_mv"] = before * 1e3
     bench.figures["vdiff_after_mv"] = after * 1e3
     bench.figures["drift_na"] = abs(after - before) * transconductance * 1e9
     for side in ("corrp", "corrn"):
         level = bench.voltage(f"xsucra.xamp.{side}")
-        change = (measure.window_mean(t, level, up + HELD_READ - 10e-6, up + HELD_READ)
-                  - measure.window_mean(t, level, down - PERIOD, down))
+        change = measure.window_mean(t, level, *restored) - measure.window_mean(t, level, *held)
         bench.figures[f"{side}_change_mv"] = change * 1e3
     np.savez(bench.folder / "held_state.npz", t=t, difference=difference, **bench.figures,
              corrp=bench.voltage("xsucra.xamp.corrp"), corrn=bench.voltage("xsucra.xamp.corrn"),
@@ -791,15 +793,8 @@ def _rrl_sources(reset_end, run_edge):
 def _driven_deck(deck, sources):
     """The text of a deck with its include of sucra_ctrl replaced by the given lines."""
     lines = Path(deck).read_text().splitlines()
-    body, found = [], False
-    for line in lines[1:]:
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and _project_path(match.group(1)) == LOGIC_DECK:
-            body += sources
-            found = True
-        else:
-            body.append(line)
-    if not found:
+    body = _without_logic(lines[1:], sources)
+    if body == lines[1:]:
         raise SimulationError(f"{Path(deck).name} includes no {LOGIC_DECK.name} to replace")
     return "\n".join([lines[0], *body]) + "\n"
 

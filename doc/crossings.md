@@ -32,6 +32,22 @@ The noisiest crossing is still ss at 1.62 V and 105 C, now 64.8 against 80 nV/rt
 
 The start-up column is left out here, since the startup bench was rebuilt on the real bias current after this run; its figures at the sign-off corners are in the README.
 
+## Crossings with the ripple-reduction loop
+
+`make crossings` ran again on 2026-12-22 on commit e1f5968, on the extracted core with port C and the loop's leaf as a schematic, and `signoff sim signoff/crossings/sucra.toml wakeup_rrl offset_rrl rrl_factor noise_rrl --samples 0` ran the mode's benches at the same seven crossings. No row printed by these benches missed at any crossing.
+
+| figure | worst over the seven crossings | where |
+|---|---|---|
+| follower phase margin | 60.7 deg | ss_cold_passives_low |
+| noise, loop off / loop selected | 64.8 / 65.1 nV/rtHz | ss_hot_low |
+| wake-up +5 / -5 mV | 145.9 / 152.5 us | ss_cold_high / ss_hot_low |
+| VALID margin, -5 mV | 47.5 us | ss_hot_low |
+| ripple without mismatch | 1.65 mV | ff_hot_passives_high |
+| wakeup_rrl, every wake-up and the recovery | 159.4 us | ss_hot_low |
+| loop factor a | 0.192 | ss_hot_low |
+
+The table above this section is from the run before the loop.
+
 ## Long mismatch run
 
 `make mc SAMPLES=30` ran the offset and wakeup benches over 30 fixed-seed samples at tt on 2026-12-22, on the extracted core, and logged to `build/runs/mc.log`. CI runs the first 10 of them.

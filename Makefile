@@ -5,7 +5,8 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
 LEAVES := sucra_core sucra_amp23 sucra_bias sucra_clk sucra_divider sucra_rrl
-DRAWN := sucra_core
+# A leaf is drawn once it has a script in layout/.
+DRAWN := $(filter-out drawing,$(basename $(notdir $(wildcard layout/*.tcl))))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := trim startup follower noise offset offset_long_gap wakeup wakeup_negative wakeup_ramp psrr
@@ -120,13 +121,16 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sucra_core.tcl </dev/null >build/layout/magic.log 2>&1
-	@if grep -q '^Error' build/layout/magic.log || [ ! -f build/layout/sucra_core.mag ]; then \
-	  echo "the layout script stopped"; grep -A3 '^Error' build/layout/magic.log; exit 1; fi
+	@for cell in $(DRAWN); do \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1; \
+	  if grep -q '^Error' build/layout/$$cell.log || [ ! -f build/layout/$$cell.mag ]; then \
+	    echo "the layout script of $$cell stopped"; grep -A3 '^Error' build/layout/$$cell.log; exit 1; fi; \
+	done
 
-# LVS with Netgen and the C-only extraction to build/extracted, in one signoff command.
+# LVS with Netgen and the C-only extraction to build/extracted, in one signoff command a leaf.
 lvs pex: layout netlist
-	signoff extract signoff/sucra_core.toml
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml || exit 1; done
 
 # ANTENNA
 # Sign-off checks no antennas on analog blocks, so Magic's antennacheck runs on
@@ -141,7 +145,9 @@ couplings: antenna
 	$(PYTHON) -m sucra.couplings
 
 layout-png: pex
-	klayout -zz -rd gds=build/extracted/sucra_core.gds -rd png=doc/sucra_core_layout.png -r layout/sucra_core_png.py
+	@for cell in $(DRAWN); do \
+	  klayout -zz -rd gds=build/extracted/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/png.py || exit 1; \
+	done
 
 # MODEL
 # Block benches, the transistor wake-ups and the Verilator model at tt, with the wake-ups plotted.

@@ -18,11 +18,11 @@ C {ipin.sym} -1400 -600 0 0 {name=p11 lab=CKO2}
 C {opin.sym} -1400 -560 0 0 {name=p12 lab=CORRP}
 C {opin.sym} -1400 -520 0 0 {name=p13 lab=CORRN}
 T {SENSE CAPACITORS} -1100 -1100 0 0 0.3 0.3 {}
-T {Cs 0.58 pF from OUT and VREF, so a = Gc Cs / (Ci Cm fchop) is about 0.25 at tt} -1100 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -950 0 0 {name=CSOUT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {Cs 0.58 pF from OUT and VREF, so a = Gc Cs / (Ci Cm fchop) is about 0.25 at tt; four 8.5 um units each, in common centroid} -1100 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -950 0 0 {name=CSOUT model=cap_mim_m3_1 W=8.5 L=8.5 MF=4 spiceprefix=X}
 C {lab_pin.sym} -1100 -980 0 0 {name=l1 lab=OUT}
 C {lab_pin.sym} -1100 -920 0 0 {name=l2 lab=SOUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -950 -950 0 0 {name=CSREF model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -950 -950 0 0 {name=CSREF model=cap_mim_m3_1 W=8.5 L=8.5 MF=4 spiceprefix=X}
 C {lab_pin.sym} -950 -980 0 0 {name=l3 lab=VREF}
 C {lab_pin.sym} -950 -920 0 0 {name=l4 lab=SREF}
 T {PLATE TIE} -1100 -850 0 0 0.3 0.3 {}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 270 -380 0 0 {name=l81 lab=VOP}
 C {lab_pin.sym} 270 -320 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} 230 -350 0 1 {name=l83 lab=DIODEP}
 C {lab_pin.sym} 270 -350 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -500 0 0 {name=CIP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -500 0 0 {name=CIP model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {lab_pin.sym} 450 -530 0 0 {name=l85 lab=CORRP}
 C {lab_pin.sym} 450 -470 0 0 {name=l86 lab=XP}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -950 0 0 {name=MEN L=0.15 W=1 nf=1 mult=1
@@ -258,10 +258,10 @@ C {lab_pin.sym} 970 -380 0 0 {name=l115 lab=VON}
 C {lab_pin.sym} 970 -320 0 0 {name=l116 lab=VSS}
 C {lab_pin.sym} 930 -350 0 1 {name=l117 lab=DIODEN}
 C {lab_pin.sym} 970 -350 0 0 {name=l118 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -500 0 0 {name=CIN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -500 0 0 {name=CIN model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1150 -530 0 0 {name=l119 lab=CORRN}
 C {lab_pin.sym} 1150 -470 0 0 {name=l120 lab=XN}
-T {Ci 10 pF, a metal3 and a metal4 MIM stacked on one footprint, against the switches' leakage in a power-down} 0 -250 0 0 0.2 0.2 {}
+T {Ci 10 pF against the switches' leakage in a power-down, a metal3 and a metal4 MIM of four 25 um units each, side by side, since the kit's MIM contacts can't stack (cap2m.8)} 0 -250 0 0 0.2 0.2 {}
 T {ISOLATION AND RESET} 0 -150 0 0 0.3 0.3 {}
 T {one matched switch a Ci node, closed from READY, so Ci keeps its charge through a power-down} 0 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNISOP L=0.15 W=0.42 nf=1 mult=1
@@ -507,9 +507,9 @@ C {lab_pin.sym} -780 270 0 0 {name=l237 lab=RUN2}
 C {lab_pin.sym} -780 330 0 0 {name=l238 lab=VSS}
 C {lab_pin.sym} -820 300 0 1 {name=l239 lab=RUN2B}
 C {lab_pin.sym} -780 300 0 0 {name=l240 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 550 -500 0 0 {name=CIP2 model=cap_mim_m3_2 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 550 -500 0 0 {name=CIP2 model=cap_mim_m3_2 W=25 L=25 MF=4 spiceprefix=X}
 C {lab_pin.sym} 550 -530 0 0 {name=l241 lab=CORRP}
 C {lab_pin.sym} 550 -470 0 0 {name=l242 lab=XP}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1250 -500 0 0 {name=CIN2 model=cap_mim_m3_2 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1250 -500 0 0 {name=CIN2 model=cap_mim_m3_2 W=25 L=25 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1250 -530 0 0 {name=l243 lab=CORRN}
 C {lab_pin.sym} 1250 -470 0 0 {name=l244 lab=XN}

@@ -55,6 +55,7 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Edge spikes from the cascode bias lines.** On the extracted core the ripple without mismatch was 19.4 mV at tt, where the schematic gives 0.6 mV, in spikes of alternating sign at every chop edge. In the gate channels VCP lay next to CKO1B and VCN next to CKO1 over the whole channel (12.3 and 9.1 fF), while CKO2B and CKO2 coupled 0.3 and 0.2 fF to them. Each edge stepped both cascode gates, and the step decayed through the bias diodes in about 0.5 us. In a copy of the extracted netlist, those two capacitors set to their partners' values gave 1.7 mV at tt, and VCP's alone 7.3 mV. With the tracks ending at their last connection and the static EN and ENB between the clocks and VCP and VCN, the clocks couple 0.04 to 0.16 fF to the cascode bias lines. The ripple without mismatch on the extracted core is now 1.73 mV at tt, 1.35 mV at ss_cold, 2.55 mV at ff_hot and 1.42 to 1.96 mV at the seven crossings (`signoff sim` of the offset bench with `--samples 0`), against the ripple_edges row's 5 mV. This was met at the first attempt.
 - **Four-finger bias diodes too far from a tap.** With each PMOS bias diode drawn as one unit of four 21 um fingers, 51 um wide, Magic's full rules found the middle of each diode's gate side beyond 15 um from any n-tap (LU.3, three errors). The KLayout deck does not check this rule. An n-tap on local interconnect now crosses the diodes' two gate channels under the gate stubs, and the tap columns beside the diodes run the height of the PMOS rows to join it.
 - **Folding-node wiring.** The extracted core lowers the follower's unity-gain frequency by 8 to 9% against the schematic (726 against 791 kHz at ss_cold). Most of it is about 300 fF on each folding node, half of which is the finger strips' coupling to the pair gates. The ss_cold wake-up grew from 115 to 120 us with it.
+- **MIM units too close to their neighbours.** The loop's first drawing set the units of Cs 11 um and those of Ci 28 um apart, which left each unit's MIM 0.84 um from the next unit's bottom plate. Magic's full rules want 1.34 um to unrelated metal3 (capm.11, 516 errors), and the KLayout deck passed it. The units now stand 12 and 28.5 um apart, and the metal4 MIMs of Ci 30.5 um apart, which also holds their metal5 1.6 um from the next unit's.
 
 ## Sizing
 

@@ -99,17 +99,23 @@ sizing-check: netlist
 	diff -u sucra/operating_points.py build/sizing/operating_points.py
 
 # SIGN-OFF
-# pytest runs beside sign-off, on the core that sign-off leaves free, and its verdict joins the others.
+# pytest runs beside sign-off, and its verdict joins the others. The leaves' configurations run beside
+# the macro's, one core each, so that their short rows fill the cores that the macro's longest benches
+# leave free; each prints its log when the macro's run is over.
+LEAF_CONFIGS := $(filter-out signoff/sucra.toml %.limits.toml,$(CONFIGS))
+
 test: netlist layout
 	@mkdir -p build/signoff
 	@{ echo "commit $$(git rev-parse --short HEAD)"; echo "date $$(date -u '+%Y-%m-%d %H:%M UTC')"; } >build/signoff/run.txt
 	@status=0; $(PYTHON) -m pytest -q >build/signoff/pytest.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory antenna || status=1; \
 	$(PYTHON) -m sucra.couplings || status=1; \
-	for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	leaves=""; for config in $(LEAF_CONFIGS); do \
+	  signoff run $$config -j 1 >build/signoff/$$(basename $$config .toml).log 2>&1 & leaves="$$leaves $$!"; \
 	done; \
+	signoff run signoff/sucra.toml || status=1; \
+	for leaf in $$leaves; do wait $$leaf || status=1; done; \
+	for config in $(LEAF_CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
 	wait $$tests || status=1; \
 	echo "== pytest"; cat build/signoff/pytest.log; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

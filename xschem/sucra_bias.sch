@@ -113,10 +113,6 @@ C {lab_pin.sym} 1220 530 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1180 560 0 0 {name=l42 lab=core_p}
 C {lab_pin.sym} 1220 560 0 1 {name=l43 lab=VDD}
 T {50 DAC units, reference of the DAC} 1140 610 0 0 0.18 0.18 {}
-C {capa.sym} 1500 560 0 0 {name=Cwire1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 530 0 1 {name=l44 lab=core_p}
-C {lab_pin.sym} 1500 590 0 1 {name=l45 lab=VSS}
-T {estimated wire load, DAC gate line} 1440 610 0 0 0.18 0.18 {}
 T {START-UP} -140 810 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 920 0 0 {name=MPS1 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -393,10 +389,6 @@ C {lab_pin.sym} 1220 2390 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 1180 2360 0 0 {name=l172 lab=master}
 C {lab_pin.sym} 1220 2360 0 1 {name=l173 lab=VSS}
 T {feeds the PMOS diode} 1140 2410 0 0 0.18 0.18 {}
-C {capa.sym} 1500 2360 0 0 {name=Cwire2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 2330 0 1 {name=l174 lab=master}
-C {lab_pin.sym} 1500 2390 0 1 {name=l175 lab=VSS}
-T {estimated wire load, master gate line} 1440 2410 0 0 0.18 0.18 {}
 T {PMOS OUTPUTS} -140 2610 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2720 0 0 {name=MPM L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -433,10 +425,6 @@ C {lab_pin.sym} 920 2690 0 1 {name=l189 lab=VDD}
 C {lab_pin.sym} 880 2720 0 0 {name=l190 lab=mirror_p}
 C {lab_pin.sym} 920 2720 0 1 {name=l191 lab=VDD}
 T {charges the READY ramp} 840 2770 0 0 0.18 0.18 {}
-C {capa.sym} 1200 2720 0 0 {name=Cwire3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 2690 0 1 {name=l192 lab=mirror_p}
-C {lab_pin.sym} 1200 2750 0 1 {name=l193 lab=VSS}
-T {estimated wire load, PMOS gate line} 1140 2770 0 0 0.18 0.18 {}
 T {BOOST} -140 2970 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3080 0 0 {name=MNB1 L=2 W=3.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

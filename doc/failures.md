@@ -85,3 +85,9 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Start-up timed on a parked tester.** The startup bench read IBTEST with the tester parked behind 1 TOhm after the trim, so it timed a leakage of about 1 pA and not the bias. The ramp cases took their final value from the record's own last 2%, so they printed 0 us at every corner, and a bias that never started would have passed. VREF stayed at VDD/2 while VDD ramped from zero, and 130 uA flowed from VREF into the macro below 0.3 V. The tester now holds IBTEST at VDD/2 in every case, every case is timed to the current 200 to 300 us after EN in a long EN-high run at the same corner and supply, and that current must lie within 30% of the tester's trimmed reading. VREF and the tester ramp with VDD. On the extracted core at tt the EN case now takes 2.64 us (1.82 us before), and the model's tau_bias became 0.882 us (0.61 us before).
 - **Icarus program named by an absolute path.** ngspice lowercases the whole model card, strings too, so d_cosim asked Icarus for the program under a lowercased path. A run folder with a capital letter in its path stopped with 'mismatched XSPICE/co-simulator input counts: 8/0'. The deck now names the program relative to the run folder and in lowercase, and each analysis runs with that folder as the working folder.
 - **A co-simulator that does not start can sleep for ever.** When Icarus cannot load its program, the Icarus shim of ngspice keeps its thread signalling and waiting without the lock that d_cosim waits under, so a signal can be lost. With the program out of reach, 3 of 144 runs of sucra_ctrl alone under ngspice slept, and gdb showed both threads waiting in pthread_cond_wait. The wakeup bench now loads the program with vvp, by the name that d_cosim will use and from the same folder, before any run, and stops with an error when that fails.
+
+## Bias layout
+
+- **Gate stubs meeting in a shared gate channel.** The bias leaf's logic stands in bands, an nfet row and a pfet row facing each other across one gate channel, with each nfet above or below a pfet in the same slot. Where the two took different gates, the nfet's stub up to its track and the pfet's stub down to its own crossed at the same x. LVS found ENB carrying the gates and drains of other nets, and enable, start and mirror_p without a match. An nfet and a pfet on different gates now stand side by side in their slot, and only an inverter's pair shares one x.
+- **Stacked MIM capacitors too close.** The two READY ramp capacitors stood with their bottom plates 1.1 um apart, which put the upper one's top plate 1.3 um from the lower one's bottom plate. Magic's full rules want 1.34 um from a top plate to metal3 that is not its own (capm.11), and the KLayout deck does not check it. The capacitors now stand 0.5 um further apart.
+- **Small metal3 landings.** The via2 to via3 landings that take the two ramp nets up to metal4 were 0.4 um squares, 0.16 um2 against the minimum of 0.24 um2 (m3.6). They are now 0.5 um squares.

@@ -152,14 +152,6 @@ C {lab_pin.sym} 920 890 0 1 {name=l61 lab=phase1_p}
 C {lab_pin.sym} 920 950 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 880 920 0 0 {name=l63 lab=phase1_n}
 C {lab_pin.sym} 920 920 0 1 {name=l64 lab=VSS}
-C {capa.sym} 1200 920 0 0 {name=Cwire1a m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 890 0 1 {name=l65 lab=phase1_n}
-C {lab_pin.sym} 1200 950 0 1 {name=l66 lab=VSS}
-T {estimated wire load} 1140 970 0 0 0.18 0.18 {}
-C {capa.sym} 1500 920 0 0 {name=Cwire1b m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 890 0 1 {name=l67 lab=phase1_p}
-C {lab_pin.sym} 1500 950 0 1 {name=l68 lab=VSS}
-T {estimated wire load} 1440 970 0 0 0.18 0.18 {}
 T {PHASE 2 SPLIT} -140 1170 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=MPS2a L=0.25 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -194,14 +186,6 @@ C {lab_pin.sym} 920 1250 0 1 {name=l81 lab=phase2_p}
 C {lab_pin.sym} 920 1310 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 880 1280 0 0 {name=l83 lab=phase2_n}
 C {lab_pin.sym} 920 1280 0 1 {name=l84 lab=VSS}
-C {capa.sym} 1200 1280 0 0 {name=Cwire2a m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1250 0 1 {name=l85 lab=phase2_n}
-C {lab_pin.sym} 1200 1310 0 1 {name=l86 lab=VSS}
-T {estimated wire load} 1140 1330 0 0 0.18 0.18 {}
-C {capa.sym} 1500 1280 0 0 {name=Cwire2b m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 1250 0 1 {name=l87 lab=phase2_p}
-C {lab_pin.sym} 1500 1310 0 1 {name=l88 lab=VSS}
-T {estimated wire load} 1440 1330 0 0 0.18 0.18 {}
 T {CKA DRIVERS} -140 1530 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1640 0 0 {name=MPA1 L=0.25 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -468,14 +452,6 @@ C {lab_pin.sym} 2120 2690 0 1 {name=l213 lab=M2_mid1}
 C {lab_pin.sym} 2120 2750 0 1 {name=l214 lab=VSS}
 C {lab_pin.sym} 2080 2720 0 0 {name=l215 lab=straight_slow}
 C {lab_pin.sym} 2120 2720 0 1 {name=l216 lab=VSS}
-C {capa.sym} 2400 2720 0 0 {name=Cwire3a m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 2690 0 1 {name=l217 lab=straight}
-C {lab_pin.sym} 2400 2750 0 1 {name=l218 lab=VSS}
-T {estimated wire load} 2340 2770 0 0 0.18 0.18 {}
-C {capa.sym} 2700 2720 0 0 {name=Cwire3b m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2700 2690 0 1 {name=l219 lab=crossed}
-C {lab_pin.sym} 2700 2750 0 1 {name=l220 lab=VSS}
-T {estimated wire load} 2640 2770 0 0 0.18 0.18 {}
 T {OVERLAP DELAY} -140 2970 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3080 0 0 {name=MPT1a L=0.25 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,5 +1,7 @@
 # SIZES
 # W and L in um as in the schematic, then the split into units of equal fingers.
+# The CKA drivers are single fingers, since the kit's generator puts every other
+# gate contact of a short two-finger device on the side of its strips.
 set sizes {
     XMPE1   pfet_01v8  0.84  0.25  1 1
     XMNE1   nfet_01v8  0.42  0.15  1 1
@@ -88,9 +90,6 @@ snap internal
 cellname rename (UNNAMED) sucra_clk
 load sucra_clk
 set matched {}
-set gate_gap 1.2
-set rail_width 0.6
-
 set slot_gap 0.6
 set gate_gap 1.2
 set rail_width 0.6
@@ -201,7 +200,7 @@ proc devices {row type edge dir} {
     }
 }
 
-# A device's outer strip on one side, or its middle strip.
+# The place of a device's left or right strip.
 proc strip {name side} {
     global column_x
     lassign [geometry $name] model w l nf pitch
@@ -263,7 +262,7 @@ proc check_risers {} {
             lassign $first net1 x1 low1 high1
             lassign $second net2 x2 low2 high2
             if {$net1 eq $net2 || $x1 > $x2} continue
-            if {$x2 - $x1 < 0.7 && $low2 < $high1 + 0.75 && $low1 < $high2 + 0.75} {
+            if {$x2 - $x1 < 0.75 && $low2 < $high1 + 0.75 && $low1 < $high2 + 0.75} {
                 error "risers $net1 and $net2 meet at x $x1"
             }
         }
@@ -308,7 +307,7 @@ set shared_vdd $tap_y
 devices $logic_row p $edge -1
 
 # PHASE ROW
-# Mirrored about the shared taps: PMOS gates up, NMOS gates down.
+# Mirrored about the shared taps, with PMOS gates up and NMOS gates down.
 set sd P2
 set y [lanes P2 [expr {$tap_y + 0.6}] {
     {phase1_p phase1_n phase2_p phase2_n straight crossed
@@ -365,7 +364,7 @@ devices $driver_row p $edge -1
 
 # CELL BOUNDARY
 set crossed_slow_x [expr {([strip XMNT2b 1] + [strip XMPT2b 1]) / 2.0}]
-set capacitor_x [expr {$crossed_slow_x + 0.5 + 2.43}]
+set capacitor_x [expr {$crossed_slow_x + 4.0}]
 set vss_x [expr {$capacitor_x + 2.43 + $rail_width / 2.0}]
 set west 0.0
 set east [expr {$vss_x + $rail_width / 2.0}]
@@ -405,7 +404,8 @@ foreach {net x channels} [list \
 # OVERLAP CAPACITORS
 # Four MIM capacitors in a column east of the starved inverters, their bottom
 # plates on the VSS rail. Each node rises on metal3 to the height of its
-# capacitor and reaches the top plate on metal4.
+# capacitor and reaches the top plate on metal4. The plates keep 1.2 um from
+# each other and from other metal3, the capacitors 1.34 um.
 proc capacitor {name x y} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3 l 3 nx 1 ny 1]
     select cell [getcell $cell child 0 0 parent [um $x] [um $y]]
@@ -429,7 +429,7 @@ foreach {name net x} [list \
     rect m3 [expr {$x - 0.25}] [expr {$capacitor_y - 0.25}] [expr {$x + 0.25}] [expr {$capacitor_y + 0.25}]
     via3 $x $capacitor_y
     rect m4 [expr {$x - 0.25}] [expr {$capacitor_y - 0.25}] [expr {$capacitor_x - 1.5}] [expr {$capacitor_y + 0.25}]
-    set capacitor_y [expr {$capacitor_y + 4.2}]
+    set capacitor_y [expr {$capacitor_y + 4.8}]
 }
 
 # INPUTS AND OUTPUTS
@@ -452,7 +452,7 @@ proc input {net x} {
     lappend risers [list $net $x $south $y]
 }
 
-# The clocks rise from their drivers' strips straight to the north edge; CKO1
+# The clocks rise from their drivers' strips straight to the north edge. CKO1
 # and CKO2 also reach down to the starved inverters.
 proc output {net x channels} {
     global ty north risers
@@ -464,7 +464,7 @@ proc output {net x channels} {
 }
 
 input EN [expr {$column_x(XMNE1) - 0.8}]
-input CK1 [between XMNE2 XMNG1]
+input CK1 [expr {$column_x(XMNG1) - 0.9}]
 input CK2 [between XMNG4 XMND21]
 foreach {net name channels} {
     CKA1 XMPA1 {N3 P3}    CKA1B XMPA1B {N3 P3}    CKA2 XMPA2 {N3 P3}    CKA2B XMPA2B {N3 P3}
@@ -504,8 +504,10 @@ foreach y [list $shared_vdd $top_vdd] {
 }
 rect nwell [expr {$tap_west - 0.2}] $logic_well [expr {$tap_east + 0.2}] $phase_well
 rect nwell [expr {$tap_west - 0.2}] $driver_well [expr {$tap_east + 0.2}] [expr {$top_vdd + 0.5}]
-pin VDD m3 $west $south [expr {$west + $rail_width}] $north
-pin VSS m3 [expr {$east - $rail_width}] $south $east $north
+rect m3 $west $south [expr {$west + $rail_width}] $north
+pin VDD m3 $west $south [expr {$west + $rail_width}] [expr {$south + 0.6}]
+rect m3 [expr {$east - $rail_width}] $south $east $north
+pin VSS m3 [expr {$east - $rail_width}] $south $east [expr {$south + 0.6}]
 
 select top cell
 save sucra_clk

@@ -85,3 +85,9 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Start-up timed on a parked tester.** The startup bench read IBTEST with the tester parked behind 1 TOhm after the trim, so it timed a leakage of about 1 pA and not the bias. The ramp cases took their final value from the record's own last 2%, so they printed 0 us at every corner, and a bias that never started would have passed. VREF stayed at VDD/2 while VDD ramped from zero, and 130 uA flowed from VREF into the macro below 0.3 V. The tester now holds IBTEST at VDD/2 in every case, every case is timed to the current 200 to 300 us after EN in a long EN-high run at the same corner and supply, and that current must lie within 30% of the tester's trimmed reading. VREF and the tester ramp with VDD. On the extracted core at tt the EN case now takes 2.64 us (1.82 us before), and the model's tau_bias became 0.882 us (0.61 us before).
 - **Icarus program named by an absolute path.** ngspice lowercases the whole model card, strings too, so d_cosim asked Icarus for the program under a lowercased path. A run folder with a capital letter in its path stopped with 'mismatched XSPICE/co-simulator input counts: 8/0'. The deck now names the program relative to the run folder and in lowercase, and each analysis runs with that folder as the working folder.
 - **A co-simulator that does not start can sleep for ever.** When Icarus cannot load its program, the Icarus shim of ngspice keeps its thread signalling and waiting without the lock that d_cosim waits under, so a signal can be lost. With the program out of reach, 3 of 144 runs of sucra_ctrl alone under ngspice slept, and gdb showed both threads waiting in pthread_cond_wait. The wakeup bench now loads the program with vvp, by the name that d_cosim will use and from the same folder, before any run, and stops with an error when that fails.
+
+## Clock layout
+
+- **Two-finger drivers shorted to VSS.** The CKA drivers were first drawn as two fingers of 4 and 1.5 um. For short channels the kit's generator puts every other gate contact on the side where the unit's strips run down to their tracks and tap, so the drain and source strips crossed one finger's gate contact. LVS reported the four CKA ports shorted to the substrate's net. The drivers are now single fingers of 8 and 3 um, as in the schematic.
+- **Capacitor plates too close.** With the MIM capacitors 0.8 um apart and the node risers 0.3 um from their bottom plates, KLayout found capm.2b and capm.2b_a (1.2 um between bottom plates, and from a bottom plate to other metal3) and Magic found capm.11 (1.34 um from a capacitor to unrelated metal3). The capacitors now stand 4.8 um apart, and their column keeps about 1.4 um from the nearest riser.
+- **Jumper pad beside a riser.** The 0.5 um metal3 pad of CK1's metal4 jumper stood 0.295 um from the enable riser (m3.2), since the script's check of riser spacing counted 0.4 um lines only. The drop moved, and the check now asks for 0.75 um between centres.

@@ -92,3 +92,9 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Gate stubs meeting in a shared gate channel.** The bias leaf's logic stands in bands, an nfet row and a pfet row facing each other across one gate channel, with each nfet above or below a pfet in the same slot. Where the two took different gates, the nfet's stub up to its track and the pfet's stub down to its own crossed at the same x. LVS found ENB carrying the gates and drains of other nets, and enable, start and mirror_p without a match. An nfet and a pfet on different gates now stand side by side in their slot, and only an inverter's pair shares one x.
 - **Stacked MIM capacitors too close.** The two READY ramp capacitors stood with their bottom plates 1.1 um apart, which put the upper one's top plate 1.3 um from the lower one's bottom plate. Magic's full rules want 1.34 um from a top plate to metal3 that is not its own (capm.11), and the KLayout deck does not check it. The capacitors now stand 0.5 um further apart.
 - **Small metal3 landings.** The via2 to via3 landings that take the two ramp nets up to metal4 were 0.4 um squares, 0.16 um2 against the minimum of 0.24 um2 (m3.6). They are now 0.5 um squares.
+
+## Clock layout
+
+- **Two-finger drivers shorted to VSS.** The CKA drivers were first drawn as two fingers of 4 and 1.5 um. For short channels the kit's generator puts every other gate contact on the side where the unit's strips run down to their tracks and tap, so the drain and source strips crossed one finger's gate contact. LVS reported the four CKA ports shorted to the substrate's net. The drivers are now single fingers of 8 and 3 um, as in the schematic.
+- **Capacitor plates too close.** With the MIM capacitors 0.8 um apart and the node risers 0.3 um from their bottom plates, KLayout found capm.2b and capm.2b_a (1.2 um between bottom plates, and from a bottom plate to other metal3) and Magic found capm.11 (1.34 um from a capacitor to unrelated metal3). The capacitors now stand 4.8 um apart, and their column keeps about 1.4 um from the nearest riser.
+- **Jumper pad beside a riser.** The 0.5 um metal3 pad of CK1's metal4 jumper stood 0.295 um from the enable riser (m3.2), since the script's check of riser spacing counted 0.4 um lines only. The drop moved, and the check now asks for 0.75 um between centres.

@@ -107,7 +107,7 @@ C {lab_pin.sym} 420 -570 0 0 {name=l40 lab=OUT}
 C {lab_pin.sym} 420 -630 0 0 {name=l41 lab=DRIVER}
 C {lab_pin.sym} 380 -600 0 1 {name=l42 lab=X2}
 C {lab_pin.sym} 420 -600 0 0 {name=l43 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MDS L=0.25 W=80 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MDS L=0.25 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 620 -630 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 580 -600 0 1 {name=l46 lab=ENB}
 C {lab_pin.sym} 620 -600 0 0 {name=l47 lab=VDD}
 T {driver off in power-down, the lvt driver alone leaks 1.4 uA at ff_hot} 630 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -420 0 0 {name=MS3 L=4 W=51 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 -420 0 0 {name=MS3 L=4 W=51 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -180,17 +180,3 @@ C {lab_pin.sym} -200 -50 0 0 {name=l75 lab=X2}
 C {lab_pin.sym} -200 -110 0 0 {name=l76 lab=VDD}
 C {lab_pin.sym} -240 -80 0 1 {name=l77 lab=READY}
 C {lab_pin.sym} -200 -80 0 0 {name=l78 lab=VDD}
-T {WIRE LOADS} -700 50 0 0 0.3 0.3 {}
-T {estimated wire load, 1 fF per 10 um of route} -700 80 0 0 0.2 0.2 {}
-C {capa.sym} -700 180 0 0 {name=Cwire1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -700 150 0 0 {name=l79 lab=X1}
-C {lab_pin.sym} -700 210 0 0 {name=l80 lab=VSS}
-C {capa.sym} -580 180 0 0 {name=Cwire2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -580 150 0 0 {name=l81 lab=X2}
-C {lab_pin.sym} -580 210 0 0 {name=l82 lab=VSS}
-C {capa.sym} -460 180 0 0 {name=Cwire3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -460 150 0 0 {name=l83 lab=OUT}
-C {lab_pin.sym} -460 210 0 0 {name=l84 lab=VSS}
-C {capa.sym} -340 180 0 0 {name=Cwire4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -340 150 0 0 {name=l85 lab=IBN2}
-C {lab_pin.sym} -340 210 0 0 {name=l86 lab=VSS}

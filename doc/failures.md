@@ -85,3 +85,9 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Start-up timed on a parked tester.** The startup bench read IBTEST with the tester parked behind 1 TOhm after the trim, so it timed a leakage of about 1 pA and not the bias. The ramp cases took their final value from the record's own last 2%, so they printed 0 us at every corner, and a bias that never started would have passed. VREF stayed at VDD/2 while VDD ramped from zero, and 130 uA flowed from VREF into the macro below 0.3 V. The tester now holds IBTEST at VDD/2 in every case, every case is timed to the current 200 to 300 us after EN in a long EN-high run at the same corner and supply, and that current must lie within 30% of the tester's trimmed reading. VREF and the tester ramp with VDD. On the extracted core at tt the EN case now takes 2.64 us (1.82 us before), and the model's tau_bias became 0.882 us (0.61 us before).
 - **Icarus program named by an absolute path.** ngspice lowercases the whole model card, strings too, so d_cosim asked Icarus for the program under a lowercased path. A run folder with a capital letter in its path stopped with 'mismatched XSPICE/co-simulator input counts: 8/0'. The deck now names the program relative to the run folder and in lowercase, and each analysis runs with that folder as the working folder.
 - **A co-simulator that does not start can sleep for ever.** When Icarus cannot load its program, the Icarus shim of ngspice keeps its thread signalling and waiting without the lock that d_cosim waits under, so a signal can be lost. With the program out of reach, 3 of 144 runs of sucra_ctrl alone under ngspice slept, and gdb showed both threads waiting in pthread_cond_wait. The wakeup bench now loads the program with vvp, by the name that d_cosim will use and from the same folder, before any run, and stops with an error when that fails.
+
+## Layout of the second and third stages
+
+- **Gate contacts on both sides of a short multi-finger device.** The kit's generator puts the poly contacts of a device at L = 0.25 um on alternate sides of the fingers, since they do not fit side by side at its 0.54 um pitch. With contacts asked on the gate side only, four of the eight fingers of the driver's power-down switch (80/0.25 um) had their contacts on the tap side and no gate connection, and LVS found five pfet_01v8 where the schematic has one. The switch is now eight single-finger units of 10 um, and the schematic gives it nf = 1, which keeps its ad and as equal to the drawn ones.
+- **MiM capacitors too close to the supply line.** The plates first stood 1 um above the VDD line on metal3. The KLayout deck wants 1.2 um between a bottom plate and other metal3 (capm.2b) and Magic 1.34 um from the MiM layer to unrelated metal3 (capm.11). The plates now start 1.6 um above the line.
+- **Metal3 ending on a via.** The trunks down to R2's heads stopped at the via's centre, and the landing under Rm1's upper head was 0.4 um square, which broke metal3's enclosure of via2 and its minimum area of 0.24 um2. Trunks now run 0.25 um past their end vias and landings are 0.5 um square.

@@ -233,9 +233,11 @@ trunk LOAD2 $load_x {NS G PS}
 rect m3 [expr {$load_x - 0.2}] [expr {$load_y - 0.25}] [expr {$load_x + 0.2}] $ty(NS,LOAD2)
 trunk X2 $x2_x {NS G PS}
 rect m3 [expr {$x2_x - 0.2}] [expr {$x2_y - 0.25}] [expr {$x2_x + 0.2}] $ty(NS,X2)
+set ibn2_x [expr {$load_x - 3.0}]
+set ibp2_x [expr {$x1_trunk - 2.0}]
 trunk REF2 [expr {$x1_trunk + 2.0}] {NS G PS}
-trunk IBN2 [expr {$load_x - 3.0}] {NS G}
-trunk IBP2 [expr {$x1_trunk - 2.0}] {G PS}
+trunk IBN2 $ibn2_x {NS G}
+trunk IBP2 $ibp2_x {G PS}
 via2 $x1_trunk $ty(G,X1)
 hit G X1 $x1_trunk
 rect m3 [expr {$x1_trunk - 0.2}] [expr {$ty(G,X1) - 0.2}] [expr {$x1_trunk + 0.2}] $x1_y
@@ -291,8 +293,7 @@ foreach {net x} $drops {
 }
 
 # Bias trunks run on to the south edge.
-foreach {net channel} {IBN2 NS IBP2 G} {
-    set x [expr {$net eq "IBN2" ? $load_x - 3.0 : $x1_trunk - 2.0}]
+foreach {net channel x} [list IBN2 NS $ibn2_x IBP2 G $ibp2_x] {
     rect m3 [expr {$x - 0.2}] $south [expr {$x + 0.2}] $ty($channel,$net)
     pin $net m3 [expr {$x - 0.2}] $south [expr {$x + 0.2}] [expr {$south + 0.6}]
 }

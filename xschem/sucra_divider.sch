@@ -11,7 +11,7 @@ C {iopin.sym} -400 120 0 0 {name=p4 lab=OUT}
 C {opin.sym} -400 160 0 0 {name=p5 lab=FB}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VREF}
 T {POWER-DOWN SWITCH} -200 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -60 0 0 {name=M1 L=0.25 W=100 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -60 0 0 {name=M1 L=0.25 W=100 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -20,7 +20,7 @@ C {lab_pin.sym} -180 -30 0 0 {name=l2 lab=OUT}
 C {lab_pin.sym} -220 -60 0 0 {name=l3 lab=EN}
 C {lab_pin.sym} -180 -60 0 0 {name=l4 lab=VSS}
 T {L 0.25 um holds the off leak to 7 nA at ff_hot} -170 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 80 0 0 {name=M2 L=0.35 W=200 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 80 0 0 {name=M2 L=0.35 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -511,21 +511,3 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 1620 1140 0 0 {name=R115 L=16.3 model=res_
 C {lab_pin.sym} 1620 1110 0 0 {name=l445 lab=BOTTOM4C}
 C {lab_pin.sym} 1620 1170 0 0 {name=l446 lab=VREF}
 C {lab_pin.sym} 1600 1140 0 1 {name=l447 lab=VSS}
-T {WIRE LOADS} 1400 -200 0 0 0.3 0.3 {}
-T {estimated wire load} 1400 -170 0 0 0.2 0.2 {}
-C {capa.sym} 1420 -60 0 0 {name=CwireFB m=1 value=20f}
-C {lab_pin.sym} 1420 -90 0 0 {name=l317 lab=FB}
-C {lab_pin.sym} 1420 -30 0 0 {name=l318 lab=VSS}
-T {200 um to core} 1450 -70 0 0 0.2 0.2 {}
-C {capa.sym} 1420 60 0 0 {name=CwireOUT m=1 value=10f}
-C {lab_pin.sym} 1420 30 0 0 {name=l319 lab=OUT}
-C {lab_pin.sym} 1420 90 0 0 {name=l320 lab=VSS}
-T {100 um pin to switch} 1450 50 0 0 0.2 0.2 {}
-C {capa.sym} 1420 180 0 0 {name=CwireTOP m=1 value=10f}
-C {lab_pin.sym} 1420 150 0 0 {name=l321 lab=TOP}
-C {lab_pin.sym} 1420 210 0 0 {name=l322 lab=VSS}
-T {100 um switch to string} 1450 170 0 0 0.2 0.2 {}
-C {capa.sym} 1420 300 0 0 {name=CwireENB m=1 value=5f}
-C {lab_pin.sym} 1420 270 0 0 {name=l323 lab=ENB}
-C {lab_pin.sym} 1420 330 0 0 {name=l324 lab=VSS}
-T {50 um gate line} 1450 290 0 0 0.2 0.2 {}

@@ -91,3 +91,8 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Gate contacts on both sides of a short multi-finger device.** The kit's generator puts the poly contacts of a device at L = 0.25 um on alternate sides of the fingers, since they do not fit side by side at its 0.54 um pitch. With contacts asked on the gate side only, four of the eight fingers of the driver's power-down switch (80/0.25 um) had their contacts on the tap side and no gate connection, and LVS found five pfet_01v8 where the schematic has one. The switch is now eight single-finger units of 10 um, and the schematic gives it nf = 1, which keeps its ad and as equal to the drawn ones.
 - **MiM capacitors too close to the supply line.** The plates first stood 1 um above the VDD line on metal3. The KLayout deck wants 1.2 um between a bottom plate and other metal3 (capm.2b) and Magic 1.34 um from the MiM layer to unrelated metal3 (capm.11). The plates now start 1.6 um above the line.
 - **Metal3 ending on a via.** The trunks down to R2's heads stopped at the via's centre, and the landing under Rm1's upper head was 0.4 um square, which broke metal3's enclosure of via2 and its minimum area of 0.24 um2. Trunks now run 0.25 um past their end vias and landings are 0.5 um square.
+
+## Layout of the divider
+
+- **Tap contacts outside their rail.** The VSS tap's metal1 rail began at the dummies' column, while the tap under the switch began 0.5 um further west, so its first contacts stood outside metal1 (met1.4 in both decks). The rail now starts where the tap does.
+- **Lines placed by head instead of by net.** The script first placed each FB or VREF line by the row and head that reached it. A head put on the wrong net then drew that net's line over the other one's, and LVS reported FB and VREF shorted instead of the wrong string. Each channel now has a place for each net, FB at its top and VREF at its foot, and the same slip leaves one string from FB to FB, which LVS names by its width.

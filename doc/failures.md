@@ -87,14 +87,25 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Icarus program named by an absolute path.** ngspice lowercases the whole model card, strings too, so d_cosim asked Icarus for the program under a lowercased path. A run folder with a capital letter in its path stopped with 'mismatched XSPICE/co-simulator input counts: 8/0'. The deck now names the program relative to the run folder and in lowercase, and each analysis runs with that folder as the working folder.
 - **A co-simulator that does not start can sleep for ever.** When Icarus cannot load its program, the Icarus shim of ngspice keeps its thread signalling and waiting without the lock that d_cosim waits under, so a signal can be lost. With the program out of reach, 3 of 144 runs of sucra_ctrl alone under ngspice slept, and gdb showed both threads waiting in pthread_cond_wait. The wakeup bench now loads the program with vvp, by the name that d_cosim will use and from the same folder, before any run, and stops with an error when that fails.
 
-## Bias layout
+## Layout of the bias
 
 - **Gate stubs meeting in a shared gate channel.** The bias leaf's logic stands in bands, an nfet row and a pfet row facing each other across one gate channel, with each nfet above or below a pfet in the same slot. Where the two took different gates, the nfet's stub up to its track and the pfet's stub down to its own crossed at the same x. LVS found ENB carrying the gates and drains of other nets, and enable, start and mirror_p without a match. An nfet and a pfet on different gates now stand side by side in their slot, and only an inverter's pair shares one x.
 - **Stacked MIM capacitors too close.** The two READY ramp capacitors stood with their bottom plates 1.1 um apart, which put the upper one's top plate 1.3 um from the lower one's bottom plate. Magic's full rules want 1.34 um from a top plate to metal3 that is not its own (capm.11), and the KLayout deck does not check it. The capacitors now stand 0.5 um further apart.
 - **Small metal3 landings.** The via2 to via3 landings that take the two ramp nets up to metal4 were 0.4 um squares, 0.16 um2 against the minimum of 0.24 um2 (m3.6). They are now 0.5 um squares.
 
-## Clock layout
+## Layout of the clock
 
 - **Two-finger drivers shorted to VSS.** The CKA drivers were first drawn as two fingers of 4 and 1.5 um. For short channels the kit's generator puts every other gate contact on the side where the unit's strips run down to their tracks and tap, so the drain and source strips crossed one finger's gate contact. LVS reported the four CKA ports shorted to the substrate's net. The drivers are now single fingers of 8 and 3 um, as in the schematic.
 - **Capacitor plates too close.** With the MIM capacitors 0.8 um apart and the node risers 0.3 um from their bottom plates, KLayout found capm.2b and capm.2b_a (1.2 um between bottom plates, and from a bottom plate to other metal3) and Magic found capm.11 (1.34 um from a capacitor to unrelated metal3). The capacitors now stand 4.8 um apart, and their column keeps about 1.4 um from the nearest riser.
 - **Jumper pad beside a riser.** The 0.5 um metal3 pad of CK1's metal4 jumper stood 0.295 um from the enable riser (m3.2), since the script's check of riser spacing counted 0.4 um lines only. The drop moved, and the check now asks for 0.75 um between centres.
+
+## Layout of the second and third stages
+
+- **Gate contacts on both sides of a short multi-finger device.** The kit's generator puts the poly contacts of a device at L = 0.25 um on alternate sides of the fingers, since they do not fit side by side at its 0.54 um pitch. With contacts asked on the gate side only, four of the eight fingers of the driver's power-down switch (80/0.25 um) had their contacts on the tap side and no gate connection, and LVS found five pfet_01v8 where the schematic has one. The switch is now eight single-finger units of 10 um, and the schematic gives it nf = 1, which keeps its ad and as equal to the drawn ones.
+- **MiM capacitors too close to the supply line.** The plates first stood 1 um above the VDD line on metal3. The KLayout deck wants 1.2 um between a bottom plate and other metal3 (capm.2b) and Magic 1.34 um from the MiM layer to unrelated metal3 (capm.11). The plates now start 1.6 um above the line.
+- **Metal3 ending on a via.** The trunks down to R2's heads stopped at the via's centre, and the landing under Rm1's upper head was 0.4 um square, which broke metal3's enclosure of via2 and its minimum area of 0.24 um2. Trunks now run 0.25 um past their end vias and landings are 0.5 um square.
+
+## Layout of the divider
+
+- **Tap contacts outside their rail.** The VSS tap's metal1 rail began at the dummies' column, while the tap under the switch began 0.5 um further west, so its first contacts stood outside metal1 (met1.4 in both decks). The rail now starts where the tap does.
+- **Lines placed by head instead of by net.** The script first placed each FB or VREF line by the row and head that reached it. A head put on the wrong net then drew that net's line over the other one's, and LVS reported FB and VREF shorted instead of the wrong string. Each channel now has a place for each net, FB at its top and VREF at its foot, and the same slip leaves one string from FB to FB, which LVS names by its width.

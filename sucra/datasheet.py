@@ -33,10 +33,7 @@ REJECTION_ROWS = (
 )
 REJECTION_CASES = (("psrr_vdd", "VDD alone"), ("psrr_ratiometric", "VDD, bridge supply and VREF"),
                    ("cmrr", "input common mode"))
-UNDRAWN = ("sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider", "sucra_rrl")
-
-# Diffusion length beside each finger, as in the schematics' ad and as.
-DIFFUSION = 0.29
+LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider", "sucra_rrl")
 
 PINS = (
     ("VDD, VSS", "supply", "1.62 to 1.98 V"),
@@ -108,62 +105,55 @@ def read_values(path):
     return values
 
 
-def core_area(report):
-    if not report.is_file():
-        raise DatasheetError(f"no {report}; run signoff run signoff/sucra_core.toml first")
-    figures = json.loads(report.read_text()).get("figures", {})
-    if "sucra_core.area_um2" not in figures:
-        raise DatasheetError(f"{report} gives no area of sucra_core")
-    return figures["sucra_core.area_um2"], figures.get("sucra_core.wiring_fF")
+def leaf_layouts(folder):
+    """Area and extracted wiring of each leaf, from the report of its own sign-off run."""
+    layouts = {}
+    for leaf in LEAVES:
+        report = folder / leaf / "report.json"
+        if not report.is_file():
+            raise DatasheetError(f"no {report}; run signoff run signoff/{leaf}.toml first")
+        figures = json.loads(report.read_text()).get("figures", {})
+        for figure in ("area_um2", "wiring_fF"):
+            if f"{leaf}.{figure}" not in figures:
+                raise DatasheetError(f"{report} gives no {figure} of {leaf}")
+        layouts[leaf] = (figures[f"{leaf}.area_um2"], figures[f"{leaf}.wiring_fF"])
+    return layouts
 
 
 # SOURCE OF EACH FIGURE
+
+def netlist_source(extracted):
+    if set(extracted) == set(LEAVES):
+        return "extracted layout of every leaf"
+    if not extracted:
+        return "schematics"
+    return "extracted " + ", ".join(sorted(extracted)) + ", other leaves schematics"
+
 
 def source(figure, extracted):
     bench = figure.split(".")[0]
     if figure == "model.thd_dbc":
         return "model"
     if bench == "model":
-        return "model against " + ("extracted core" if extracted else "schematics")
+        return "model against " + netlist_source(extracted)
     if bench == "logic":
         return "RTL (Verilator, Icarus)"
     if bench == "flow":
         return "routed logic (OpenROAD)"
-    return "extracted core, other leaves schematics" if extracted else "schematics"
+    return netlist_source(extracted)
 
 
-def core_is_extracted(spec):
+def extracted_leaves(spec):
+    """The leaves that the sign-off run simulated from their extracted layouts, read from the wakeup netlist."""
     netlists = sorted(spec.glob("wakeup/*/cells.spice"))
     if not netlists:
         raise DatasheetError(f"no wakeup netlist under {spec}")
-    return "extracted by Magic" in netlists[0].read_text()[:2000]
-
-
-# AREA OF THE LEAVES NOT DRAWN
-
-def device_area(netlist):
-    """Sum of gate and diffusion areas of MOS, and body areas of resistors and capacitors, in um2."""
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    total = 0.0
-    for line in text.splitlines():
-        if not line.startswith(("X", "x")):
-            continue
-        fields = dict(re.findall(r"(\w+)=([0-9.eE+-]+)", line))
-        model = re.search(r"sky130_fd_pr__(\w+)", line)
-        if model is None:
-            continue
-        name = model.group(1)
-        if name.startswith(("nfet", "pfet")):
-            width, length, fingers = float(fields["W"]), float(fields["L"]), float(fields.get("nf", 1))
-            total += width * length + (fingers + 1) * width / fingers * DIFFUSION
-        elif name.startswith("res_high_po_"):
-            width = float(name.rsplit("_", 1)[1].replace("p", "."))
-            total += width * float(fields["L"]) * float(fields.get("mult", 1))
-        elif name.startswith("cap_mim"):
-            total += float(fields["W"]) * float(fields["L"]) * float(fields.get("MF", 1))
-        else:
-            raise DatasheetError(f"{netlist}: no area rule for {name}")
-    return total
+    text = netlists[0].read_text()
+    found = set(re.findall(r"(?m)^\* (\w+), extracted by Magic$", text))
+    for leaf in LEAVES:
+        if f".subckt {leaf} " not in text:
+            raise DatasheetError(f"{netlists[0]} holds no subcircuit {leaf}")
+    return found
 
 
 # PLOTS
@@ -380,11 +370,11 @@ def plot_wakeup_start(spec, picture):
     return found
 
 
-def wakeup_start_lines(found):
+def wakeup_start_lines(found, netlist):
     return ["", "## Start of the wake-up", "",
             "Between EN and READY the output stage is off and OUT is released, and READY hands OUT to the loop. "
             "Two steps show there, which no row judges, because the ADC waits for VALID. "
-            f"From the wakeup bench at tt in the sign-off run, on the extracted core, READY rises "
+            f"From the wakeup bench at tt in the sign-off run, on the {netlist}, READY rises "
             f"{found['t_ready'] * 1e6:.1f} us after EN.", "",
             f"- OUT rises by {found['rise']:.2f} V in the first {found['t_rise'] * 1e6:.1f} us after EN, "
             "as the divider pulls it before A3's sink is biased.",
@@ -446,14 +436,13 @@ def read_run_record(path):
     return record["commit"].strip(), record["date"].strip()
 
 
-def write(run, core_report, output, pictures):
+def write(run, leaf_reports, output, pictures):
     spec = run / "spec"
     rows = read_rows(CONFIG)
     table = read_table(spec / "table.md")
     values = read_values(spec / "values.csv")
-    extracted = core_is_extracted(spec)
-    area, wiring = core_area(core_report)
-    leaves = {leaf: device_area(ROOT / "build" / "xschem" / f"{leaf}.spice") for leaf in UNDRAWN}
+    extracted = extracted_leaves(spec)
+    layouts = leaf_layouts(leaf_reports)
     params = {corner: (spec / "model" / corner / "model.params") for corner in CORNERS}
 
     plots = {"wakeup": plot_wakeup, "loop": plot_loop, "noise": plot_noise, "trim": plot_trim,
@@ -468,7 +457,8 @@ def write(run, core_report, output, pictures):
     lines = ["# sucra datasheet", "",
              "This file is generated by `make datasheet` (sucra/datasheet.py) from the last "
              "`signoff run signoff/sucra.toml` (its spec/table.md, spec/values.csv and the bench records) "
-             "and from `signoff run signoff/sucra_core.toml` for the area. Edit the generator, not this file.", "",
+             "and from each leaf's own `signoff run signoff/LEAF.toml` for its area and wiring. "
+             "Edit the generator, not this file.", "",
              f"The sign-off run that made it ran on commit {commit} on {date}.", "",
              "sucra is a chopper-stabilized instrumentation amplifier with a fixed gain of 100 and a trimmed bias, "
              "a SKY130 hard macro for duty-cycled bridge transmitters. From power-down its period-averaged output "
@@ -496,7 +486,7 @@ def write(run, core_report, output, pictures):
                      + " | ".join(cells) + f" | {source(row['figure'], extracted)} | {_status(entry['Status'])} |")
 
     # WAKE-UP
-    lines += wakeup_start_lines(start)
+    lines += wakeup_start_lines(start, netlist_source(extracted))
     lines += curve_lines(CURVE_RECORD)
 
     # RIPPLE-REDUCTION MODE
@@ -510,14 +500,13 @@ def write(run, core_report, output, pictures):
 
     # AREA
     lines += ["", "## Area", "",
-              f"The drawn core sucra_core measures {area:,.0f} um2 in sign-off's reading of its layout"
-              + (f", with {wiring:,.0f} fF of extracted wiring." if wiring is not None else "."),
-              "The other leaves are not drawn yet. Their area below is the sum of their devices alone "
-              "(gate and diffusion of each MOS, body of each resistor and capacitor), with no spacing, wells or "
-              "wiring, so the drawn blocks will be larger.", "",
-              "| block | area (um2) | from |", "|---|---|---|",
-              f"| sucra_core | {area:,.0f} | drawn layout |"]
-    lines += [f"| {leaf} | {value:,.0f} | sum of devices |" for leaf, value in leaves.items()]
+              "Every leaf is drawn. Each leaf's area and the capacitance of its extracted wiring come from its own "
+              "sign-off run, which also passes its DRC and LVS. The top cell is not drawn yet, so the macro's area "
+              "will be the leaves' sum and the wiring between them.", "",
+              "| leaf | area (um2) | wiring (fF) |", "|---|---|---|"]
+    lines += [f"| {leaf} | {area:,.0f} | {wiring:,.0f} |" for leaf, (area, wiring) in layouts.items()]
+    lines.append(f"| all leaves | {sum(area for area, _ in layouts.values()):,.0f} | "
+                 f"{sum(wiring for _, wiring in layouts.values()):,.0f} |")
 
     # MODEL
     lines += ["", "## Model parameters", "",
@@ -534,8 +523,8 @@ def write(run, core_report, output, pictures):
               "![Loop gains](datasheet_loop.png)", "",
               "![Noise spectrum](datasheet_noise.png)", "",
               "![Offset over the mismatch run](datasheet_offset.png)", "",
-              "![Trim steps](datasheet_trim.png)", "",
-              "![Layout of sucra_core](sucra_core_layout.png)", ""]
+              "![Trim steps](datasheet_trim.png)", ""]
+    lines += [line for leaf in LEAVES for line in (f"![Layout of {leaf}]({leaf}_layout.png)", "")]
     output.write_text("\n".join(lines))
 
 
@@ -543,11 +532,12 @@ def write(run, core_report, output, pictures):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sucra.datasheet")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "sucra")
-    parser.add_argument("--core", type=Path, default=ROOT / "build" / "signoff" / "sucra_core" / "report.json")
+    parser.add_argument("--leaves", type=Path, default=ROOT / "build" / "signoff",
+                        help="folder of the leaves' sign-off runs")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
     args = parser.parse_args(argv)
     try:
-        write(args.run, args.core, args.output, args.output.parent)
+        write(args.run, args.leaves, args.output, args.output.parent)
     except (DatasheetError, psrr.RecordError, thd.RecordError, held_state.HeldStateError, rrl_plot.PlotError,
             measure.MeasureError,
             behaviour.ModelError, KeyError, OSError) as error:

@@ -1,27 +1,67 @@
+import json
+
 import numpy as np
 import pytest
 
 from sucra import datasheet
 
 
-def test_device_area_sums_each_kind(tmp_path):
-    netlist = tmp_path / "leaf.spice"
-    netlist.write_text(
-        ".subckt leaf a b\n"
-        "XM1 a b a a sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad='x'\n"
-        "+ as='y'\n"
-        "XR1 a b a sky130_fd_pr__res_high_po_0p35 L=10 mult=2 m=1\n"
-        "XC1 a b sky130_fd_pr__cap_mim_m3_1 W=3 L=5 MF=1 m=1\n"
-        ".ends\n")
-    # Gate 8, three diffusions of 2 x 0.29, two bodies of 0.35 x 10, one of 3 x 5.
-    assert datasheet.device_area(netlist) == pytest.approx(8 + 3 * 2 * 0.29 + 7.0 + 15.0)
+def write_reports(folder, leaves, figures=("area_um2", "wiring_fF")):
+    for number, leaf in enumerate(leaves):
+        (folder / leaf).mkdir()
+        values = {f"{leaf}.{figure}": 1000.0 * (number + 1) + index for index, figure in enumerate(figures)}
+        (folder / leaf / "report.json").write_text(json.dumps({"figures": values}))
 
 
-def test_device_area_rejects_an_unknown_device(tmp_path):
-    netlist = tmp_path / "leaf.spice"
-    netlist.write_text("XQ1 a b c sky130_fd_pr__npn_05v5 area=1\n")
-    with pytest.raises(datasheet.DatasheetError, match="no area rule"):
-        datasheet.device_area(netlist)
+def test_leaf_layouts_gives_each_leaf_its_own_area_and_wiring(tmp_path):
+    write_reports(tmp_path, datasheet.LEAVES)
+    layouts = datasheet.leaf_layouts(tmp_path)
+    assert list(layouts) == list(datasheet.LEAVES)
+    assert layouts["sucra_core"] == (1000.0, 1001.0)
+    assert layouts["sucra_rrl"] == (6000.0, 6001.0)
+
+
+def test_leaf_layouts_without_a_leaf_fails(tmp_path):
+    write_reports(tmp_path, datasheet.LEAVES[:-1])
+    with pytest.raises(datasheet.DatasheetError, match="sucra_rrl"):
+        datasheet.leaf_layouts(tmp_path)
+
+
+def test_leaf_layouts_without_wiring_fails(tmp_path):
+    write_reports(tmp_path, datasheet.LEAVES, figures=("area_um2",))
+    with pytest.raises(datasheet.DatasheetError, match="wiring_fF"):
+        datasheet.leaf_layouts(tmp_path)
+
+
+def wakeup_netlist(folder, extracted):
+    netlist = folder / "wakeup" / "tt" / "cells.spice"
+    netlist.parent.mkdir(parents=True)
+    lines = ["* The cells of bench wakeup"]
+    for leaf in datasheet.LEAVES:
+        lines += [f"* {leaf}, extracted by Magic" if leaf in extracted else f"* {leaf}", f".subckt {leaf} VDD VSS", ".ends"]
+    netlist.write_text("\n".join(lines) + "\n")
+
+
+def test_extracted_leaves_reads_each_leaf_of_the_netlist(tmp_path):
+    wakeup_netlist(tmp_path, {"sucra_core", "sucra_rrl"})
+    extracted = datasheet.extracted_leaves(tmp_path)
+    assert extracted == {"sucra_core", "sucra_rrl"}
+    assert datasheet.netlist_source(extracted) == "extracted sucra_core, sucra_rrl, other leaves schematics"
+    assert datasheet.netlist_source(set(datasheet.LEAVES)) == "extracted layout of every leaf"
+    assert datasheet.netlist_source(set()) == "schematics"
+
+
+def test_extracted_leaves_without_a_leaf_fails(tmp_path):
+    wakeup_netlist(tmp_path, set())
+    netlist = tmp_path / "wakeup" / "tt" / "cells.spice"
+    netlist.write_text(netlist.read_text().replace(".subckt sucra_clk ", ".subckt other "))
+    with pytest.raises(datasheet.DatasheetError, match="sucra_clk"):
+        datasheet.extracted_leaves(tmp_path)
+
+
+def test_extracted_leaves_without_a_netlist_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="wakeup"):
+        datasheet.extracted_leaves(tmp_path)
 
 
 def test_read_table_rejects_a_short_row(tmp_path):
@@ -57,17 +97,17 @@ def rejection_values():
 
 
 def test_rejection_section_gives_each_row_at_each_corner():
-    lines = datasheet.rejection_lines(rejection_values(), True, None)
+    lines = datasheet.rejection_lines(rejection_values(), set(datasheet.LEAVES), None)
     assert "| VDD alone | 1 kHz | 59 dB | 60 dB | 61 dB |" in lines
     assert "| input common mode | 20 kHz | 64 dB | 65 dB | 66 dB |" in lines
-    assert any("extracted core" in line for line in lines)
+    assert any("extracted layout of every leaf" in line for line in lines)
     assert any("has not been recorded" in line for line in lines)
 
 
 def test_rejection_section_takes_the_tone_record():
     record = ("This file is written by `make psrr-tone` at commit abc1234, on the extracted core. "
               "Edit the generator, not this file.", ["| tone on VDD | read at | output | rejection |", "|---|---|---|---|"])
-    lines = datasheet.rejection_lines(rejection_values(), True, record)
+    lines = datasheet.rejection_lines(rejection_values(), set(datasheet.LEAVES), record)
     assert lines[-2:] == record[1]
     assert any("That file is written by `make psrr-tone` at commit abc1234" in line for line in lines)
 
@@ -75,7 +115,7 @@ def test_rejection_section_takes_the_tone_record():
 def test_rejection_section_without_its_figures_fails():
     values = [entry for entry in rejection_values() if entry["row"] != "cmrr_20k"]
     with pytest.raises(datasheet.DatasheetError, match="cmrr_20k"):
-        datasheet.rejection_lines(values, True, None)
+        datasheet.rejection_lines(values, set(datasheet.LEAVES), None)
 
 
 def test_rejection_plot_from_the_bench_record(tmp_path):

@@ -365,3 +365,43 @@ A separate review read the plan for the drawn macro by hand calculation. The top
      - low
      - Figures with the loop on come from offset_rrl, 300 to 400 us after a wake-up from the held state that follows 1 ms of running.
      - own rows ``ripple_rrl_mc`` and ``offset_rrl_mc``
+
+Review of the drawn leaves
+--------------------------
+
+Drawing the five leaves that were still schematics opened the cases below. Each leaf's extracted layout is now what every row of ``signoff/sucra.toml`` simulates, and each leaf's own configuration holds its locked row on its extracted layout with the other leaves as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The kit's Magic generator puts every other gate contact of a short multi-finger device on the side of its strips. LVS found the clock's CKA outputs shorted to VSS, and half the fingers of the second stage's MDS without a gate.
+     - medium
+     - Those devices are drawn as single-finger units, with the schematics' nf set to match and W and L unchanged.
+     - LVS in ``signoff/sucra_amp23.toml``, ``signoff/sucra_divider.toml`` and ``signoff/sucra_clk.toml``
+   * - L2
+     - The C-only extraction cannot see the metal resistance of the divider's FB and VREF lines, which sits in series with the four 8 kOhm strings from FB to VREF and moves the gain.
+     - low
+     - FB and VREF run on 1.2 um metal3, about 2.5 Ohm to each string's far end by hand calculation, 0.03% of the gain.
+     - the hand calculation here; no row sees metal resistance, and ``gain_divider_drawn`` holds the extracted capacitance
+   * - L3
+     - The bias DAC and its mirror are drawn as separate single-finger units, so their drawn drain and source junctions are about twice the schematic's ad and as, and a simulation of the bias's schematic sees too little.
+     - low
+     - Every row simulates the extracted bias, whose junctions are the drawn ones.
+     - ``bias_trim_drawn``; ``bias_trim`` and ``bias_startup`` in ``signoff/sucra.toml``
+   * - L4
+     - CKO1 and CKO2 also reach the clock's starved inverters and carry 7.9 and 8.2 fF of wiring against 4.0 and 3.7 fF for CKO1B and CKO2B, which lengthens the make-before-break overlap of CHO and CHM. No row reads the overlap itself.
+     - low
+     - The four CKO outputs leave on tracks of one length, and the extra load is on the phases' own drivers.
+     - ``offset_long_gap_clk_drawn``; ``ripple_edges`` and ``ripple_mc`` on the extracted clock
+   * - L5
+     - Ci's bottom plates sit on the integrators' inputs XP and XN, and its plate lines run the length of two MIM arrays, so the loop's leaf carries 2.5 pF of extracted wiring that its schematic did not have.
+     - low
+     - Cs and Ci are common-centroid arrays of equal units whose lines mirror between the P and N sides.
+     - ``ripple_rrl_drawn``; ``ripple_rrl_mc``, ``offset_rrl_mc`` and ``wakeup_rrl_mc`` on the extracted loop

@@ -45,7 +45,7 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Overlap too long.** An L = 4 um starved device into 32 fF gave 23 ns of overlap at tt. L = 1.7 um into a 3 x 3 um MIM gives 7 to 17 ns over corners.
 - **Mismatch samples move when devices are added.** The kit draws mismatch per device in netlist order, and sucra_clk comes before sucra_core, so a clock with more devices gives the core a different draw. Comparisons across clock versions used a control with the same device list and the old wiring.
 
-## Layout
+## Layout of the core
 
 - **Diffusion too far from a tap.** Magic's full rules (LU.2, LU.3) want every diffusion within 15 um of a tap, and the 40 to 48 um finger units of the pairs and the PMOS stacks had a tap on one side only. The KLayout deck does not check this rule. Tap columns between the units of the tall rows, joined to the tail rows' taps, fixed it.
 - **Integer division in the size table.** Tcl divided 14 by 4 as integers, so the tail units summed to W = 12 instead of 14. LVS caught it, and widths are now divided as doubles.
@@ -55,6 +55,32 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Edge spikes from the cascode bias lines.** On the extracted core the ripple without mismatch was 19.4 mV at tt, where the schematic gives 0.6 mV, in spikes of alternating sign at every chop edge. In the gate channels VCP lay next to CKO1B and VCN next to CKO1 over the whole channel (12.3 and 9.1 fF), while CKO2B and CKO2 coupled 0.3 and 0.2 fF to them. Each edge stepped both cascode gates, and the step decayed through the bias diodes in about 0.5 us. In a copy of the extracted netlist, those two capacitors set to their partners' values gave 1.7 mV at tt, and VCP's alone 7.3 mV. With the tracks ending at their last connection and the static EN and ENB between the clocks and VCP and VCN, the clocks couple 0.04 to 0.16 fF to the cascode bias lines. The ripple without mismatch on the extracted core is now 1.73 mV at tt, 1.35 mV at ss_cold, 2.55 mV at ff_hot and 1.42 to 1.96 mV at the seven crossings (`signoff sim` of the offset bench with `--samples 0`), against the ripple_edges row's 5 mV. This was met at the first attempt.
 - **Four-finger bias diodes too far from a tap.** With each PMOS bias diode drawn as one unit of four 21 um fingers, 51 um wide, Magic's full rules found the middle of each diode's gate side beyond 15 um from any n-tap (LU.3, three errors). The KLayout deck does not check this rule. An n-tap on local interconnect now crosses the diodes' two gate channels under the gate stubs, and the tap columns beside the diodes run the height of the PMOS rows to join it.
 - **Folding-node wiring.** The extracted core lowers the follower's unity-gain frequency by 8 to 9% against the schematic (726 against 791 kHz at ss_cold). Most of it is about 300 fF on each folding node, half of which is the finger strips' coupling to the pair gates. The ss_cold wake-up grew from 115 to 120 us with it.
+
+## Layout of the second and third stages
+
+- **Gate contacts on both sides of a short multi-finger device.** The kit's generator puts the poly contacts of a device at L = 0.25 um on alternate sides of the fingers, since they do not fit side by side at its 0.54 um pitch. With contacts asked on the gate side only, four of the eight fingers of the driver's power-down switch (80/0.25 um) had their contacts on the tap side and no gate connection, and LVS found five pfet_01v8 where the schematic has one. The switch is now eight single-finger units of 10 um, and the schematic gives it nf = 1, which keeps its ad and as equal to the drawn ones.
+- **MiM capacitors too close to the supply line.** The plates first stood 1 um above the VDD line on metal3. The KLayout deck wants 1.2 um between a bottom plate and other metal3 (capm.2b) and Magic 1.34 um from the MiM layer to unrelated metal3 (capm.11). The plates now start 1.6 um above the line.
+- **Metal3 ending on a via.** The trunks down to R2's heads stopped at the via's centre, and the landing under Rm1's upper head was 0.4 um square, which broke metal3's enclosure of via2 and its minimum area of 0.24 um2. Trunks now run 0.25 um past their end vias and landings are 0.5 um square.
+
+## Layout of the divider
+
+- **Tap contacts outside their rail.** The VSS tap's metal1 rail began at the dummies' column, while the tap under the switch began 0.5 um further west, so its first contacts stood outside metal1 (met1.4 in both decks). The rail now starts where the tap does.
+- **Lines placed by head instead of by net.** The script first placed each FB or VREF line by the row and head that reached it. A head put on the wrong net then drew that net's line over the other one's, and LVS reported FB and VREF shorted instead of the wrong string. Each channel now has a place for each net, FB at its top and VREF at its foot, and the same slip leaves one string from FB to FB, which LVS names by its width.
+
+## Layout of the bias
+
+- **Gate stubs meeting in a shared gate channel.** The bias leaf's logic stands in bands, an nfet row and a pfet row facing each other across one gate channel, with each nfet above or below a pfet in the same slot. Where the two took different gates, the nfet's stub up to its track and the pfet's stub down to its own crossed at the same x. LVS found ENB carrying the gates and drains of other nets, and enable, start and mirror_p without a match. An nfet and a pfet on different gates now stand side by side in their slot, and only an inverter's pair shares one x.
+- **Stacked MIM capacitors too close.** The two READY ramp capacitors stood with their bottom plates 1.1 um apart, which put the upper one's top plate 1.3 um from the lower one's bottom plate. Magic's full rules want 1.34 um from a top plate to metal3 that is not its own (capm.11), and the KLayout deck does not check it. The capacitors now stand 0.5 um further apart.
+- **Small metal3 landings.** The via2 to via3 landings that take the two ramp nets up to metal4 were 0.4 um squares, 0.16 um2 against the minimum of 0.24 um2 (m3.6). They are now 0.5 um squares.
+
+## Layout of the clock
+
+- **Two-finger drivers shorted to VSS.** The CKA drivers were first drawn as two fingers of 4 and 1.5 um. For short channels the kit's generator puts every other gate contact on the side where the unit's strips run down to their tracks and tap, so the drain and source strips crossed one finger's gate contact. LVS reported the four CKA ports shorted to the substrate's net. The drivers are now single fingers of 8 and 3 um, as in the schematic.
+- **Capacitor plates too close.** With the MIM capacitors 0.8 um apart and the node risers 0.3 um from their bottom plates, KLayout found capm.2b and capm.2b_a (1.2 um between bottom plates, and from a bottom plate to other metal3) and Magic found capm.11 (1.34 um from a capacitor to unrelated metal3). The capacitors now stand 4.8 um apart, and their column keeps about 1.4 um from the nearest riser.
+- **Jumper pad beside a riser.** The 0.5 um metal3 pad of CK1's metal4 jumper stood 0.295 um from the enable riser (m3.2), since the script's check of riser spacing counted 0.4 um lines only. The drop moved, and the check now asks for 0.75 um between centres.
+
+## Layout of the ripple-reduction loop
+
 - **MIM units too close to their neighbours.** The loop's first drawing set the units of Cs 11 um and those of Ci 28 um apart, which left each unit's MIM 0.84 um from the next unit's bottom plate. Magic's full rules want 1.34 um to unrelated metal3 (capm.11, 516 errors), and the KLayout deck passed it. The units now stand 12 and 28.5 um apart, and the metal4 MIMs of Ci 30.5 um apart, which also holds their metal5 1.6 um from the next unit's.
 
 ## Sizing
@@ -86,26 +112,3 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Start-up timed on a parked tester.** The startup bench read IBTEST with the tester parked behind 1 TOhm after the trim, so it timed a leakage of about 1 pA and not the bias. The ramp cases took their final value from the record's own last 2%, so they printed 0 us at every corner, and a bias that never started would have passed. VREF stayed at VDD/2 while VDD ramped from zero, and 130 uA flowed from VREF into the macro below 0.3 V. The tester now holds IBTEST at VDD/2 in every case, every case is timed to the current 200 to 300 us after EN in a long EN-high run at the same corner and supply, and that current must lie within 30% of the tester's trimmed reading. VREF and the tester ramp with VDD. On the extracted core at tt the EN case now takes 2.64 us (1.82 us before), and the model's tau_bias became 0.882 us (0.61 us before).
 - **Icarus program named by an absolute path.** ngspice lowercases the whole model card, strings too, so d_cosim asked Icarus for the program under a lowercased path. A run folder with a capital letter in its path stopped with 'mismatched XSPICE/co-simulator input counts: 8/0'. The deck now names the program relative to the run folder and in lowercase, and each analysis runs with that folder as the working folder.
 - **A co-simulator that does not start can sleep for ever.** When Icarus cannot load its program, the Icarus shim of ngspice keeps its thread signalling and waiting without the lock that d_cosim waits under, so a signal can be lost. With the program out of reach, 3 of 144 runs of sucra_ctrl alone under ngspice slept, and gdb showed both threads waiting in pthread_cond_wait. The wakeup bench now loads the program with vvp, by the name that d_cosim will use and from the same folder, before any run, and stops with an error when that fails.
-
-## Layout of the bias
-
-- **Gate stubs meeting in a shared gate channel.** The bias leaf's logic stands in bands, an nfet row and a pfet row facing each other across one gate channel, with each nfet above or below a pfet in the same slot. Where the two took different gates, the nfet's stub up to its track and the pfet's stub down to its own crossed at the same x. LVS found ENB carrying the gates and drains of other nets, and enable, start and mirror_p without a match. An nfet and a pfet on different gates now stand side by side in their slot, and only an inverter's pair shares one x.
-- **Stacked MIM capacitors too close.** The two READY ramp capacitors stood with their bottom plates 1.1 um apart, which put the upper one's top plate 1.3 um from the lower one's bottom plate. Magic's full rules want 1.34 um from a top plate to metal3 that is not its own (capm.11), and the KLayout deck does not check it. The capacitors now stand 0.5 um further apart.
-- **Small metal3 landings.** The via2 to via3 landings that take the two ramp nets up to metal4 were 0.4 um squares, 0.16 um2 against the minimum of 0.24 um2 (m3.6). They are now 0.5 um squares.
-
-## Layout of the clock
-
-- **Two-finger drivers shorted to VSS.** The CKA drivers were first drawn as two fingers of 4 and 1.5 um. For short channels the kit's generator puts every other gate contact on the side where the unit's strips run down to their tracks and tap, so the drain and source strips crossed one finger's gate contact. LVS reported the four CKA ports shorted to the substrate's net. The drivers are now single fingers of 8 and 3 um, as in the schematic.
-- **Capacitor plates too close.** With the MIM capacitors 0.8 um apart and the node risers 0.3 um from their bottom plates, KLayout found capm.2b and capm.2b_a (1.2 um between bottom plates, and from a bottom plate to other metal3) and Magic found capm.11 (1.34 um from a capacitor to unrelated metal3). The capacitors now stand 4.8 um apart, and their column keeps about 1.4 um from the nearest riser.
-- **Jumper pad beside a riser.** The 0.5 um metal3 pad of CK1's metal4 jumper stood 0.295 um from the enable riser (m3.2), since the script's check of riser spacing counted 0.4 um lines only. The drop moved, and the check now asks for 0.75 um between centres.
-
-## Layout of the second and third stages
-
-- **Gate contacts on both sides of a short multi-finger device.** The kit's generator puts the poly contacts of a device at L = 0.25 um on alternate sides of the fingers, since they do not fit side by side at its 0.54 um pitch. With contacts asked on the gate side only, four of the eight fingers of the driver's power-down switch (80/0.25 um) had their contacts on the tap side and no gate connection, and LVS found five pfet_01v8 where the schematic has one. The switch is now eight single-finger units of 10 um, and the schematic gives it nf = 1, which keeps its ad and as equal to the drawn ones.
-- **MiM capacitors too close to the supply line.** The plates first stood 1 um above the VDD line on metal3. The KLayout deck wants 1.2 um between a bottom plate and other metal3 (capm.2b) and Magic 1.34 um from the MiM layer to unrelated metal3 (capm.11). The plates now start 1.6 um above the line.
-- **Metal3 ending on a via.** The trunks down to R2's heads stopped at the via's centre, and the landing under Rm1's upper head was 0.4 um square, which broke metal3's enclosure of via2 and its minimum area of 0.24 um2. Trunks now run 0.25 um past their end vias and landings are 0.5 um square.
-
-## Layout of the divider
-
-- **Tap contacts outside their rail.** The VSS tap's metal1 rail began at the dummies' column, while the tap under the switch began 0.5 um further west, so its first contacts stood outside metal1 (met1.4 in both decks). The rail now starts where the tap does.
-- **Lines placed by head instead of by net.** The script first placed each FB or VREF line by the row and head that reached it. A head put on the wrong net then drew that net's line over the other one's, and LVS reported FB and VREF shorted instead of the wrong string. Each channel now has a place for each net, FB at its top and VREF at its foot, and the same slip leaves one string from FB to FB, which LVS names by its width.

@@ -15,7 +15,7 @@ CROSSINGS := sf,fs,ff_hot_low,ss_cold_high,ss_hot_low,ss_cold_passives_low,ff_ho
 SAMPLES ?= 10
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist sim trim corners mc crossings wakeup-curve test layout lvs pex antenna model datasheet sizing \
+.PHONY: all netlist sim trim corners mc crossings wakeup-curve test layout lvs pex antenna antenna-check model datasheet sizing \
   sizing-check layout-png psrr-tone held-state thd model-fault couplings
 
 all: netlist
@@ -46,18 +46,20 @@ corners: netlist
 	  echo "== $$b $$c"; signoff sim signoff/sucra.toml $$b --corner $$c || status=1; \
 	done; done; exit $$status; } | tee build/runs/corners.log
 
-mc: netlist
+mc: netlist layout
 	@mkdir -p build/runs
 	set -o pipefail; signoff sim signoff/sucra.toml offset wakeup gain_slope offset_rrl wakeup_rrl --corner tt \
 	  --samples $(SAMPLES) -j $(JOBS) --out build/runs/mc | tee build/runs/mc.log
 	$(PYTHON) -m sucra.rrl_plot build/runs/mc/spec build/runs/mc/rrl_ripple.png
 
 # CROSSINGS
-# Each bench once at every crossing of the specification's ranges, outside CI.
-crossings: netlist
+# Each bench, the loop's too, once at every crossing of the specification's ranges, outside CI.
+RRL_BENCHES := wakeup_rrl offset_rrl rrl_factor noise_rrl
+
+crossings: netlist layout
 	@mkdir -p build/runs
-	set -o pipefail; signoff sim signoff/crossings/sucra.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
-	  --out build/runs/crossings | tee build/runs/crossings.log
+	set -o pipefail; signoff sim signoff/crossings/sucra.toml $(BENCHES) $(RRL_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/runs/crossings | tee build/runs/crossings.log
 
 # WAKE-UP AGAINST INPUT
 # The datasheet's curve at tt and at ss, 1.62 V, 105 C, outside CI. A zero input has no 0.5% band.
@@ -99,23 +101,26 @@ sizing-check: netlist
 	diff -u sucra/operating_points.py build/sizing/operating_points.py
 
 # SIGN-OFF
-# pytest runs beside sign-off, and its verdict joins the others. The leaves' configurations run beside
-# the macro's, one core each, so that their short rows fill the cores that the macro's longest benches
-# leave free; each prints its log when the macro's run is over.
+# pytest and the antenna check run beside sign-off, and their verdicts join the others. The leaves'
+# configurations run beside the macro's, one core each, so that their short rows fill the cores that
+# the macro's longest benches leave free. Each prints its log when the macro's run is over, and the
+# clock couplings are read from the core that the antenna check extracts.
 LEAF_CONFIGS := $(filter-out signoff/sucra.toml %.limits.toml,$(CONFIGS))
 
 test: netlist layout
 	@mkdir -p build/signoff
 	@{ echo "commit $$(git rev-parse --short HEAD)"; echo "date $$(date -u '+%Y-%m-%d %H:%M UTC')"; } >build/signoff/run.txt
 	@status=0; $(PYTHON) -m pytest -q >build/signoff/pytest.log 2>&1 & tests=$$!; \
-	$(MAKE) --no-print-directory antenna || status=1; \
-	$(PYTHON) -m sucra.couplings || status=1; \
+	$(MAKE) --no-print-directory antenna-check >build/signoff/antenna.log 2>&1 & antenna=$$!; \
 	leaves=""; for config in $(LEAF_CONFIGS); do \
 	  signoff run $$config -j 1 >build/signoff/$$(basename $$config .toml).log 2>&1 & leaves="$$leaves $$!"; \
 	done; \
 	signoff run signoff/sucra.toml || status=1; \
 	for leaf in $$leaves; do wait $$leaf || status=1; done; \
 	for config in $(LEAF_CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
+	wait $$antenna || status=1; \
+	echo "== antenna"; cat build/signoff/antenna.log; \
+	$(PYTHON) -m sucra.couplings || status=1; \
 	wait $$tests || status=1; \
 	echo "== pytest"; cat build/signoff/pytest.log; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -140,8 +145,12 @@ lvs pex: layout netlist
 
 # ANTENNA
 # Sign-off checks no antennas on analog blocks, so Magic's antennacheck runs on
-# the GDS that signoff extract writes for every drawn block.
+# the GDS that signoff extract writes for every drawn block. make test runs the
+# check alone, on the layouts that it has drawn.
 antenna: layout netlist
+	@$(MAKE) --no-print-directory antenna-check
+
+antenna-check:
 	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml || exit 1; done
 	$(PYTHON) -m sucra.antenna $(DRAWN)
 

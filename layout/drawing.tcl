@@ -263,3 +263,16 @@ proc draw_tracks {} {
             [expr {$right + $margin}] [expr {$ty($key) + $half}]
     }
 }
+
+# Internal nets are labelled on their first track, clear of its vias.
+proc label_tracks {} {
+    global ty tx ports
+    foreach key [lsort [array names ty]] {
+        lassign [split $key ,] channel net
+        if {$net in $ports || [info exists labelled($net)]} continue
+        set labelled($net) 1
+        set x [expr {[lindex [lsort -real $tx($key)] 0] - 0.25}]
+        box [um $x] [um $ty($key)] [um $x] [um $ty($key)]
+        label $net c m2
+    }
+}

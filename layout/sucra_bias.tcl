@@ -589,16 +589,8 @@ foreach name {XCR XCRS} net {ready_ramp settle_ramp} step {2.5 1.5} {
 }
 
 # TRACKS AND LABELS
-# Internal nets are labelled on their first track, clear of its vias.
 draw_tracks
-foreach key [lsort [array names ty]] {
-    lassign [split $key ,] channel net
-    if {$net in $ports || [info exists labelled($net)]} continue
-    set labelled($net) 1
-    set x [expr {[lindex [lsort -real $tx($key)] 0] - 0.25}]
-    box [um $x] [um $ty($key)] [um $x] [um $ty($key)]
-    label $net c m2
-}
+label_tracks
 
 select top cell
 save sucra_bias

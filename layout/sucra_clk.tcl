@@ -478,15 +478,7 @@ check_lanes
 draw_tracks
 
 # LABELS
-# Internal nets are labelled on their first track, clear of its vias.
-foreach key [lsort [array names ty]] {
-    lassign [split $key ,] channel net
-    if {$net in $ports || [info exists labelled($net)]} continue
-    set labelled($net) 1
-    set x [expr {[lindex [lsort -real $tx($key)] 0] - 0.25}]
-    box [um $x] [um $ty($key)] [um $x] [um $ty($key)]
-    label $net c m2
-}
+label_tracks
 
 # POWER
 # Taps across the rows, VDD on a metal3 rail at the west edge and VSS at the

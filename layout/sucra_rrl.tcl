@@ -491,15 +491,7 @@ foreach {net channel x layer jumper} $drops {
 draw_tracks
 
 # LABELS
-# Internal nets are labelled on their first track, clear of its vias.
-foreach key [lsort [array names ty]] {
-    lassign [split $key ,] channel net
-    if {$net in $ports || [info exists labelled($net)]} continue
-    set labelled($net) 1
-    set x [expr {[lindex [lsort -real $tx($key)] 0] - 0.25}]
-    box [um $x] [um $ty($key)] [um $x] [um $ty($key)]
-    label $net c m2
-}
+label_tracks
 
 # PORTS
 # Inputs and the correction outputs on the south edge, OUT and VREF on the north.

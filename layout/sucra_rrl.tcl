@@ -342,6 +342,15 @@ proc draw_lines {zones} {
     }
 }
 
+# Centres of the lower row, the middle channel, the upper row and the north
+# channel above a south channel, from the half heights of a channel and a unit.
+proc stack_rows {south channel unit} {
+    set lower [expr {$south + $channel + $unit}]
+    set middle [expr {$lower + $unit + $channel}]
+    set upper [expr {$middle + $channel + $unit}]
+    return [list $lower $middle $upper [expr {$upper + $unit + $channel}]]
+}
+
 proc via4 {x y} {
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
@@ -354,10 +363,7 @@ set metal4_x {17.5 48 78.5 109}
 set join_x 1.5
 set channel_half 4.0
 set c_south [expr {$g2_top + 5.0}]
-set c_lower [expr {$c_south + $channel_half + 12.905}]
-set c_middle [expr {$c_lower + 12.905 + $channel_half}]
-set c_upper [expr {$c_middle + $channel_half + 12.905}]
-set c_north [expr {$c_upper + 12.905 + $channel_half}]
+lassign [stack_rows $c_south $channel_half 12.905] c_lower c_middle c_upper c_north
 foreach channel {CS CM CN} y [list $c_south $c_middle $c_north] nets {{CORRP XP} {CORRN XN} {CORRP XP}} {
     lassign $nets top_net bottom_net
     line $channel $top_net [expr {$y + 1.2}]
@@ -407,10 +413,7 @@ foreach channel {CS CM CN} nets {{CORRP XP} {CORRN XN} {CORRP XP}} {
 set sense_x {-110 -98 -86 -74}
 set sense_half 2.5
 set s_south [expr {$c_north + 6.0}]
-set s_lower [expr {$s_south + $sense_half + 4.45}]
-set s_middle [expr {$s_lower + 4.45 + $sense_half}]
-set s_upper [expr {$s_middle + $sense_half + 4.45}]
-set s_north [expr {$s_upper + 4.45 + $sense_half}]
+lassign [stack_rows $s_south $sense_half 4.45] s_lower s_middle s_upper s_north
 foreach channel {SS SM SN} y [list $s_south $s_middle $s_north] nets {{OUT SOUT} {VREF SREF} {OUT SOUT}} {
     lassign $nets top_net bottom_net
     line $channel $top_net [expr {$y + 0.8}]

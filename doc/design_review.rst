@@ -405,3 +405,13 @@ Drawing the five leaves that were still schematics opened the cases below. Each 
      - low
      - Cs and Ci are common-centroid arrays of equal units whose lines mirror between the P and N sides.
      - ``ripple_rrl_drawn``; ``ripple_rrl_mc``, ``offset_rrl_mc`` and ``wakeup_rrl_mc`` on the extracted loop
+   * - L6
+     - The drawn bias starts more slowly. Its PMOS mirror gate line core_p, which runs through the DAC's array, carries 479 fF of extracted wiring where the schematic estimated 10 fF, and the start-up from EN at ss_cold grew from 4.59 us with the bias's schematic to 13.84 us with the bias alone extracted and 14.85 us with every leaf extracted, against 20 us.
+     - medium
+     - None yet. The row holds at every corner and at every crossing of the specification, the slowest being 14.85 us at ss_cold and 10.19 us at fs.
+     - ``bias_startup`` at every corner; ``make crossings`` (``doc/crossings.md``)
+   * - L7
+     - The drawn bias raises the residual offset over the mismatch run. Over the 10 samples at tt the worst offset is 56.5 uV with every leaf extracted, 21.1 uV with every leaf but the bias extracted, and 20.1 uV with only the core extracted (``signoff sim`` of the offset bench). Over 30 samples its sigma went from 10.4 to 17.2 uV, and the gain read as a final value moves with it.
+     - medium
+     - None yet, and the cause is not found. The offset rows hold at 58.5 uV worst against 150 uV.
+     - ``offset_mc``, ``offset_mc_hot_low`` and ``offset_long_gap``; ``make mc`` (``doc/crossings.md``); ``gain_mc`` stays pending

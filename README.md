@@ -31,39 +31,39 @@ A ripple-reduction loop is a mode beyond the specification. With RRL_EN low, suc
 
 ## Results
 
-Every transistor figure below comes from the extracted layout of sucra_core (Magic's C-only extraction) with the other five leaves as schematics (xschem netlists with junction areas and estimated wire loads). All figures are from one `make test` on commit 3e0bed5 on 2026-12-22, whose `signoff run signoff/sucra.toml` is the run from which `make datasheet` wrote `doc/datasheet.md`. Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The ripple-reduction loop is off (RRL_EN low) in every row of this table, and its own rows are in the section on the mode. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs.
+Every leaf of sucra is drawn, and every transistor figure below comes from the extracted layout of every leaf (Magic's C-only extraction of sucra_core, sucra_amp23, sucra_bias, sucra_clk, sucra_divider and sucra_rrl, each drawn alone). The wiring between the leaves is not drawn yet, so the leaves meet on ideal wires. All figures are from one `make test` on commit d9e9418 on 2026-12-22, whose `signoff run signoff/sucra.toml` is the run from which `make datasheet` wrote `doc/datasheet.md`, and the gain over the mismatch run is from `make mc` on the same circuit (below). Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The ripple-reduction loop is off (RRL_EN low) in every row of this table, and its own rows are in the section on the mode. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| residual offset, no mismatch | at most 150 uV | 1.0 uV | 3.9 uV | 0.7 uV | offset |
-| residual offset, mismatch run at tt | at most 150 uV | 20.1 uV worst | | | offset |
-| chop ripple, mismatch run at tt | at most 150 mV | 81.6 mV worst | | | offset |
-| chop ripple without mismatch (own row) | at most 5 mV | 1.30 mV | 1.02 mV | 1.54 mV | offset |
-| residual offset with a 1 us gap, mismatch run at tt | at most 150 uV | 20.2 uV worst | | | offset_long_gap |
-| follower phase margin | at least 50 deg | 72.6 deg | 66.5 deg | 70.3 deg | follower |
-| follower unity-gain frequency | | 861 kHz | 758 kHz | 899 kHz | follower |
-| wake-up to 0.5%, +5 mV | at most 200 us | 127.9 us | 148.4 us | 113.0 us | wakeup |
-| wake-up to 0.5%, -5 mV (own row) | at most 200 us | 129.1 us | 152.2 us | 112.9 us | wakeup_negative |
-| gain | 99 to 101 at tt, 98 to 102 | 100.00 | 99.94 | 100.02 | wakeup |
-| gain, mismatch run at tt (own row, pending) | 99 to 101 | 99.24 to 101.09, missed at sample 8 | | | wakeup |
-| gain slope from +5 and -5 mV, mismatch run at tt (own row) | 99 to 101 | 99.40 to 100.71 | | | gain_slope |
-| gain at 1.62 V | 99 to 101 at ff_hot | | | 99.82 | wakeup |
-| VALID after the wake-up, t_valid - t_wake, +5 mV (own row) | at least 0 us | 72.1 us | 51.6 us | 87.0 us | wakeup |
-| VALID after the wake-up, t_valid - t_wake, -5 mV (own row) | at least 0 us | 70.9 us | 47.8 us | 87.1 us | wakeup_negative |
-| residual offset at 1.62 V, mismatch run | at most 150 uV at ff_hot | | | 24.3 uV worst | offset |
-| input noise at 20 kHz | at most 80 nV/rtHz | 54.8 | 51.1 | 60.4 | noise |
-| input noise at 20 kHz, ss, 1.62 V, 105 C (own row) | at most 80 nV/rtHz | | 64.8 | | noise |
-| bias current after trim | within 6% | 0.21% (code 8) | 1.14% (code 11) | 2.44% (code 5) | trim |
-| bias start-up | at most 20 us | 2.91 us | 4.59 us | 2.31 us | startup |
-| wake-up after a 1 ms supply ramp, from VDD final | at most 200 us | 65.7 us | 77.3 us | 60.0 us | wakeup_ramp |
-| enabled power | at most 300 uW at tt | 164 uW | 122 uW | 211 uW | wakeup |
-| power-down current (stretch) | at most 200 nA at ff_hot | 1.1 nA | 0.7 nA | 24.1 nA | wakeup |
-| model wake-up against transistors | within 15% | 0.13% | 0.35% | 0.64% | model |
-| THD from the model (stretch) | at most -60 dBc | -98.5 dBc | -90.9 dBc | -105.8 dBc | model |
+| residual offset, no mismatch | at most 150 uV | 0.6 uV | 2.6 uV | 0.7 uV | offset |
+| residual offset, mismatch run at tt | at most 150 uV | 56.5 uV worst | | | offset |
+| chop ripple, mismatch run at tt | at most 150 mV | 63.6 mV worst | | | offset |
+| chop ripple without mismatch (own row) | at most 5 mV | 1.19 mV | 0.94 mV | 1.60 mV | offset |
+| residual offset with a 1 us gap, mismatch run at tt | at most 150 uV | 56.4 uV worst | | | offset_long_gap |
+| follower phase margin | at least 50 deg | 71.7 deg | 65.9 deg | 71.0 deg | follower |
+| follower unity-gain frequency | | 913 kHz | 787 kHz | 892 kHz | follower |
+| wake-up to 0.5%, +5 mV | at most 200 us | 131.6 us | 154.3 us | 118.5 us | wakeup |
+| wake-up to 0.5%, -5 mV (own row) | at most 200 us | 134.4 us | 159.6 us | 119.8 us | wakeup_negative |
+| gain | 99 to 101 at tt, 98 to 102 | 100.01 | 99.97 | 100.02 | wakeup |
+| gain, mismatch run at tt (own row, pending) | 99 to 101 | 99.07 to 101.27, missed at sample 4 | | | wakeup |
+| gain slope from +5 and -5 mV, mismatch run at tt (own row) | 99 to 101 | 99.20 to 100.54 | | | gain_slope |
+| gain at 1.62 V | 99 to 101 at ff_hot | | | 99.84 | wakeup |
+| VALID after the wake-up, t_valid - t_wake, +5 mV (own row) | at least 0 us | 68.4 us | 45.7 us | 81.5 us | wakeup |
+| VALID after the wake-up, t_valid - t_wake, -5 mV (own row) | at least 0 us | 65.6 us | 40.4 us | 80.2 us | wakeup_negative |
+| residual offset at 1.62 V, mismatch run | at most 150 uV at ff_hot | | | 52.3 uV worst | offset |
+| input noise at 20 kHz | at most 80 nV/rtHz | 54.5 | 51.1 | 61.2 | noise |
+| input noise at 20 kHz, ss, 1.62 V, 105 C (own row) | at most 80 nV/rtHz | | 64.6 | | noise |
+| bias current after trim | within 6% | 0.77% (code 10) | 0.85% (code 13) | 0.06% (code 6) | trim |
+| bias start-up | at most 20 us | 3.96 us | 14.85 us | 3.13 us | startup |
+| wake-up after a 1 ms supply ramp, from VDD final | at most 200 us | 66.8 us | 80.6 us | 62.6 us | wakeup_ramp |
+| enabled power | at most 300 uW at tt | 165 uW | 122 uW | 207 uW | wakeup |
+| power-down current (stretch) | at most 200 nA at ff_hot | 1.9 nA | 1.3 nA | 25.4 nA | wakeup |
+| model wake-up against transistors | within 15% | 0.20% | 0.28% | 0.30% | model |
+| THD from the model (stretch) | at most -60 dBc | -98.3 dBc | -91.2 dBc | -105.1 dBc | model |
 
-The startup bench holds IBTEST at VDD/2 through the tester in every case. Each case is timed, from the EN edge or from VDD reaching its final value, to within 5% of the current 200 to 300 us after EN in a long EN-high run at the same corner and supply. That current must lie within 30% of the tester's trimmed reading at 27 C, so a bias that never starts or settles in a wrong state fails the bench. The bias is PTAT, and the current settles 22.1% under the trimmed reading at ss_cold and 22.5% over it at ff_hot. In the 20 us and 1 ms supply ramps VREF and the tester ramp with VDD, and IBTEST is already within 5% when VDD becomes final, except at ss_cold after the 20 us ramp (0.87 us).
+The startup bench holds IBTEST at VDD/2 through the tester in every case. Each case is timed, from the EN edge or from VDD reaching its final value, to within 5% of the current 200 to 300 us after EN in a long EN-high run at the same corner and supply. That current must lie within 30% of the tester's trimmed reading at 27 C, so a bias that never starts or settles in a wrong state fails the bench. The bias is PTAT, and the current settles 22.3% under the trimmed reading at ss_cold and 22.9% over it at ff_hot. In the 20 us and 1 ms supply ramps VREF and the tester ramp with VDD. After the 20 us ramp IBTEST is within 5% 0.34, 2.47 and 0.44 us after VDD becomes final at tt, ss_cold and ff_hot, and after the 1 ms ramp it already is. The drawn bias starts more slowly than its schematic: from EN at ss_cold it takes 14.85 us, where the same bench with the bias's schematic took 4.59 us, so that case now holds the row with 5 us to spare (doc/design_review.rst, L6).
 
-The gain of the wakeup bench is the final value over the 5 mV input, so a sample's residual offset enters it. Sample 8 of the mismatch run has a gain slope of 100.71, inside the band, and 18.9 uV of offset, which takes its gain to 101.09. The slope's error is mostly the ratio of the first stage's tails (doc/failures.md), so the own row gain_mc stays pending with its figure.
+The gain of the wakeup bench is the final value over the 5 mV input, so a sample's residual offset enters it. Sample 4 of the mismatch run has a gain slope of 100.14, inside the band, and 56.5 uV of offset, which takes its gain to 101.27. In the `make mc` run of 30 samples every slope lies within 99.20 to 100.73, and the four gains outside the band all carry 49 to 58 uV of offset. The slope's error is mostly the ratio of the first stage's tails (doc/failures.md), so the own row gain_mc stays pending with its figure.
 
 The logic rows run once, the reference and the reset test at tt and the settling count at ss_cold, in the same sign-off run.
 
@@ -76,13 +76,13 @@ The logic rows run once, the reference and the reset test at tt and the settling
 | worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.171 ns (register to register 0.170 ns) | flow (OpenROAD) |
 | routing DRC and antenna violations | 0 | 0 | flow (OpenROAD) |
 
-`signoff run` ends in SIGNOFF OPEN for `signoff/sucra.toml`, because gain_mc is missed and pending, and in SIGNOFF PASS for `signoff/sucra_core.toml`. `signoff/pending` also holds a 'tool:' row that names `make antenna` in place of the antenna rules that sign-off does not run on analog blocks, and one row for each leaf that is not drawn yet and for the top cell, whose locked limits wait for their layouts. Its six planted faults are caught: Cm2 returned to X2 fails the phase margin, Cm1 at twice its area fails the wake-up at ss_cold, a demodulator drain on the wrong folding node fails LVS, port C's drains swapped fail the loop's factor, and VALID counted from the first synchroniser register fails both the logic bench and its settling count.
+`signoff run` ends in SIGNOFF OPEN for `signoff/sucra.toml`, because gain_mc is missed and pending, and in SIGNOFF PASS for each leaf's configuration. `signoff/pending` holds a 'tool:' row that names `make antenna` in place of the antenna rules that sign-off does not run on analog blocks, and the row of the top cell, whose locked limits wait for its layout. Its six planted faults are caught. In the script of the drawn stages, the line up to the compensation network landed on X2's gate track fails the phase margin, and Cm1 at twice its area in the size table fails the wake-up at ss_cold. A demodulator drain on the wrong folding node fails the core's LVS, a divider unit on the wrong tap fails the divider's LVS, port C's drains swapped fail the loop's factor, and VALID counted from the first synchroniser register fails both the logic bench and its settling count.
 
-The specification's crossings and a 30-sample mismatch run were last run on the extracted core before the loop was added, and `doc/crossings.md` records them. One 500 us transient of the whole macro at tt takes about 14 s of CPU time.
+`make crossings` ran every bench, the loop's too, at the specification's seven other crossings with every leaf extracted, and every row that they print was met. `make mc SAMPLES=30` ran the mismatch benches over 30 samples. `doc/crossings.md` records both. The wakeup bench at tt, a 605 us transient of the whole macro with every leaf extracted, took 73 s in the sign-off run with seven other runs beside it.
 
 ## Wake-up
 
-At EN the bias starts with a boost current, which charges the large gate lines of the first stage. The boost ends on a first ramp, and READY rises on a second ramp about 6 us later, so the PMOS source gate line and the 17 pF mirror gate have settled when the holds release. Until READY, X2 is held at VDD, so the output stage is off and OUT is released, and X1 is held through 194 kOhm to VSS, where the cascode current that the triode NMOS side leaves sets it a little above VSS. From there the loop starts near the state of a zero input, and inputs of either sign wake alike (127.9 and 129.1 us at tt, 148.4 and 152.2 us at ss_cold). Between EN and READY, OUT first rises by about 0.2 V as the divider pulls it before A3's sink is biased, and at READY it jumps above VREF before the loop settles it. No row judges either, since the ADC waits for VALID, and the datasheet's section on the start of the wake-up gives both from the sign-off run.
+At EN the bias starts with a boost current, which charges the large gate lines of the first stage. The boost ends on a first ramp, and READY rises on a second ramp about 6 us later, so the PMOS source gate line and the 17 pF mirror gate have settled when the holds release. Until READY, X2 is held at VDD, so the output stage is off and OUT is released, and X1 is held through 194 kOhm to VSS, where the cascode current that the triode NMOS side leaves sets it a little above VSS. From there the loop starts near the state of a zero input, and inputs of either sign wake alike (131.6 and 134.4 us at tt, 154.3 and 159.6 us at ss_cold). Between EN and READY, OUT first rises by about 0.2 V as the divider pulls it before A3's sink is biased, and at READY it jumps above VREF before the loop settles it. No row judges either, since the ADC waits for VALID, and the datasheet's section on the start of the wake-up gives both from the sign-off run.
 
 `make wakeup-curve` runs the wakeup bench over inputs from -8 to +8 mV at tt and at ss, 1.62 V, 105 C, outside CI, and writes `doc/wakeup_input.md` and its plot. The slowest point is -8 mV at ss, 1.62 V, 105 C, 198.9 us, where OUT must reach 0.8 V below VREF = 0.81 V, at the edge of its swing. Within the specification's 5 mV the slowest is 165.5 us, at -1 mV there.
 
@@ -90,12 +90,12 @@ At EN the bias starts with a boost current, which charges the large gate lines o
 
 ## Ripple-reduction mode
 
-The residual offset of the chopped devices leaves the folding nodes as a DC current, which the output chopper turns into a square wave and the Type II network into a triangle at OUT. Over the mismatch run at tt that triangle reaches 81.6 mV peak to peak. The ADC averages whole periods, so it costs no accuracy, but it takes swing. The ripple-reduction loop follows section 2.3 of Low-Noise Chopper-Stabilized Multi-Path Operational Amplifier with Nested Miller Compensation for High-Precision Sensors (Kim et al.), with the capacitive sensing of A chopper current-feedback instrumentation amplifier with a 1 mHz 1/f noise corner and an AC-coupled ripple reduction loop (Wu, Makinwa and Huijsing), and nulls that current where it is still DC.
+The residual offset of the chopped devices leaves the folding nodes as a DC current, which the output chopper turns into a square wave and the Type II network into a triangle at OUT. Over the mismatch run at tt that triangle reaches 63.6 mV peak to peak. The ADC averages whole periods, so it costs no accuracy, but it takes swing. The ripple-reduction loop follows section 2.3 of Low-Noise Chopper-Stabilized Multi-Path Operational Amplifier with Nested Miller Compensation for High-Precision Sensors (Kim et al.), with the capacitive sensing of A chopper current-feedback instrumentation amplifier with a 1 mHz 1/f noise corner and an AC-coupled ripple reduction loop (Wu, Makinwa and Huijsing), and nulls that current where it is still DC.
 
-- **Sense.** Cs of 0.58 pF (17 um MIM) from OUT and another from VREF feed the loop's chopper CHR, which switches on the CHO phases, so the triangle's slope becomes a DC current of Cs Ios / Cm.
-- **Integrate.** Two single-ended integrators, one per side, hold their inputs at VREF and integrate that current on Ci of 10 pF each, a metal3 and a metal4 MIM stacked on one footprint. Their input pairs are 20/10 um lvt PMOS, since twice their offset difference is left as ripple, with 200 nA tails mirrored from IBP1.
+- **Sense.** Cs of 0.58 pF (four 8.5 um MIM units) from OUT and another from VREF feed the loop's chopper CHR, which switches on the CHO phases, so the triangle's slope becomes a DC current of Cs Ios / Cm.
+- **Integrate.** Two single-ended integrators, one per side, hold their inputs at VREF and integrate that current on Ci of 10 pF each, four 25 um units of metal3 MIM and four of metal4 MIM side by side. Their input pairs are 20/10 um lvt PMOS, since twice their offset difference is left as ripple, with 200 nA tails mirrored from IBP1.
 - **Inject.** Port C in sucra_core is a 0.42/20 um nfet_01v8_lvt pair with a 200 nA tail from IBN1, drains on FOLD1 and FOLD2. Its gm of about 0.8 uS is 2% of gm1, and 4 sigma of the chopped offset current (42 nA) stays within a fifth of its range.
-- **Factor.** The ripple falls by the factor a = Gc Cs / (Ci Cm fchop) each period. The rrl_factor bench runs the loop from reset against 20 nA of chopped offset and fits a from the decay: 0.187, 0.245 and 0.277 at ss_cold, tt and ff_hot, where the design equation with the same run's Gc and Cm gives 0.27 to 0.35. The loop's bandwidth is therefore under 1 kHz at every corner.
+- **Factor.** The ripple falls by the factor a = Gc Cs / (Ci Cm fchop) each period. The rrl_factor bench runs the loop from reset against 20 nA of chopped offset and fits a from the decay: 0.179, 0.244 and 0.273 at ss_cold, tt and ff_hot, where the design equation with the same run's Gc and Cm gives 0.27 to 0.35. The loop's bandwidth is therefore under 1 kHz at every corner.
 
 ### Operation
 
@@ -112,21 +112,21 @@ While RRL_RUN is low, the Cs plates on the CHR side sit at VREF, so they follow 
 
 ### Figures
 
-From the same sign-off run as the table above, on the extracted core with the loop's leaf as a schematic:
+From the same sign-off run as the table above, on the extracted leaves:
 
 | row | limit | figure | bench |
 |---|---|---|---|
-| chop ripple with the loop, 300 to 400 us after a wake-up from the held state, mismatch run at tt (own row) | at most 30 mV | 10.9 mV worst (2.1 mV least) | offset_rrl |
-| residual offset with the loop, same window, mismatch run at tt (own row) | at most 150 uV | 20.3 uV worst | offset_rrl |
-| every wake-up with the loop, from reset and held, +5 and -5 mV, and the recovery from an overload (own row) | at most 200 us | 141.5 us at tt, 163.9 us at ss_cold, 114.9 us at ff_hot | wakeup_rrl |
-| the same over the mismatch run at tt (own row) | at most 200 us | 140.0 to 142.8 us | wakeup_rrl |
-| VALID after every wake-up with the loop, mismatch run at tt (own row) | at least 0 us | 63.8 us least | wakeup_rrl |
-| per-period factor a from reset against 20 nA of chopped offset (own row) | at least 0.15 | 0.245 at tt, 0.187 at ss_cold, 0.277 at ff_hot | rrl_factor |
-| input noise at 20 kHz with port C running (own row) | at most 80 nV/rtHz | 55.1 at tt, 51.4 at ss_cold, 60.8 at ff_hot | noise_rrl |
-| model wake-up with the loop from reset against transistors (no row) | | 0.11% at tt, 0.13% at ss_cold, 0.05% at ff_hot | model |
+| chop ripple with the loop, 300 to 400 us after a wake-up from the held state, mismatch run at tt (own row) | at most 30 mV | 17.1 mV worst (2.3 mV least) | offset_rrl |
+| residual offset with the loop, same window, mismatch run at tt (own row) | at most 150 uV | 56.3 uV worst | offset_rrl |
+| every wake-up with the loop, from reset and held, +5 and -5 mV, and the recovery from an overload (own row) | at most 200 us | 143.4 us at tt, 169.1 us at ss_cold, 134.8 us at ff_hot | wakeup_rrl |
+| the same over the mismatch run at tt (own row) | at most 200 us | 143.6 to 146.4 us | wakeup_rrl |
+| VALID after every wake-up with the loop, mismatch run at tt (own row) | at least 0 us | 59.4 us least | wakeup_rrl |
+| per-period factor a from reset against 20 nA of chopped offset (own row) | at least 0.15 | 0.244 at tt, 0.179 at ss_cold, 0.273 at ff_hot | rrl_factor |
+| input noise at 20 kHz with port C running (own row) | at most 80 nV/rtHz | 54.8 at tt, 51.4 at ss_cold, 61.5 at ff_hot | noise_rrl |
+| model wake-up with the loop from reset against transistors (no row) | | 0.01% at tt, 0.22% at ss_cold, 0.02% at ff_hot | model |
 
 - A chop period of the sample with the most ripple without the loop, with the loop off and on, is in `doc/datasheet_rrl_ripple.png`, made by `make datasheet` from the sign-off run.
-- The wake-ups from reset include the loop's convergence, whose changing correction leaves -(T/4) dE/dt at X1 and moves the period average. Every one settled with VALID still 63.8 us or more later, so VALID keeps its four periods.
+- The wake-ups from reset include the loop's convergence, whose changing correction leaves -(T/4) dE/dt at X1 and moves the period average. Every one settled with VALID still 59.4 us or more later, so VALID keeps its four periods.
 - The planted fault of the mode swaps port C's drains in the core's drawing, which turns the loop's sign. Sign-off's fault run sees the rrl_factor row fail at every corner. On a patched copy before Cs and Ci were enlarged, rrl_factor read -0.26 at tt and offset_rrl's ripple grew to 476 and 511 mV on two mismatch samples.
 - The noise bench with the loop selected holds the leaf's CLEAR high, so Ci sits at its reset level while port C's tail runs, and checks port C's gate-to-source voltage, since Ci has no DC path otherwise.
 
@@ -140,20 +140,20 @@ From the same sign-off run as the table above, on the extracted core with the lo
 
 A ratiometric bridge moves with VDD, so supply ripple reaches the bridge and the amplifier alike, and a tone near 20 kHz or its odd harmonics aliases into the ADC's period average. The specification sets no rejection, so the figures below are judged by own rows in `signoff/sucra.toml`. Each limit was set 10 dB under the worst of the three corners, rounded down to 5 dB, so a change that triples the disturbance at the output fails.
 
-The psrr bench holds the choppers in each phase and runs an .ac for three disturbances: VDD alone, VDD with the bridge supply and VREF together (the ratiometric case), and both bridge outputs alike (the input common mode). The macro's VDD pin is driven only through its metered supply. Each figure is input-referred, the disturbance over OUT - VREF divided by the gain of 100, in the worse phase. They come from the same sign-off run as the results above, on the extracted core with the other leaves as schematics. The limits were set 10 dB under the figures of the first stage before it was raised for noise.
+The psrr bench holds the choppers in each phase and runs an .ac for three disturbances: VDD alone, VDD with the bridge supply and VREF together (the ratiometric case), and both bridge outputs alike (the input common mode). The macro's VDD pin is driven only through its metered supply. Each figure is input-referred, the disturbance over OUT - VREF divided by the gain of 100, in the worse phase. They come from the same sign-off run as the results above, on the extracted leaves. The limits were set 10 dB under the figures of the first stage before it was raised for noise.
 
 | disturbance | at | own limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|---|
-| VDD alone | 1 kHz | at least 70 dB | 82.2 dB | 94.2 dB | 95.4 dB |
-| VDD alone | 20 kHz | at least 50 dB | 64.4 dB | 69.5 dB | 68.1 dB |
-| VDD, bridge supply and VREF | 1 kHz | at least 55 dB | 66.0 dB | 66.9 dB | 68.2 dB |
-| VDD, bridge supply and VREF | 20 kHz | at least 35 dB | 48.3 dB | 47.7 dB | 48.0 dB |
-| input common mode | 1 kHz | at least 90 dB | 102.0 dB | 102.8 dB | 103.0 dB |
-| input common mode | 20 kHz | at least 70 dB | 84.0 dB | 83.5 dB | 82.5 dB |
+| VDD alone | 1 kHz | at least 70 dB | 82.6 dB | 94.2 dB | 95.0 dB |
+| VDD alone | 20 kHz | at least 50 dB | 66.0 dB | 70.8 dB | 68.8 dB |
+| VDD, bridge supply and VREF | 1 kHz | at least 55 dB | 65.6 dB | 66.6 dB | 67.6 dB |
+| VDD, bridge supply and VREF | 20 kHz | at least 35 dB | 48.0 dB | 47.5 dB | 47.6 dB |
+| input common mode | 1 kHz | at least 90 dB | 102.1 dB | 102.9 dB | 102.8 dB |
+| input common mode | 20 kHz | at least 70 dB | 84.3 dB | 83.8 dB | 82.8 dB |
 
 The ratiometric case is the weakest. OUT must follow VREF's half of the disturbance into the load, and the input error that this takes is that half over the open-loop gain, so the figure falls with the loop gain.
 
-With the choppers running, `make psrr-tone` puts a 10 mV tone on VDD alone for 10 ms at tt, with the input shorted, and reads the output averaged over whole chop periods at the tone and at its beat with the 20 kHz chop clock. It runs outside CI and writes `doc/psrr_tone.md`, which the datasheet takes when present. On the extracted core at commit 6297896, the circuit of the results above, it gave:
+With the choppers running, `make psrr-tone` puts a 10 mV tone on VDD alone for 10 ms at tt, with the input shorted, and reads the output averaged over whole chop periods at the tone and at its beat with the 20 kHz chop clock. It runs outside CI and writes `doc/psrr_tone.md`, which the datasheet takes when present. On the extracted core with the other leaves as schematics, at commit 6297896, before the other leaves were drawn, it gave:
 
 | tone on VDD | read at | period-averaged output | rejection |
 |---|---|---|---|
@@ -166,20 +166,43 @@ At 1 kHz the chopped amplifier gives 93.7 dB, against 94.2 dB from the .ac with 
 
 ## Layout
 
-The input stage sucra_core is drawn by `layout/sucra_core.tcl` with the kit's Magic device generators, and the size table at the top of the script holds every size. The four input devices are split into four units of six fingers each on two rows, ABBA along each row and mirrored between rows with both ports interleaved, and the tails sit in rows of their own above and below with the same centre. The PMOS source stacks and the NMOS mirror stacks are interleaved alike, and the choppers sit beside the pairs with the same wiring for both sides. Each PMOS bias diode is one unit of four fingers in the middle of its row, with an n-tap across its gate side. The hold resistor RHOLD is ten segments of 19 um from the kit's generator, joined in series right of the mirror rows, away from the matched and clock tracks. Port C of the ripple-reduction loop sits in a row of its own between the upper tail row and the PMOS well, its two devices mirrored about the pairs' axis with their drains facing inwards, so FOLD1 and FOLD2 carry the same added wiring, and its tail and switch beside them. Every instance is named after its schematic device, and the internal nets are labelled. `signoff run signoff/sucra_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and the follower's phase margin on the extracted core (66.5 degrees at ss_cold, the worst corner). Its area is 47,342 um2 and its wiring adds 4,744 fF (from that run).
+Every leaf is drawn by its own short Magic script in `layout/`, with the kit's device generators, placement by the pattern that its matching needs, and straight metal tracks, one track a net, that end at their last connection. No router, generator library or schematic writer is used. The scripts share the procedures in `layout/drawing.tcl` (units, matched rows, taps, tracks and trunks), and each begins with a size table that holds every size. Every port is a labelled pin on the leaf's boundary, on metal3 or metal4, so that the top cell can join the leaves with straight tracks, and the internal nets are labelled. The leaves' estimated wire loads are gone from the schematics.
 
-Every port is a labelled pin on the cell's boundary, with the clocks on the south and north edges and the inputs and X1 on the west and east edges.
+Each leaf has its own configuration `signoff/LEAF.toml` of kind analog. It passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and simulates its locked row on the leaf's extracted layout with the other leaves as schematics. The figures below are from the leaves' runs in the `make test` of commit d9e9418, and the area and the extracted wiring are sign-off's.
 
-| edge | pins on metal3 | pins on metal4 |
-|---|---|---|
-| west | X1 | INP, INN |
-| east | CORRP, CORRN, RRL_EN | FB, VREF |
-| south | VSS, ENB, CKO1, IBN1, CKO2, READYB, READY | CKA1, CKA1B, CKA2B, CKA2 |
-| north | VDD, EN, CKO1B, IBP1, CKO2B | |
-
-Tracks end at their last connection, and the two nets of a chopped or matched pair share one length. The input choppers' clocks leave the clock channel beyond the choppers' supply trunks and run on metal4 to the south edge, away from the gate trunks, and CHB mirrors CHA strip for strip, so each chop clock couples to the four input gate nodes within 5.5% of each other (`make couplings`, from the extracted core). The pins that reach only gates (the clocks, EN, ENB and READYB) hop over metal4 beside their track, so that the wiring beyond the hop does not count in the gates' antenna ratio. Sign-off runs no antenna rules on analog blocks, so `make antenna` runs Magic's antennacheck on the GDS that `signoff extract` writes for every drawn block, and finds no violation on sucra_core. The static EN and ENB tracks lie between the chop clocks and the cascode bias lines VCP and VCN. The chop ripple without mismatch on the extracted core (own row ripple_edges, at most 5 mV) is 1.30 mV at tt, 1.02 mV at ss_cold and 1.54 mV at ff_hot in the sign-off run of commit 3e0bed5.
+| leaf | area (um2) | wiring (fF) | locked row on the extracted leaf | limit | figure |
+|---|---|---|---|---|---|
+| sucra_core | 47,342 | 4,744 | phase_margin_drawn, follower phase margin | at least 50 deg | 66.6 deg at ss_cold, 72.7 at tt, 70.5 at ff_hot |
+| sucra_amp23 | 8,497 | 598 | phase_margin_amp23_drawn, follower phase margin | at least 50 deg | 67.1 deg at ss_cold, 73.2 at tt, 72.1 at ff_hot |
+| sucra_bias | 27,555 | 2,224 | bias_trim_drawn, trim error at 27 C and 1.8 V | at most 6% | 0.85% at ss_cold, 0.77% at tt, 0.06% at ff_hot |
+| sucra_clk | 1,233 | 201 | offset_long_gap_clk_drawn, offset with a 1 us gap over the 10-sample run at tt | at most 150 uV | 39.8 uV worst (sample 1) |
+| sucra_divider | 13,189 | 427 | gain_divider_drawn, gain | 98 to 102 | 99.94 at ss_cold, 99.99 at tt, 100.01 at ff_hot |
+| sucra_rrl | 38,362 | 2,524 | ripple_rrl_drawn, ripple with the loop on, no mismatch | at most 150 mV | 0.88 mV at ss_cold, 0.71 at tt, 0.72 at ff_hot |
+| all leaves | 136,177 | 10,718 | | | |
 
 ![Layout of sucra_core](doc/sucra_core_layout.png)
+
+- **sucra_core.** The four input devices are split into four units of six fingers each on two rows, ABBA along each row and mirrored between rows with both ports interleaved, and the tails sit in rows of their own above and below with the same centre. The PMOS source stacks and the NMOS mirror stacks are interleaved alike, and the choppers sit beside the pairs with the same wiring for both sides. Each PMOS bias diode is one unit of four fingers in the middle of its row, with an n-tap across its gate side. The hold resistor RHOLD is ten segments of 19 um in series right of the mirror rows, away from the matched and clock tracks. Port C of the ripple-reduction loop sits in a row of its own between the upper tail row and the PMOS well, its two devices mirrored about the pairs' axis, so FOLD1 and FOLD2 carry the same added wiring.
+- **sucra_amp23.** A2's input pair and its load pair are ABBA rows with dummies. Cm2 and Cm1 stand over the west and east halves of the rows with Rm1 in the gap between them, where X1 rises to Rm1's lower head and Cm2's top plate, and OUT runs on a 1 um metal3 trunk from A3's drains into Cm1's bottom plate. A3's driver stands at the east end of the PMOS row under OUT's trunk.
+- **sucra_divider.** The 99 top units and the 16 bottom units of res_high_po lie in one array of five rows of 23 with a dummy at each end of every row. The bottom units form four blocks of four, one string each, mirrored about both axes so that their centroid is the top units'. FB and VREF run on 1.2 um metal3 lines to the west edge, and the power-down switch sits above the array at the OUT end.
+- **sucra_bias.** The DAC's 35 fixed and 2, 4, 8 and 16 binary units and both sides of the PMOS mirror are single fingers in 11 rows of 15 with dummies at both ends, each device's units placed in pairs about the array's centre. The beta multiplier's pair is eight units of MN2 either side of MN1 with dummies, and R1 is ten segments in series in one array with a dummy segment above and below.
+- **sucra_clk.** The logic, the phase splitters with the make-before-break pair and starved inverters, and the drivers stand in three rows. The four CKO outputs leave their drivers on tracks of one shape and run straight to the north edge, and the four overlap capacitors are kit MIM in a column on the east side.
+- **sucra_rrl.** Cs is one array of eight 8.5 um MIM units and Ci two arrays of eight 25 um units, one of metal3 and one of metal4 MIM side by side, since the kit's MIM contacts cannot stack. Each array interleaves the P and N capacitors ABBA over BAAB, so each pair shares a centroid. The P integrator lies left of the logic and the N integrator is its mirror image on the right, with each switch's nfet under its pfet.
+
+Every port is a labelled pin on its leaf's boundary.
+
+| leaf | west | east | south | north |
+|---|---|---|---|---|
+| sucra_core | X1 (m3), INP, INN (m4) | CORRP, CORRN, RRL_EN (m3), FB, VREF (m4) | VSS, ENB, CKO1, IBN1, CKO2, READYB, READY (m3), CKA1, CKA1B, CKA2B, CKA2 (m4) | VDD, EN, CKO1B, IBP1, CKO2B (m3) |
+| sucra_amp23 | X1 (m3) | VDD, VSS (m3) | EN, ENB, READY, READYB, IBN2, IBP2 (m3) | OUT (m3) |
+| sucra_divider | FB, VREF (m3) | | EN (m3) | OUT, VDD, VSS (m3) |
+| sucra_bias | | | EN, TRIM0 to TRIM3, IBTEST, ENB, READY, READYB, VSS (m3) | IBN1, IBP1, IBN2, IBP2, VDD (m3) |
+| sucra_clk | | | CK1, CK2, EN, VDD, VSS (m3) | CKA1, CKA1B, CKA2, CKA2B, CKO1, CKO1B, CKO2, CKO2B (m3) |
+| sucra_rrl | | | VDD, VSS, IBP1, READY, READYB, RRL_EN, RRL_RUN, CKO1, CKO2, CORRP, CORRN (m3) | OUT, VREF (m4) |
+
+Tracks end at their last connection, and the two nets of a chopped or matched pair share one length. The input choppers' clocks leave the clock channel beyond the choppers' supply trunks and run on metal4 to the south edge, away from the gate trunks, and CHB mirrors CHA strip for strip, so each chop clock couples to the four input gate nodes within 5.5% of each other (`make couplings`, from the extracted core). The pins that reach only gates (the clocks, EN, ENB and READYB) hop over metal4 beside their track, so that the wiring beyond the hop does not count in the gates' antenna ratio. The static EN and ENB tracks lie between the chop clocks and the cascode bias lines VCP and VCN. The chop ripple without mismatch on the extracted leaves (own row ripple_edges, at most 5 mV) is 1.19 mV at tt, 0.94 mV at ss_cold and 1.60 mV at ff_hot in the sign-off run of commit d9e9418. The pins of the other leaves that reach only gates take the same hop. Sign-off runs no antenna rules on analog blocks, so `make antenna` runs Magic's antennacheck on the GDS that `signoff extract` writes for every drawn leaf and finds no violation on any of the six.
+
+The other leaves' plots are `doc/sucra_amp23_layout.png`, `doc/sucra_divider_layout.png`, `doc/sucra_bias_layout.png`, `doc/sucra_clk_layout.png` and `doc/sucra_rrl_layout.png`.
 
 ![Wake-up at tt](doc/wakeup_tt.png)
 
@@ -194,7 +217,7 @@ python3 -m pip install pytest numpy matplotlib && make sim
 make test
 ```
 
-`make test` runs pytest, then `make antenna` and the clock couplings of the extracted core, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It is what CI runs through `.ci/run`.
+`make test` draws every leaf, then runs `signoff run` on the macro's configuration with all its cores and on each leaf's configuration beside it on one core each, while pytest and the antenna check run alongside. It then prints each leaf's log, the antenna check, the clock couplings of the extracted core, pytest and `signoff/pending`. It is what CI runs through `.ci/run`, and it took CI_MINUTES on 8 cores in the last CI run (CI_RUN).
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -206,19 +229,19 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `make corners` | every bench at ss_cold, tt and ff_hot, logged to `build/runs/corners.log` |
 | `make mc SAMPLES=30` | the offset, wakeup, gain_slope, offset_rrl and wakeup_rrl benches over a fixed-seed mismatch run at tt (10 samples by default), and the ripple plot of its worst sample in `build/runs/mc/rrl_ripple.png` |
 | `make held-state` | the loop's correction through 10 ms of power-down at ff, 1.98 V, 105 C, outside CI, beside the hand calculation from the kit's junction parameters, in `doc/held_state.md` |
-| `make crossings` | every bench once at the specification's crossings, outside CI (`doc/crossings.md`) |
+| `make crossings` | every bench, the loop's too, once at the specification's crossings, outside CI (`doc/crossings.md`) |
 | `make sizing`, `make sizing-check` | regenerate `sucra/operating_points.py` from the follower bench at each corner and print the solved network, or check that the committed table is current |
-| `make layout`, `make lvs`, `make pex` | draw sucra_core with `layout/sucra_core.tcl`, then LVS and the C-only extraction (`signoff extract`) |
-| `make layout-png` | the layout plot in `doc/sucra_core_layout.png` |
+| `make layout`, `make lvs`, `make pex` | draw every leaf with its script in `layout/`, then LVS and the C-only extraction of each (`signoff extract`) |
+| `make layout-png` | the layout plot of each leaf in `doc/LEAF_layout.png` |
 | `make antenna` | Magic's antennacheck on the GDS of every drawn block (DRAWN in the Makefile), failing on a violation or on a check that does not finish |
-| `make test` | pytest, `make antenna`, the clock couplings, `signoff run` on both configurations and the pending list |
+| `make test` | pytest, the antenna check, the clock couplings, `signoff run` on every configuration and the pending list |
 | `make psrr-tone` | the supply-tone transients at tt, outside CI, recorded in `doc/psrr_tone.md` |
 | `make wakeup-curve` | wake-up against input from -8 to +8 mV at tt and at ss, 1.62 V, 105 C, outside CI, in `doc/wakeup_input.md` |
 | `make model` | the model bench at tt (block benches, transistor wake-ups, Verilator model) and its plot of the wake-ups |
 | `make thd` | the transistors' distortion of a 100 Hz sine at tt and at ff, 1.62 V, 105 C, outside CI, recorded in `doc/thd.md` |
 | `make model-fault` | the model bench on the tree and under the planted Cm1 fault at ss_cold, tt and ff_hot, outside CI, recorded in `doc/model_fault.md` |
 | `make couplings` | the chop clocks' coupling to the four input gate nodes of the extracted core, failing on a spread over 10% |
-| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (run `make test` first) |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of the macro's configuration and of each leaf's (run `make test` first) |
 
 ## Pins
 
@@ -320,7 +343,7 @@ The model's THD is the static part of the distortion, from a cubic swept with th
 | `model/` | the real-number model and its Verilator harness |
 | `rtl/`, `tb/` | sucra_ctrl and its Verilator and Icarus benches |
 | `flow/` | the stock OpenROAD flow script for sucra_ctrl with its configuration and constraints |
-| `layout/` | the Magic script of sucra_core and its plot script |
+| `layout/` | the Magic script of each leaf, the procedures they share and the plot script |
 | `signoff/` | the sign-off configurations, the locked limits, the pending list and the crossing corners |
 | `tests/` | pytest, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
 | `doc/` | datasheet, design review, failure notes and plots |

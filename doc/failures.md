@@ -96,7 +96,7 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 
 ## Gain over the mismatch run
 
-- **gain_mc at sample 8.** With port C and the loop's leaf in the netlist, the fixed-seed mismatch run draws new samples, and sample 8 gives a gain of 101.09 against the own row's 101 (attempt 1). The row reads the final value over the 5 mV input, so residual offset enters it. Its gain slope from +5 and -5 mV in one transient is 100.71, and its offset 18.9 uV adds 0.38%. The kit's Vt mismatch of 3.36 mV um gives 0.17 mV on each 392 um2 tail, 0.23% of its current at Vov 0.15 V and 0.32% on the ratio, which sets the gain, against 0.08% for the divider's ratio. Halving it takes four times the tail area, which at L = 20 um, the kit's longest, means series stacks of the tails in the core and its drawing. The row stays pending with its figure.
+- **gain_mc at sample 8.** With port C and the loop's leaf in the netlist, the fixed-seed mismatch run draws new samples, and sample 8 gives a gain of 101.09 against the own row's 101 (attempt 1). The row reads the final value over the 5 mV input, so residual offset enters it. Its gain slope from +5 and -5 mV in one transient is 100.71, and its offset 18.9 uV adds 0.38%. The kit's Vt mismatch of 3.36 mV um gives 0.17 mV on each 392 um2 tail, 0.23% of its current at Vov 0.15 V and 0.32% on the ratio, which sets the gain, against 0.08% for the divider's ratio. Halving it takes four times the tail area, which at L = 20 um, the kit's longest, means series stacks of the tails in the core and its drawing. The row stays pending with its figure. With every leaf drawn and extracted the draws changed again, and sample 4 gives 101.27, with a slope of 100.14 and 56.5 uV of offset, which adds 1.13%. Over the 30 samples of `make mc` four gains fall outside 99 to 101 (98.54 to 101.71), while every slope lies within 99.20 to 100.73.
 
 ## Model
 

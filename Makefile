@@ -32,7 +32,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # SIMULATION
 sim: netlist layout
-	signoff sim signoff/sucra.toml wakeup --corner tt
+	signoff sim signoff/sucra.toml wakeup --corner tt --samples 0
 	$(PYTHON) -m sucra.plot wakeup build/signoff/sucra.sim.wakeup doc/wakeup_tt.png
 
 trim: netlist

@@ -276,6 +276,14 @@ def _figure(text):
     return f"{number:.0f}" if abs(number) >= 1000 else f"{number:.4g}"
 
 
+def worst_cell(entry):
+    """The worst figure of a table.md row with its unit; a row that sign-off could not measure has none."""
+    if entry["Worst"] == "" and entry["Status"].startswith("not measured"):
+        return "no value"
+    unit = f" {entry['Unit']}" if entry["Unit"] else ""
+    return f"{_figure(entry['Worst'])}{unit}"
+
+
 def _status(text):
     # Sign-off's status names the netlist, which the column before it gives in full.
     return text.replace(" on the schematic", "")
@@ -410,7 +418,7 @@ def rrl_lines(rows, table, record):
         row = rows.get(entry["Row"])
         if row and row["figure"].startswith(RRL_FIGURES):
             unit = f" {entry['Unit']}" if entry["Unit"] else ""
-            lines.append(f"| {row['about']} | {entry['Limit']}{unit} | {_figure(entry['Worst'])}{unit} | "
+            lines.append(f"| {row['about']} | {entry['Limit']}{unit} | {worst_cell(entry)} | "
                          f"{entry['Where']} |")
     lines += ["", "![Chop ripple with the loop off and on](datasheet_rrl_ripple.png)", "",
               "The plot takes the mismatch sample of the sign-off run with the most ripple without the loop, from "
@@ -482,7 +490,7 @@ def write(run, leaf_reports, output, pictures):
             raise DatasheetError(f"table.md row '{entry['Row']}' is in no configuration")
         unit = f" {entry['Unit']}" if entry["Unit"] else ""
         cells = corner_values(values, row["name"])
-        lines.append(f"| {row['about']} | {entry['Limit']}{unit} | {_figure(entry['Worst'])}{unit} | {entry['Where']} | "
+        lines.append(f"| {row['about']} | {entry['Limit']}{unit} | {worst_cell(entry)} | {entry['Where']} | "
                      + " | ".join(cells) + f" | {source(row['figure'], extracted)} | {_status(entry['Status'])} |")
 
     # WAKE-UP

@@ -201,3 +201,19 @@ def test_wakeup_start_without_ready_fails():
     t, s, ready, t_enable = start_record(0.18, 0.2)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.wakeup_start(t, s, np.zeros_like(ready), t_enable)
+
+
+def test_worst_cell_gives_the_figure_with_its_unit():
+    entry = {"Worst": "56.459", "Unit": "uV", "Status": "met"}
+    assert datasheet.worst_cell(entry) == "56.46 uV"
+
+
+def test_worst_cell_of_a_row_not_measured_says_so():
+    entry = {"Worst": "", "Unit": "", "Status": "not measured"}
+    assert datasheet.worst_cell(entry) == "no value"
+
+
+def test_worst_cell_empty_for_a_measured_row_fails():
+    entry = {"Worst": "", "Unit": "uV", "Status": "met"}
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.worst_cell(entry)

@@ -31,7 +31,7 @@ A ripple-reduction loop is a mode beyond the specification. With RRL_EN low, suc
 
 ## Results
 
-Every leaf of sucra is drawn, and every transistor figure below comes from the extracted layout of every leaf (Magic's C-only extraction of sucra_core, sucra_amp23, sucra_bias, sucra_clk, sucra_divider and sucra_rrl, each drawn alone). The wiring between the leaves is not drawn yet, so the leaves meet on ideal wires. All figures are from one `make test` on commit d9e9418 on 2026-12-22, whose `signoff run signoff/sucra.toml` is the run from which `make datasheet` wrote `doc/datasheet.md`, and the gain over the mismatch run is from `make mc` on the same circuit (below). Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The ripple-reduction loop is off (RRL_EN low) in every row of this table, and its own rows are in the section on the mode. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs.
+Every leaf of sucra is drawn, and every transistor figure below comes from the extracted layout of every leaf (Magic's C-only extraction of sucra_core, sucra_amp23, sucra_bias, sucra_clk, sucra_divider and sucra_rrl, each drawn alone). The wiring between the leaves is not drawn yet, so the leaves meet on ideal wires. All figures are from one `make test` on commit e3593d2 on 2026-12-22, whose `signoff run signoff/sucra.toml` is the run from which `make datasheet` wrote `doc/datasheet.md`, and the gain over the mismatch run is from `make mc` on the same circuit (below). Each bench plays the tester's trim at 27 C and 1.8 V at its process corner first. Mismatch figures are the fixed-seed run of 10 samples, as CI runs them. The ripple-reduction loop is off (RRL_EN low) in every row of this table, and its own rows are in the section on the mode. The unity-gain frequency and the power at ss_cold and ff_hot are judged by no row, and come from the same benches' logs.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Every leaf of sucra is drawn, and every transistor figure below comes from the e
 
 The startup bench holds IBTEST at VDD/2 through the tester in every case. Each case is timed, from the EN edge or from VDD reaching its final value, to within 5% of the current 200 to 300 us after EN in a long EN-high run at the same corner and supply. That current must lie within 30% of the tester's trimmed reading at 27 C, so a bias that never starts or settles in a wrong state fails the bench. The bias is PTAT, and the current settles 22.3% under the trimmed reading at ss_cold and 22.9% over it at ff_hot. In the 20 us and 1 ms supply ramps VREF and the tester ramp with VDD. After the 20 us ramp IBTEST is within 5% 0.34, 2.47 and 0.44 us after VDD becomes final at tt, ss_cold and ff_hot, and after the 1 ms ramp it already is. The drawn bias starts more slowly than its schematic: from EN at ss_cold it takes 14.85 us, where the same bench with the bias's schematic took 4.59 us, so that case now holds the row with 5 us to spare (doc/design_review.rst, L6).
 
-The gain of the wakeup bench is the final value over the 5 mV input, so a sample's residual offset enters it. Sample 4 of the mismatch run has a gain slope of 100.14, inside the band, and 56.5 uV of offset, which takes its gain to 101.27. In the `make mc` run of 30 samples every slope lies within 99.20 to 100.73, and the four gains outside the band all carry 49 to 58 uV of offset. The slope's error is mostly the ratio of the first stage's tails (doc/failures.md), so the own row gain_mc stays pending with its figure.
+The gain of the wakeup bench is the final value over the 5 mV input, so a sample's residual offset enters it. Sample 4 of the mismatch run has a gain slope of 100.14, inside the band, and 56.5 uV of offset, which takes its gain to 101.27. In the `make mc` run of 30 samples every slope lies within 99.20 to 100.73, and the four gains outside the band all carry 49 to 58 uV of offset. The slope's error is mostly the ratio of the first stage's tails (doc/failures.md), so the own row gain_mc stays pending with its figure. In the sign-off runs of `make test` the wakeup bench gave no value at sample 1 at tt, where EN or VALID never rose, so the row's figure here is from `make mc`, whose sample 1 gave 100.06 (doc/failures.md).
 
 The logic rows run once, the reference and the reset test at tt and the settling count at ss_cold, in the same sign-off run.
 
@@ -84,7 +84,7 @@ The logic rows run once, the reference and the reset test at tt and the settling
 
 At EN the bias starts with a boost current, which charges the large gate lines of the first stage. The boost ends on a first ramp, and READY rises on a second ramp about 6 us later, so the PMOS source gate line and the 17 pF mirror gate have settled when the holds release. Until READY, X2 is held at VDD, so the output stage is off and OUT is released, and X1 is held through 194 kOhm to VSS, where the cascode current that the triode NMOS side leaves sets it a little above VSS. From there the loop starts near the state of a zero input, and inputs of either sign wake alike (131.6 and 134.4 us at tt, 154.3 and 159.6 us at ss_cold). Between EN and READY, OUT first rises by about 0.2 V as the divider pulls it before A3's sink is biased, and at READY it jumps above VREF before the loop settles it. No row judges either, since the ADC waits for VALID, and the datasheet's section on the start of the wake-up gives both from the sign-off run.
 
-`make wakeup-curve` runs the wakeup bench over inputs from -8 to +8 mV at tt and at ss, 1.62 V, 105 C, outside CI, and writes `doc/wakeup_input.md` and its plot. The slowest point is -8 mV at ss, 1.62 V, 105 C, 198.9 us, where OUT must reach 0.8 V below VREF = 0.81 V, at the edge of its swing. Within the specification's 5 mV the slowest is 165.5 us, at -1 mV there.
+`make wakeup-curve` runs the wakeup bench over inputs from -8 to +8 mV at tt and at ss, 1.62 V, 105 C, outside CI, and writes `doc/wakeup_input.md` and its plot. It was last run on the extracted core with the other leaves as schematics, not since every leaf was drawn. There the slowest point is -8 mV at ss, 1.62 V, 105 C, 198.9 us, where OUT must reach 0.8 V below VREF = 0.81 V, at the edge of its swing. Within the specification's 5 mV the slowest is 165.5 us, at -1 mV there.
 
 ![Wake-up against input](doc/datasheet_wakeup_input.png)
 
@@ -168,7 +168,7 @@ At 1 kHz the chopped amplifier gives 93.7 dB, against 94.2 dB from the .ac with 
 
 Every leaf is drawn by its own short Magic script in `layout/`, with the kit's device generators, placement by the pattern that its matching needs, and straight metal tracks, one track a net, that end at their last connection. No router, generator library or schematic writer is used. The scripts share the procedures in `layout/drawing.tcl` (units, matched rows, taps, tracks and trunks), and each begins with a size table that holds every size. Every port is a labelled pin on the leaf's boundary, on metal3 or metal4, so that the top cell can join the leaves with straight tracks, and the internal nets are labelled. The leaves' estimated wire loads are gone from the schematics.
 
-Each leaf has its own configuration `signoff/LEAF.toml` of kind analog. It passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and simulates its locked row on the leaf's extracted layout with the other leaves as schematics. The figures below are from the leaves' runs in the `make test` of commit d9e9418, and the area and the extracted wiring are sign-off's.
+Each leaf has its own configuration `signoff/LEAF.toml` of kind analog. It passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and simulates its locked row on the leaf's extracted layout with the other leaves as schematics. The figures below are from the leaves' runs in the `make test` of commit e3593d2, and the area and the extracted wiring are sign-off's.
 
 | leaf | area (um2) | wiring (fF) | locked row on the extracted leaf | limit | figure |
 |---|---|---|---|---|---|
@@ -200,13 +200,13 @@ Every port is a labelled pin on its leaf's boundary.
 | sucra_clk | | | CK1, CK2, EN, VDD, VSS (m3) | CKA1, CKA1B, CKA2, CKA2B, CKO1, CKO1B, CKO2, CKO2B (m3) |
 | sucra_rrl | | | VDD, VSS, IBP1, READY, READYB, RRL_EN, RRL_RUN, CKO1, CKO2, CORRP, CORRN (m3) | OUT, VREF (m4) |
 
-Tracks end at their last connection, and the two nets of a chopped or matched pair share one length. The input choppers' clocks leave the clock channel beyond the choppers' supply trunks and run on metal4 to the south edge, away from the gate trunks, and CHB mirrors CHA strip for strip, so each chop clock couples to the four input gate nodes within 5.5% of each other (`make couplings`, from the extracted core). The pins that reach only gates (the clocks, EN, ENB and READYB) hop over metal4 beside their track, so that the wiring beyond the hop does not count in the gates' antenna ratio. The static EN and ENB tracks lie between the chop clocks and the cascode bias lines VCP and VCN. The chop ripple without mismatch on the extracted leaves (own row ripple_edges, at most 5 mV) is 1.19 mV at tt, 0.94 mV at ss_cold and 1.60 mV at ff_hot in the sign-off run of commit d9e9418. The pins of the other leaves that reach only gates take the same hop. Sign-off runs no antenna rules on analog blocks, so `make antenna` runs Magic's antennacheck on the GDS that `signoff extract` writes for every drawn leaf and finds no violation on any of the six.
+Tracks end at their last connection, and the two nets of a chopped or matched pair share one length. The input choppers' clocks leave the clock channel beyond the choppers' supply trunks and run on metal4 to the south edge, away from the gate trunks, and CHB mirrors CHA strip for strip, so each chop clock couples to the four input gate nodes within 5.5% of each other (`make couplings`, from the extracted core). The pins that reach only gates (the clocks, EN, ENB and READYB) hop over metal4 beside their track, so that the wiring beyond the hop does not count in the gates' antenna ratio. The static EN and ENB tracks lie between the chop clocks and the cascode bias lines VCP and VCN. The chop ripple without mismatch on the extracted leaves (own row ripple_edges, at most 5 mV) is 1.19 mV at tt, 0.94 mV at ss_cold and 1.60 mV at ff_hot in the sign-off run of commit e3593d2. The pins of the other leaves that reach only gates take the same hop. Sign-off runs no antenna rules on analog blocks, so `make antenna` runs Magic's antennacheck on the GDS that `signoff extract` writes for every drawn leaf and finds no violation on any of the six.
 
 The other leaves' plots are `doc/sucra_amp23_layout.png`, `doc/sucra_divider_layout.png`, `doc/sucra_bias_layout.png`, `doc/sucra_clk_layout.png` and `doc/sucra_rrl_layout.png`.
 
 ![Wake-up at tt](doc/wakeup_tt.png)
 
-The plot shows OUT - VREF and its period average after EN rises, from the wakeup bench at tt with the extracted core (`make sim`).
+The plot shows OUT - VREF and its period average after EN rises, from the wakeup bench at tt with every leaf extracted (`make sim`).
 
 ## Running it
 
@@ -217,7 +217,7 @@ python3 -m pip install pytest numpy matplotlib && make sim
 make test
 ```
 
-`make test` draws every leaf, then runs `signoff run` on the macro's configuration with all its cores and on each leaf's configuration beside it on one core each, while pytest and the antenna check run alongside. It then prints each leaf's log, the antenna check, the clock couplings of the extracted core, pytest and `signoff/pending`. It is what CI runs through `.ci/run`, and it took CI_MINUTES on 8 cores in the last CI run (CI_RUN).
+`make test` draws every leaf, then runs `signoff run` on the macro's configuration with all its cores and on each leaf's configuration beside it on one core each, while pytest and the antenna check run alongside. It then prints each leaf's log, the antenna check, the clock couplings of the extracted core, pytest and `signoff/pending`. It is what CI runs through `.ci/run`, and on commit e3593d2 it took 24 minutes on 8 cores.
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

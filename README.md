@@ -63,7 +63,7 @@ Every leaf of sucra is drawn, and every transistor figure below comes from the e
 
 The startup bench holds IBTEST at VDD/2 through the tester in every case. Each case is timed, from the EN edge or from VDD reaching its final value, to within 5% of the current 200 to 300 us after EN in a long EN-high run at the same corner and supply. That current must lie within 30% of the tester's trimmed reading at 27 C, so a bias that never starts or settles in a wrong state fails the bench. The bias is PTAT, and the current settles 22.3% under the trimmed reading at ss_cold and 22.9% over it at ff_hot. In the 20 us and 1 ms supply ramps VREF and the tester ramp with VDD. After the 20 us ramp IBTEST is within 5% 0.34, 2.47 and 0.44 us after VDD becomes final at tt, ss_cold and ff_hot, and after the 1 ms ramp it already is. The drawn bias starts more slowly than its schematic: from EN at ss_cold it takes 14.85 us, where the same bench with the bias's schematic took 4.59 us, so that case now holds the row with 5 us to spare (doc/design_review.rst, L6).
 
-The gain of the wakeup bench is the final value over the 5 mV input, so a sample's residual offset enters it. Sample 4 of the mismatch run has a gain slope of 100.14, inside the band, and 56.5 uV of offset, which takes its gain to 101.27. In the `make mc` run of 30 samples every slope lies within 99.20 to 100.73, and the four gains outside the band all carry 49 to 58 uV of offset. The slope's error is mostly the ratio of the first stage's tails (doc/failures.md), so the own row gain_mc stays pending with its figure. In the sign-off runs of `make test` the wakeup bench gave no value at sample 1 at tt, where EN or VALID never rose, so the row's figure here is from `make mc`, whose sample 1 gave 100.06 (doc/failures.md).
+The gain of the wakeup bench is the final value over the 5 mV input, so a sample's residual offset enters it. Sample 4 of the mismatch run has a gain slope of 100.14, inside the band, and 56.5 uV of offset, which takes its gain to 101.27. In the `make mc` run of 30 samples every slope lies within 99.20 to 100.73, and the four gains outside the band all carry 49 to 58 uV of offset. The slope's error is mostly the ratio of the first stage's tails (doc/failures.md), so the own row gain_mc stays pending with its figure. In the sign-off run of the table the wakeup bench gave no value at sample 1 at tt, where EN or VALID never rose, so the row's figure here is from `make mc`, whose sample 1 gave 100.06, and CI's run of the next commit gave the same 99.07 to 101.27 (doc/failures.md).
 
 The logic rows run once, the reference and the reset test at tt and the settling count at ss_cold, in the same sign-off run.
 

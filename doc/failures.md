@@ -112,4 +112,4 @@ Each note gives what failed, its cause and the fix. Figures are from scratch run
 - **Start-up timed on a parked tester.** The startup bench read IBTEST with the tester parked behind 1 TOhm after the trim, so it timed a leakage of about 1 pA and not the bias. The ramp cases took their final value from the record's own last 2%, so they printed 0 us at every corner, and a bias that never started would have passed. VREF stayed at VDD/2 while VDD ramped from zero, and 130 uA flowed from VREF into the macro below 0.3 V. The tester now holds IBTEST at VDD/2 in every case, every case is timed to the current 200 to 300 us after EN in a long EN-high run at the same corner and supply, and that current must lie within 30% of the tester's trimmed reading. VREF and the tester ramp with VDD. On the extracted core at tt the EN case now takes 2.64 us (1.82 us before), and the model's tau_bias became 0.882 us (0.61 us before).
 - **Icarus program named by an absolute path.** ngspice lowercases the whole model card, strings too, so d_cosim asked Icarus for the program under a lowercased path. A run folder with a capital letter in its path stopped with 'mismatched XSPICE/co-simulator input counts: 8/0'. The deck now names the program relative to the run folder and in lowercase, and each analysis runs with that folder as the working folder.
 - **A co-simulator that does not start can sleep for ever.** When Icarus cannot load its program, the Icarus shim of ngspice keeps its thread signalling and waiting without the lock that d_cosim waits under, so a signal can be lost. With the program out of reach, 3 of 144 runs of sucra_ctrl alone under ngspice slept, and gdb showed both threads waiting in pthread_cond_wait. The wakeup bench now loads the program with vvp, by the name that d_cosim will use and from the same folder, before any run, and stops with an error when that fails.
-- **A wake-up whose EN or VALID never rises.** In both `make test` runs with every leaf drawn, `signoff run` stopped the wakeup bench at sample 1 at tt with 'signal never rises through 0.9', so EN or VALID from sucra_ctrl under d_cosim stayed low through a complete transient, and gain_mc had no value. The same sample under `signoff sim`, alone and within the 30 samples of `make mc`, gave a gain of 100.06, and the decks of the two runs differ only in their folder. We did not find the cause, and the row stays pending with it.
+- **A wake-up whose EN or VALID never rises.** In the first two `make test` runs with every leaf drawn, `signoff run` stopped the wakeup bench at sample 1 at tt with 'signal never rises through 0.9', so EN or VALID from sucra_ctrl under d_cosim stayed low through a complete transient, and gain_mc had no value. The same sample under `signoff sim`, alone and within the 30 samples of `make mc`, gave a gain of 100.06, and the decks of the two runs differ only in their folder. The clean-clone CI run of the next commit gave sample 1 a value too. We did not find the cause.

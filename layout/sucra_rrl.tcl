@@ -351,6 +351,12 @@ proc stack_rows {south channel unit} {
     return [list $lower $middle $upper [expr {$upper + $unit + $channel}]]
 }
 
+# A via3 with the metal3 pad on which a line down to the tracks starts.
+proc landing3 {x y} {
+    via3 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
 proc via4 {x y} {
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
@@ -385,14 +391,11 @@ line_hit CM XN $xn_x
 line_hit CM CORRN $corrn_x
 rect m3 [expr {$xp_x - 0.4}] $ly(CS,XP) [expr {$xp_x + 0.4}] $ly(CN,XP)
 rect m4 [expr {$corrp_x - 0.8}] $ly(CS,CORRP) [expr {$corrp_x + 0.8}] $ly(CN,CORRP)
-via3 $corrp_x $ly(CS,CORRP)
-rect m3 [expr {$corrp_x - 0.25}] [expr {$ly(CS,CORRP) - 0.25}] [expr {$corrp_x + 0.25}] [expr {$ly(CS,CORRP) + 0.25}]
-via3 $xn_x $ly(CM,XN)
-rect m3 [expr {$xn_x - 0.25}] [expr {$ly(CM,XN) - 0.25}] [expr {$xn_x + 0.25}] [expr {$ly(CM,XN) + 0.25}]
+landing3 $corrp_x $ly(CS,CORRP)
+landing3 $xn_x $ly(CM,XN)
 via4 $corrn_x $ly(CM,CORRN)
 rect m4 [expr {$corrn_x - 0.8}] [expr {$ly(CM,CORRN) - 0.8}] [expr {$corrn_x + 0.8}] [expr {$ly(CM,CORRN) + 0.8}]
-via3 $corrn_x $ly(CM,CORRN)
-rect m3 [expr {$corrn_x - 0.25}] [expr {$ly(CM,CORRN) - 0.25}] [expr {$corrn_x + 0.25}] [expr {$ly(CM,CORRN) + 0.25}]
+landing3 $corrn_x $ly(CM,CORRN)
 
 # Joins between the two kinds: bottom plate lines from metal3 to metal4, top
 # plate lines from metal4 to metal5.
@@ -437,8 +440,7 @@ rect m4 [expr {$strap_out - 0.4}] $ly(SS,OUT) [expr {$strap_out + 0.4}] $ly(SN,O
 line_hit SS SOUT $sout_x
 line_hit SM SREF $sref_x
 line_hit SM VREF $vref_x
-via3 $vref_x $ly(SM,VREF)
-rect m3 [expr {$vref_x - 0.25}] [expr {$ly(SM,VREF) - 0.25}] [expr {$vref_x + 0.25}] [expr {$ly(SM,VREF) + 0.25}]
+landing3 $vref_x $ly(SM,VREF)
 draw_lines $zones
 
 # TRUNKS

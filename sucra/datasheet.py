@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from sucra import held_state, measure, model as behaviour, plot, psrr, rrl_plot, thd
+from sucra.bench import LEAVES
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sucra.toml"
@@ -33,7 +34,6 @@ REJECTION_ROWS = (
 )
 REJECTION_CASES = (("psrr_vdd", "VDD alone"), ("psrr_ratiometric", "VDD, bridge supply and VREF"),
                    ("cmrr", "input common mode"))
-LEAVES = ("sucra_core", "sucra_amp23", "sucra_bias", "sucra_clk", "sucra_divider", "sucra_rrl")
 
 PINS = (
     ("VDD, VSS", "supply", "1.62 to 1.98 V"),

@@ -415,3 +415,21 @@ Drawing the five leaves that were still schematics opened the cases below. Each 
      - medium
      - None yet, and the cause is not found. The offset rows hold at 58.5 uV worst against 150 uV.
      - ``offset_mc``, ``offset_mc_hot_low`` and ``offset_long_gap``; ``make mc`` (``doc/crossings.md``); ``gain_mc`` stays pending
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The README's opening promised the loop leaves only the edge spikes, but its integrators' offset leaves 2.3 to 17.1 mV at tt.
+     - low
+     - The opening states that floor.
+     - row ``ripple_rrl_mc``

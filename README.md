@@ -4,7 +4,7 @@ sucra is a chopper-stabilized instrumentation amplifier with a fixed gain of 100
 
 The input stage is a chopped differential difference amplifier. The bridge drives one nfet_01v8_lvt pair and the feedback divider the other, both summed in a folded cascode whose folding and mirror nodes are chopped too. A second stage and a class-A third stage are compensated by damping-factor control, with a feed-forward transconductor and a Type II network from OUT back to X1. A beta-multiplier bias with start-up, boost and a 4-bit trim DAC feeds every stage.
 
-A ripple-reduction loop is a mode beyond the specification. With RRL_EN low, sucra is the specification's amplifier. With RRL_EN high, the loop senses the chop triangle at OUT, integrates it, and nulls the offset current on the folding nodes where it is still DC, so the triangle falls to what the chopping edges leave.
+A ripple-reduction loop is a mode beyond the specification. With RRL_EN low, sucra is the specification's amplifier. With RRL_EN high, the loop senses the chop triangle at OUT, integrates it, and nulls the offset current on the folding nodes where it is still DC, so the triangle falls to what the chopping edges and the offset of the loop's own integrators leave (2.3 to 17.1 mV over the mismatch run at tt in the sign-off run of the extracted leaves below). On a part with little offset of its own, the loop can leave more ripple than the amplifier has without it.
 
 ```
            CK1 CK2 EN                       TRIM[3:0]          IBTEST
